@@ -1,0 +1,133 @@
+fogfree-downmixer trim DAC code sweep
+* ----------------------------------------------------------------------------
+* dac.sp  trim DAC range, steps, settling and headroom
+* ----------------------------------------------------------------------------
+.param vdd=2.5 vlogic=1.2
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../cells/gm_pair.spice
+.include ../cells/switching_quad.spice
+.include ../cells/load_follower.spice
+.include ../cells/bias_mirror.spice
+.include ../cells/trim_dac.spice
+.include ../cells/coils.spice
+.include ../cells/mixer_core.spice
+
+.option method=gear reltol=1e-4
+.param tw=4n
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+vvcc     vcc      0        {vdd}
+vvlogic  vlogic   0        {vlogic}
+
+iref     vcc      iref     100u
+rref     vcc      iref     1meg
+
+* ----------------------------------------------------------------------------
+* Loads: the core, its bias and the IF load, LO and RF terminated
+* ----------------------------------------------------------------------------
+xcoil    rf_p rf_n in_p in_n emit_p emit_n 0 coils
+xcore    in_p in_n emit_p emit_n lo_p lo_n lo_cm out_p out_n if_p if_n vbp nbias vcc 0 mixer_core
+xbias    iref vbp lo_cm nbias helper helper vcc 0 bias_mirror
+rrf_p    rf_p 0 50
+rrf_n    rf_n 0 50
+rlo_p    lo_p 0 50
+rlo_n    lo_n 0 50
+rif      if_p if_n 2k
+cif      if_p if_n 1p
+
+* ----------------------------------------------------------------------------
+* Code sweep
+* ----------------------------------------------------------------------------
+* Window k (tw long) holds code k for k = 0 to 63 with done low. Window 64 is
+* mid-scale again, done rises in window 65 and falls in window 66.
+vcode0   code0    0  pulse(0 {vlogic} {1*tw}  20p 20p {1*tw-20p}  {2*tw}  32)
+vcode1   code1    0  pulse(0 {vlogic} {2*tw}  20p 20p {2*tw-20p}  {4*tw}  16)
+vcode2   code2    0  pulse(0 {vlogic} {4*tw}  20p 20p {4*tw-20p}  {8*tw}  8)
+vcode3   code3    0  pulse(0 {vlogic} {8*tw}  20p 20p {8*tw-20p}  {16*tw} 4)
+vcode4   code4    0  pulse(0 {vlogic} {16*tw} 20p 20p {16*tw-20p} {32*tw} 2)
+vcode5   code5    0  pwl(0 0 {32*tw} 0 {32*tw+20p} {vlogic})
+vdone    done_in  0  pwl(0 0 {65*tw} 0 {65*tw+20p} {vlogic} {66*tw} {vlogic} {66*tw+20p} 0)
+
+xbuf0    trim0    code0    vlogic  0  sg13g2_buf_2
+xbuf1    trim1    code1    vlogic  0  sg13g2_buf_2
+xbuf2    trim2    code2    vlogic  0  sg13g2_buf_2
+xbuf3    trim3    code3    vlogic  0  sg13g2_buf_2
+xbuf4    trim4    code4    vlogic  0  sg13g2_buf_2
+xbuf5    trim5    code5    vlogic  0  sg13g2_buf_2
+xbuf_d   done     done_in  vlogic  0  sg13g2_buf_2
+
+xdac trim0 trim1 trim2 trim3 trim4 trim5 done out_p out_n nbias vcc vlogic 0 trim_dac
+
+* ----------------------------------------------------------------------------
+* Measurements
+* ----------------------------------------------------------------------------
+.control
+save if_p if_n xdac.tail0 xdac.tail1 xdac.tail2 xdac.tail3 xdac.tail4 xdac.tail5 xdac.tail_half
+
+* unit current and the largest source vdsat
+op
+let unit = @n.xdac.xsource0.nsg13_hv_nmos[ids]
+let vdsat = @n.xdac.xsource0.nsg13_hv_nmos[vdss]
+let vdsat = (vdsat + @n.xdac.xsource1.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xdac.xsource1.nsg13_hv_nmos[vdss])) / 2
+let vdsat = (vdsat + @n.xdac.xsource2.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xdac.xsource2.nsg13_hv_nmos[vdss])) / 2
+let vdsat = (vdsat + @n.xdac.xsource3.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xdac.xsource3.nsg13_hv_nmos[vdss])) / 2
+let vdsat = (vdsat + @n.xdac.xsource4.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xdac.xsource4.nsg13_hv_nmos[vdss])) / 2
+let vdsat = (vdsat + @n.xdac.xsource5.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xdac.xsource5.nsg13_hv_nmos[vdss])) / 2
+let vdsat = (vdsat + @n.xdac.xsource_half.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xdac.xsource_half.nsg13_hv_nmos[vdss])) / 2
+
+* sweep on a 20 ps grid
+tran 20p 268n 0 100p
+linearize if_p if_n xdac.tail0 xdac.tail1 xdac.tail2 xdac.tail3 xdac.tail4 xdac.tail5 xdac.tail_half
+
+* lowest tail over the whole sweep
+let tail = v(xdac.tail0)
+foreach name tail1 tail2 tail3 tail4 tail5 tail_half
+  let tail = (tail + v(xdac.$name) - abs(tail - v(xdac.$name))) / 2
+end
+
+* The grid puts 200 points in a 4 ns window, so window k is read 2.5 ns
+* after its edge at point 200 k + 125 and at its end at point 200 k + 197.
+* Both numbers follow tw.
+let diff = v(if_p) - v(if_n)
+let level = vector(67)
+let settle = 0
+let k = 0
+while k < 67
+  let early = diff[200 * k + 125]
+  let late = diff[200 * k + 197]
+  let level[k] = early
+  let settle = (settle + abs(late - early) + abs(settle - abs(late - early))) / 2
+  let k = k + 1
+end
+
+* figures
+let step = level[0,62] - level[1,63]
+let dac_range_pos_mv = 1000 * abs(level[0] - level[32])
+let dac_range_neg_mv = 1000 * abs(level[63] - level[32])
+let dac_lsb_max_mv = 1000 * vecmax(step)
+let dac_lsb_min_mv = 1000 * vecmin(step)
+let dac_half_step_mv = 1000 * (level[64] - level[65])
+let dac_half_return_mv = 1000 * (level[66] - level[65])
+let dac_repeat_mv = 1000 * abs(level[64] - level[32])
+let dac_settle_mv = 1000 * settle
+let dac_vds_min_mv = 1000 * vecmin(tail)
+let dac_vdsat_mv = 1000 * op1.vdsat
+let dac_vds_margin_mv = dac_vds_min_mv - dac_vdsat_mv
+let dac_unit_ua = 1e6 * op1.unit
+echo "dac_range_pos_mv = $&dac_range_pos_mv"
+echo "dac_range_neg_mv = $&dac_range_neg_mv"
+echo "dac_lsb_max_mv = $&dac_lsb_max_mv"
+echo "dac_lsb_min_mv = $&dac_lsb_min_mv"
+echo "dac_half_step_mv = $&dac_half_step_mv"
+echo "dac_half_return_mv = $&dac_half_return_mv"
+echo "dac_repeat_mv = $&dac_repeat_mv"
+echo "dac_settle_mv = $&dac_settle_mv"
+echo "dac_vds_min_mv = $&dac_vds_min_mv"
+echo "dac_vdsat_mv = $&dac_vdsat_mv"
+echo "dac_vds_margin_mv = $&dac_vds_margin_mv"
+echo "dac_unit_ua = $&dac_unit_ua"
+.endc
+
+.end

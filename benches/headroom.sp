@@ -1,0 +1,67 @@
+fogfree-downmixer HBT headroom
+* ----------------------------------------------------------------------------
+* headroom.sp  peak collector-emitter voltage of every HBT
+* ----------------------------------------------------------------------------
+.include ../cells/gm_pair.spice
+.include ../cells/switching_quad.spice
+.include ../cells/load_follower.spice
+.include ../cells/bias_mirror.spice
+.include ../cells/trim_dac.spice
+.include ../cells/comparator.spice
+.include ../cells/coils.spice
+.include ../cells/mixer_core.spice
+.include ../cells/downmixer.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies and reference
+vcc    vcc    0 {vdd}
+vlog   vlogic 0 {vlogic}
+iref   vcc    iref 100u
+rref   vcc    iref 1meg
+
+* logic held by tie cells: code 32, done, latch idle
+xhi  logic_hi  vlogic 0 sg13g2_tiehi
+xlo  logic_lo  vlogic 0 sg13g2_tielo
+xdut rf_p rf_n lo_p lo_n if_p if_n iref logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi
++     logic_hi logic_lo logic_hi cmp vcc vlogic 0 downmixer
+ccmp cmp 0 5f
+
+* RF, -10 dBm available from 100 ohm
+.param arf={sqrt(8*100*1e-4)/2}
+vrf_p srf_p 0 sin(0 {arf} 60g)
+vrf_n srf_n 0 sin(0 {-arf} 60g)
+rrf_p srf_p rf_p 50
+rrf_n srf_n rf_n 50
+
+* LO, 0 dBm available from 100 ohm
+.param alo={sqrt(8*100*1e-3)/2}
+vlo_p slo_p 0 sin(0 {alo} 59g)
+vlo_n slo_n 0 sin(0 {-alo} 59g)
+rlo_p slo_p lo_p 50
+rlo_n slo_n lo_n 50
+
+* IF load
+rif if_p if_n 2k
+cif if_p if_n 1p
+
+* collector-emitter voltages
+bvce_pair pair_vce 0 v=max(max(v(xdut.xcore.tail_p,xdut.xcore.xgm.e_p1),v(xdut.xcore.tail_p,xdut.xcore.xgm.e_p2)),
++                          max(v(xdut.xcore.tail_n,xdut.xcore.xgm.e_n1),v(xdut.xcore.tail_n,xdut.xcore.xgm.e_n2)))
+bvce_quad quad_vce 0 v=max(max(v(xdut.c_p,xdut.xcore.tail_p),v(xdut.c_n,xdut.xcore.tail_p)),
++                          max(v(xdut.c_p,xdut.xcore.tail_n),v(xdut.c_n,xdut.xcore.tail_n)))
+bvce_foll follower_vce 0 v=max(v(xdut.xcore.xld.col_p,if_p),v(xdut.xcore.xld.col_n,if_n))
+bvce_bias bias_vce 0 v=max(max(v(xdut.xbias.col_r,xdut.xbias.emit_r),v(xdut.xbias.helper_col,xdut.helper)),
++                          v(xdut.xbias.lo_ref,xdut.xbias.lo_mid))
+bvce_comp comparator_vce 0 v=max(v(xdut.xcmp.coll_p,xdut.xcmp.tail),v(xdut.xcmp.coll_n,xdut.xcmp.tail))
+
+.option method=gear
+.tran 0.4p 3n 0 0.4p
+.save v(pair_vce) v(quad_vce) v(follower_vce) v(bias_vce) v(comparator_vce)
+
+.meas tran pair_vce_max       max v(pair_vce)       from=1n to=3n
+.meas tran quad_vce_max       max v(quad_vce)       from=1n to=3n
+.meas tran follower_vce_max   max v(follower_vce)   from=1n to=3n
+.meas tran bias_vce_max       max v(bias_vce)       from=1n to=3n
+.meas tran comparator_vce_max max v(comparator_vce) from=1n to=3n
+.meas tran vce_max_v param='max(max(max(pair_vce_max,quad_vce_max),max(follower_vce_max,bias_vce_max)),comparator_vce_max)'
+.end

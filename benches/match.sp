@@ -1,0 +1,54 @@
+fogfree-downmixer input reflection
+* ----------------------------------------------------------------------------
+* match.sp  differential S11 at the RF port, 57 to 64 GHz
+* ----------------------------------------------------------------------------
+.include ../cells/gm_pair.spice
+.include ../cells/switching_quad.spice
+.include ../cells/load_follower.spice
+.include ../cells/bias_mirror.spice
+.include ../cells/trim_dac.spice
+.include ../cells/comparator.spice
+.include ../cells/coils.spice
+.include ../cells/mixer_core.spice
+.include ../cells/downmixer.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies and reference
+vcc    vcc    0 {vdd}
+vlog   vlogic 0 {vlogic}
+iref   vcc    iref 100u
+rref   vcc    iref 1meg
+
+* logic held by tie cells: code 32, done, latch idle
+xhi  logic_hi  vlogic 0 sg13g2_tiehi
+xlo  logic_lo  vlogic 0 sg13g2_tielo
+xdut rf_p rf_n lo_p lo_n if_p if_n iref logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi
++     logic_hi logic_lo logic_hi cmp vcc vlogic 0 downmixer
+ccmp cmp 0 5f
+
+* RF port, differential EMF of 2 V in AC
+vrf_p srf_p 0 dc 0 ac 1
+vrf_n srf_n 0 dc 0 ac -1
+rrf_p srf_p rf_p 50
+rrf_n srf_n rf_n 50
+
+* LO terminated, quad DC-balanced
+rlo_p lo_p 0 50
+rlo_n lo_n 0 50
+
+* IF load
+rif if_p if_n 2k
+cif if_p if_n 1p
+
+* reflection, 2 v(rf_p,rf_n) / EMF - 1
+egam gam_plus 0 rf_p rf_n 1
+vgam gam_plus gam dc 0 ac 1
+
+* The operating point is solved once before the sweep because .ac alone
+* gives up on it after gmin stepping, which op then completes.
+.control
+op
+ac lin 29 57g 64g
+meas ac s11_worst_db max vdb(gam) from=57g to=64g
+.endc
+.end

@@ -1,0 +1,57 @@
+fogfree-downmixer supply ripple rejection
+* ----------------------------------------------------------------------------
+* ripple.sp  10 mV at 100 MHz on vcc to the differential IF
+* ----------------------------------------------------------------------------
+.include ../cells/gm_pair.spice
+.include ../cells/switching_quad.spice
+.include ../cells/load_follower.spice
+.include ../cells/bias_mirror.spice
+.include ../cells/trim_dac.spice
+.include ../cells/comparator.spice
+.include ../cells/coils.spice
+.include ../cells/mixer_core.spice
+.include ../cells/downmixer.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies and reference, ripple on vcc
+.param ripple=10m
+vcc    vcc    0 sin({vdd} {ripple} 100meg)
+vlog   vlogic 0 {vlogic}
+iref   vcc    iref 100u
+rref   vcc    iref 1meg
+
+* logic held by tie cells: code 32, done, latch idle
+xhi  logic_hi  vlogic 0 sg13g2_tiehi
+xlo  logic_lo  vlogic 0 sg13g2_tielo
+xdut rf_p rf_n lo_p lo_n if_p if_n iref logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi
++     logic_hi logic_lo logic_hi cmp vcc vlogic 0 downmixer
+ccmp cmp 0 5f
+
+* RF source, terminated
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+
+* LO, 0 dBm available from 100 ohm
+.param alo={sqrt(8*100*1e-3)/2}
+vlo_p slo_p 0 sin(0 {alo} 59g)
+vlo_n slo_n 0 sin(0 {-alo} 59g)
+rlo_p slo_p lo_p 50
+rlo_n slo_n lo_n 50
+
+* IF load
+rif if_p if_n 2k
+cif if_p if_n 1p
+
+* 100 MHz in the differential IF
+bif_i if_i 0 v=v(if_p,if_n)*cos(6.283185307e8*time)
+bif_q if_q 0 v=v(if_p,if_n)*sin(6.283185307e8*time)
+
+.option method=gear
+.tran 0.4p 12n 0 0.4p
+.save v(if_i) v(if_q)
+
+.meas tran if_i_integ integ v(if_i) from=2n to=12n
+.meas tran if_q_integ integ v(if_q) from=2n to=12n
+.meas tran if_ripple_mv param='2/10n*sqrt(if_i_integ^2+if_q_integ^2)*1e3'
+.meas tran ripple_rejection_db param='20*log10(ripple*1e3/if_ripple_mv)'
+.end

@@ -1,0 +1,82 @@
+fogfree-downmixer whole circuit: calibration, then conversion
+* ----------------------------------------------------------------------------
+* system.sp  whole circuit with its logic by d_cosim
+* ----------------------------------------------------------------------------
+.include ../cells/gm_pair.spice
+.include ../cells/switching_quad.spice
+.include ../cells/load_follower.spice
+.include ../cells/bias_mirror.spice
+.include ../cells/trim_dac.spice
+.include ../cells/comparator.spice
+.include ../cells/coils.spice
+.include ../cells/mixer_core.spice
+.include ../cells/downmixer.spice
+.include sar_logic.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies and reference
+vcc    vcc    0 {vdd}
+vlog   vlogic 0 {vlogic}
+iref   vcc    iref 100u
+rref   vcc    iref 1meg
+
+* clock, 200 MHz rising at 2.5 ns + 5 ns k, and reset released at 6 ns
+vclk   clk    0 pulse(0 {vlogic} 2.49n 20p 20p 2.48n 5n)
+vrst   rst_n  0 pwl(0 0 5.99n 0 6.01n {vlogic})
+
+xlogic clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 strobe done cal_rst_n vlogic 0 sar_logic
+xdut rf_p rf_n lo_p lo_n if_p if_n iref trim0 trim1 trim2 trim3 trim4 trim5
++     done strobe cal_rst_n cmp vcc vlogic 0 downmixer
+
+* RF, terminated during calibration, -30 dBm at 60 GHz from 52 ns
+.param arf={sqrt(8*100*1e-6)/2}
+vrf_p srf_p 0 sin(0 {arf} 60g 52n)
+vrf_n srf_n 0 sin(0 {-arf} 60g 52n)
+rrf_p srf_p rf_p 50
+rrf_n srf_n rf_n 50
+
+* LO, 0 dBm available from 100 ohm
+.param alo={sqrt(8*100*1e-3)/2}
+vlo_p slo_p 0 sin(0 {alo} 59g)
+vlo_n slo_n 0 sin(0 {-alo} 59g)
+rlo_p slo_p lo_p 50
+rlo_n slo_n lo_n 50
+
+* IF load
+rif if_p if_n 2k
+cif if_p if_n 1p
+
+* IF at 1 GHz by quadrature products
+bif_i if_i 0 v=v(if_p,if_n)*cos(6.283185307e9*time)
+bif_q if_q 0 v=v(if_p,if_n)*sin(6.283185307e9*time)
+bif_d if_d 0 v=v(if_p,if_n)
+
+* A relative tolerance of 1e-3 halves the time points of this 57 ns run. The
+* gain bench, at 1e-4, checks the conversion figure that it gives.
+.option method=gear reltol=1e-3
+.tran 0.4p 57n 0 0.4p
+.save v(if_d) v(if_i) v(if_q) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+
+* offset at mid-scale under reset, and after the search
+.meas tran offset_before     avg v(if_d) from=3n to=6n
+.meas tran offset_after      avg v(if_d) from=49n to=52n
+.meas tran offset_before_mv  param='abs(offset_before)*1e3'
+.meas tran offset_after_mv   param='abs(offset_after)*1e3'
+
+* code held after the search
+.meas tran done_at    when v(done)='vlogic/2' rise=1
+.meas tran done_ns    param='done_at*1e9'
+.meas tran trim0_v    find v(trim0) at=50n
+.meas tran trim1_v    find v(trim1) at=50n
+.meas tran trim2_v    find v(trim2) at=50n
+.meas tran trim3_v    find v(trim3) at=50n
+.meas tran trim4_v    find v(trim4) at=50n
+.meas tran trim5_v    find v(trim5) at=50n
+.meas tran final_code param='(trim0_v>vlogic/2)+2*(trim1_v>vlogic/2)+4*(trim2_v>vlogic/2)+8*(trim3_v>vlogic/2)+16*(trim4_v>vlogic/2)+32*(trim5_v>vlogic/2)'
+
+* conversion once calibrated
+.meas tran if_i_integ   integ v(if_i) from=54n to=57n
+.meas tran if_q_integ   integ v(if_q) from=54n to=57n
+.meas tran if_amplitude param='2/3n*sqrt(if_i_integ^2+if_q_integ^2)'
+.meas tran conversion_gain_db param='20*log10(if_amplitude/arf)'
+.end

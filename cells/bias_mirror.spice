@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------------------
+* bias_mirror.spice  reference mirror, beta helper and LO common mode
+* ----------------------------------------------------------------------------
+* helper_out and ref_base are one net in the level above. They are separate
+* ports so that the bias_loop bench can open the beta-helper loop there.
+.subckt bias_mirror iref vbp lo_cm nbias helper_out ref_base vcc vss
+
+* reference diode
+xmn0 iref iref vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=1.35p as=2.7p pd=11.4u ps=22.8u      $ 100 uA, the unit of every MOS sink
+xrn iref nbias vss rppd w=0.5u l=19u            $ 10 kohm, carries no DC
+xcn nbias vss cap_cmim w=26u l=26u              $ 1 pF, filters the sinks' gates
+
+* copy to the PMOS mirror
+xmn1 pgate nbias vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=1.35p as=2.7p pd=11.4u ps=22.8u    $ 100 uA
+xmp0 pgate pgate vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=5.4p as=8.1p pd=44u ps=66u         $ low VSG leaves room under vcc
+xmp1 col pgate vcc vcc sg13_hv_pmos w=260u l=1u ng=26 ad=35.1p as=37.8p pd=286u ps=304u    $ 0.75 mA into the HBT reference, short of 7.5 times for its lower VDS
+xmp2 lo_ref pgate vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=5.4p as=8.1p pd=44u ps=66u        $ 100 uA into the lo_cm diode
+
+* HBT reference
+* One Nx=1 device at 0.75 mA matches the pair's 0.75 mA per emitter unit.
+xqr col_r base_r emit_r vss npn13G2 Nx=1
+xrcr col col_r vss rppd w=2u l=2.82u            $ 400 ohm, 0.3 V off the reference's VCE at 85 C
+xrer emit_r vss vss rsil w=1u l=5.05u           $ 44 ohm, twice the pair instance's emitter path with its internal re
+xrbr ref_base base_r vss rppd w=1u l=22.9u      $ 6 kohm, four times the pair's base path
+xccol col vss cap_cmim w=52u l=52u              $ 4 pF, dominant pole of the helper loop
+
+* beta helper
+xqh helper_col col helper_out vss npn13G2 Nx=1  $ supplies every base current of the pair
+xrh vcc helper_col vss rppd w=0.5u l=19u        $ 10 kohm, holds the helper under 1.5 V at 2.75 V
+xmh helper_out nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.35p as=1.35p pd=5.54u ps=5.54u   $ 50 uA keeps the helper on
+
+* base filter
+xrf helper_out vbp vss rppd w=2u l=1.66u        $ 250 ohm
+xcf vbp vss cap_cmim w=36u l=36u                $ 2 pF, corner near 300 MHz
+
+* LO common mode, vcc/3 + VBE + 0.25 V
+xql lo_ref lo_ref lo_mid vss npn13G2 Nx=1       $ adds one VBE that tracks the quad's
+xrd1 vcc lo_mid vss rppd w=1u l=28.8u           $ 7.5 kohm
+xrd2 lo_mid vss vss rppd w=1u l=14.2u           $ 3.75 kohm, one third of vcc
+xcl lo_ref vss cap_cmim w=52u l=52u             $ 4 pF, LO common-mode ground
+xrl lo_ref lo_cm vss rsil w=2u l=4u             $ isolates the bypass from the LO termination node
+.ends bias_mirror

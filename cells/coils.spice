@@ -1,0 +1,16 @@
+* ----------------------------------------------------------------------------
+* coils.spice  off-core matching and degeneration coils, Q 15
+* ----------------------------------------------------------------------------
+* The kit has no inductor model, so each coil is a lumped inductance with the
+* series resistance that gives Q 15 at 60 GHz.
+.subckt coils rf_p rf_n in_p in_n emit_p emit_n vss
+.param lb=225p le=55p q=15 f0=60g
+lb_p rf_p mb_p {lb}
+rb_p mb_p in_p {6.2832*f0*lb/q}
+lb_n rf_n mb_n {lb}
+rb_n mb_n in_n {6.2832*f0*lb/q}
+le_p emit_p me_p {le}
+re_p me_p vss {6.2832*f0*le/q}
+le_n emit_n me_n {le}
+re_n me_n vss {6.2832*f0*le/q}
+.ends coils

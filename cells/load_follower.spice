@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------------
+* load_follower.spice  rsil loads and emitter-follower IF buffers
+* ----------------------------------------------------------------------------
+.subckt load_follower c_p c_n if_p if_n nbias vcc vss
+
+* loads
+xrl_p vcc c_p vss rsil w=3u l=59u               $ 140 ohm, 0.45 V at 3 mA and 27 C
+xrl_n vcc c_n vss rsil w=3u l=59u
+
+* LO and RF filter
+xcf_p c_p vcc cap_cmim w=14u l=14u              $ 0.3 pF, pole near 3.8 GHz with RL
+xcf_n c_n vcc cap_cmim w=14u l=14u
+
+* followers
+xqf_p col_p c_p if_p vss npn13G2 Nx=2           $ 3 mA, 1.5 mA per unit
+xqf_n col_n c_n if_n vss npn13G2 Nx=2
+
+* follower collector resistors
+* They hold the follower VCE near 0.9 V, so the followers stay under 1.5 V on
+* slow resistors at 2.75 V and 85 C.
+xrc_p vcc col_p vss rsil w=3u l=54.6u           $ 130 ohm, 0.39 V at 3 mA
+xrc_n vcc col_n vss rsil w=3u l=54.6u
+xcc_p col_p vss cap_cmim w=26u l=26u            $ 1 pF, holds the collector at IF
+xcc_n col_n vss cap_cmim w=26u l=26u
+
+* sinks
+xms_p if_p nbias vss vss sg13_hv_nmos w=300u l=1u ng=30 ad=32.4p as=37.8p pd=342u ps=370u   $ 30 times the 100 uA reference
+xms_n if_n nbias vss vss sg13_hv_nmos w=300u l=1u ng=30 ad=32.4p as=37.8p pd=342u ps=370u
+
+* wire loads
+xwc_p c_p vss cparasitic c=6f
+xwc_n c_n vss cparasitic c=6f
+.ends load_follower

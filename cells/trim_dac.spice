@@ -1,0 +1,129 @@
+* ----------------------------------------------------------------------------
+* trim_dac.spice  6-bit offset trim DAC with half-step centring
+* ----------------------------------------------------------------------------
+* Typed out by trim_dac_gen.py beside it; change the script, not this file.
+
+.subckt trim_dac trim0 trim1 trim2 trim3 trim4 trim5 done out_p out_n nbias vcc vlogic vss
+
+* ----------------------------------------------------------------------------
+* Unit bias
+* ----------------------------------------------------------------------------
+* The sources are not mirrored from nbias directly. A narrow finger carries
+* more current per width than the 5 um fingers of the nbias diode, and the
+* excess depends on corner and temperature (30 to 65 % for 1.1 um).
+* The copy is therefore turned round in a PMOS mirror into a diode built
+* from the same fingers as the sources.
+xcopy         pbias      nbias        vss       vss  sg13_hv_nmos  w=5.25u   l=1u     ng=1   ad=1.785p  as=1.785p  pd=11.18u  ps=11.18u  $ 5 um finger as in nbias, 52.5 uA
+xpdiode       pbias      pbias        vcc       vcc  sg13_hv_pmos  w=10u     l=1u     ng=2   ad=1.9p    as=3.4p    pd=10.76u  ps=21.36u  $ low overdrive for 2.25 V
+xpcopy        unit_bias  pbias        vcc       vcc  sg13_hv_pmos  w=10u     l=1u     ng=2   ad=1.9p    as=3.4p    pd=10.76u  ps=21.36u  $ 1:1 with xpdiode
+xunit_ref     unit_bias  unit_bias    vss       vss  sg13_hv_nmos  w=22u     l=4u     ng=5   ad=4.84p   as=4.84p   pd=28.6u   ps=28.6u   $ five source fingers, 10.5 uA each
+
+* ----------------------------------------------------------------------------
+* Binary-weighted sources
+* ----------------------------------------------------------------------------
+* Fingers of 4.4 um by 4 um keep the MSB step error near 0.07 LSB sigma.
+xsource0      tail0      unit_bias    vss       vss  sg13_hv_nmos  w=4.4u    l=4u     ng=1   ad=1.496p  as=1.496p  pd=9.48u   ps=9.48u   $ 1 unit
+xsource1      tail1      unit_bias    vss       vss  sg13_hv_nmos  w=8.8u    l=4u     ng=2   ad=1.672p  as=2.992p  pd=9.56u   ps=18.96u  $ 2 units
+xsource2      tail2      unit_bias    vss       vss  sg13_hv_nmos  w=17.6u   l=4u     ng=4   ad=3.344p  as=4.664p  pd=19.12u  ps=28.52u  $ 4 units
+xsource3      tail3      unit_bias    vss       vss  sg13_hv_nmos  w=35.2u   l=4u     ng=8   ad=6.688p  as=8.008p  pd=38.24u  ps=47.64u  $ 8 units
+xsource4      tail4      unit_bias    vss       vss  sg13_hv_nmos  w=70.4u   l=4u     ng=16  ad=13.38p  as=14.7p   pd=76.48u  ps=85.88u  $ 16 units
+xsource5      tail5      unit_bias    vss       vss  sg13_hv_nmos  w=140.8u  l=4u     ng=32  ad=26.75p  as=28.07p  pd=153u    ps=162.4u  $ 32 units
+xsource_half  tail_half  unit_bias    vss       vss  sg13_hv_nmos  w=2.2u    l=4u     ng=1   ad=0.748p  as=0.748p  pd=5.08u   ps=5.08u   $ half unit, half-width finger
+
+* ----------------------------------------------------------------------------
+* Steering pairs
+* ----------------------------------------------------------------------------
+* Equal finger density in every bit holds all tails at one voltage, so the
+* sources' output conductance adds no DNL.
+xsteer_p0     out_p      steer_p0     tail0     vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ 1 x 0.3 um finger
+xsteer_n0     out_n      steer_n0     tail0     vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xsteer_p0
+xsteer_p1     out_p      steer_p1     tail1     vss  sg13_hv_nmos  w=0.6u    l=0.45u  ng=2   ad=0.114p  as=0.204p  pd=1.36u   ps=2.56u   $ 2 x 0.3 um fingers
+xsteer_n1     out_n      steer_n1     tail1     vss  sg13_hv_nmos  w=0.6u    l=0.45u  ng=2   ad=0.114p  as=0.204p  pd=1.36u   ps=2.56u   $ as xsteer_p1
+xsteer_p2     out_p      steer_p2     tail2     vss  sg13_hv_nmos  w=1.2u    l=0.45u  ng=4   ad=0.228p  as=0.318p  pd=2.72u   ps=3.92u   $ 4 x 0.3 um fingers
+xsteer_n2     out_n      steer_n2     tail2     vss  sg13_hv_nmos  w=1.2u    l=0.45u  ng=4   ad=0.228p  as=0.318p  pd=2.72u   ps=3.92u   $ as xsteer_p2
+xsteer_p3     out_p      steer_p3     tail3     vss  sg13_hv_nmos  w=2.4u    l=0.45u  ng=8   ad=0.456p  as=0.546p  pd=5.44u   ps=6.64u   $ 8 x 0.3 um fingers
+xsteer_n3     out_n      steer_n3     tail3     vss  sg13_hv_nmos  w=2.4u    l=0.45u  ng=8   ad=0.456p  as=0.546p  pd=5.44u   ps=6.64u   $ as xsteer_p3
+xsteer_p4     out_p      steer_p4     tail4     vss  sg13_hv_nmos  w=4.8u    l=0.45u  ng=16  ad=0.912p  as=1.002p  pd=10.88u  ps=12.08u  $ 16 x 0.3 um fingers
+xsteer_n4     out_n      steer_n4     tail4     vss  sg13_hv_nmos  w=4.8u    l=0.45u  ng=16  ad=0.912p  as=1.002p  pd=10.88u  ps=12.08u  $ as xsteer_p4
+xsteer_p5     out_p      steer_p5     tail5     vss  sg13_hv_nmos  w=9.6u    l=0.45u  ng=32  ad=1.824p  as=1.914p  pd=21.76u  ps=22.96u  $ 32 x 0.3 um fingers
+xsteer_n5     out_n      steer_n5     tail5     vss  sg13_hv_nmos  w=9.6u    l=0.45u  ng=32  ad=1.824p  as=1.914p  pd=21.76u  ps=22.96u  $ as xsteer_p5
+xsteer_p_half out_p      steer_p_half tail_half vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
+xsteer_n_half out_n      steer_n_half tail_half vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
+
+* ----------------------------------------------------------------------------
+* Level shifters and steering drivers
+* ----------------------------------------------------------------------------
+* A steering gate at 1.08 V leaves the sources near 0.1 V at -40 C, so every
+* steering gate swings to vcc. xpull_p has its gate on vlogic and its source
+* on the input, so it conducts while the input is low and no inverter is
+* needed. The input buffer sinks its current.
+*
+* Each shifter output falls fast and rises slowly, so behind the drivers the
+* steering gate that rises leads the one that falls and both sides conduct
+* for a moment. A tail that collapsed between the two would kick unit_bias
+* through the source overlap, and unit_bias takes tens of ns to recover.
+xpull_n0      shift_n0   trim0        vss       vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ beats xhold at 1.08 V, -40 C
+xpull_p0      shift0     vlogic       trim0     vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ as xpull_n0
+xhold_n0      shift_n0   shift0       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ weak, loses to xpull
+xhold_p0      shift0     shift_n0     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xhold_n0
+xrise_p0      steer_p0   shift_n0     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
+xfall_p0      steer_p0   shift_n0     vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
+xrise_n0      steer_n0   shift0       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xrise_p0
+xfall_n0      steer_n0   shift0       vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xfall_p0
+
+xpull_n1      shift_n1   trim1        vss       vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ beats xhold at 1.08 V, -40 C
+xpull_p1      shift1     vlogic       trim1     vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ as xpull_n1
+xhold_n1      shift_n1   shift1       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ weak, loses to xpull
+xhold_p1      shift1     shift_n1     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xhold_n1
+xrise_p1      steer_p1   shift_n1     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
+xfall_p1      steer_p1   shift_n1     vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
+xrise_n1      steer_n1   shift1       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xrise_p1
+xfall_n1      steer_n1   shift1       vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xfall_p1
+
+xpull_n2      shift_n2   trim2        vss       vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ beats xhold at 1.08 V, -40 C
+xpull_p2      shift2     vlogic       trim2     vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ as xpull_n2
+xhold_n2      shift_n2   shift2       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ weak, loses to xpull
+xhold_p2      shift2     shift_n2     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xhold_n2
+xrise_p2      steer_p2   shift_n2     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
+xfall_p2      steer_p2   shift_n2     vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
+xrise_n2      steer_n2   shift2       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xrise_p2
+xfall_n2      steer_n2   shift2       vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xfall_p2
+
+xpull_n3      shift_n3   trim3        vss       vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ beats xhold at 1.08 V, -40 C
+xpull_p3      shift3     vlogic       trim3     vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ as xpull_n3
+xhold_n3      shift_n3   shift3       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ weak, loses to xpull
+xhold_p3      shift3     shift_n3     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xhold_n3
+xrise_p3      steer_p3   shift_n3     vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ scaled with the steering gate
+xfall_p3      steer_p3   shift_n3     vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
+xrise_n3      steer_n3   shift3       vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ as xrise_p3
+xfall_n3      steer_n3   shift3       vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xfall_p3
+
+xpull_n4      shift_n4   trim4        vss       vss  sg13_hv_nmos  w=4u      l=0.45u  ng=2   ad=0.76p   as=1.36p   pd=4.76u   ps=9.36u   $ drives the larger driver gates
+xpull_p4      shift4     vlogic       trim4     vss  sg13_hv_nmos  w=4u      l=0.45u  ng=2   ad=0.76p   as=1.36p   pd=4.76u   ps=9.36u   $ as xpull_n4
+xhold_n4      shift_n4   shift4       vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ ratio to xpull as in bit 0
+xhold_p4      shift4     shift_n4     vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ as xhold_n4
+xrise_p4      steer_p4   shift_n4     vcc       vcc  sg13_hv_pmos  w=1.2u    l=0.4u   ng=2   ad=0.228p  as=0.408p  pd=1.96u   ps=3.76u   $ scaled with the steering gate
+xfall_p4      steer_p4   shift_n4     vss       vss  sg13_hv_nmos  w=0.6u    l=0.45u  ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ half of xrise
+xrise_n4      steer_n4   shift4       vcc       vcc  sg13_hv_pmos  w=1.2u    l=0.4u   ng=2   ad=0.228p  as=0.408p  pd=1.96u   ps=3.76u   $ as xrise_p4
+xfall_n4      steer_n4   shift4       vss       vss  sg13_hv_nmos  w=0.6u    l=0.45u  ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ as xfall_p4
+
+xpull_n5      shift_n5   trim5        vss       vss  sg13_hv_nmos  w=4u      l=0.45u  ng=2   ad=0.76p   as=1.36p   pd=4.76u   ps=9.36u   $ drives the larger driver gates
+xpull_p5      shift5     vlogic       trim5     vss  sg13_hv_nmos  w=4u      l=0.45u  ng=2   ad=0.76p   as=1.36p   pd=4.76u   ps=9.36u   $ as xpull_n5
+xhold_n5      shift_n5   shift5       vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ ratio to xpull as in bit 0
+xhold_p5      shift5     shift_n5     vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ as xhold_n5
+xrise_p5      steer_p5   shift_n5     vcc       vcc  sg13_hv_pmos  w=2.4u    l=0.4u   ng=4   ad=0.456p  as=0.636p  pd=3.92u   ps=5.72u   $ scaled with the steering gate
+xfall_p5      steer_p5   shift_n5     vss       vss  sg13_hv_nmos  w=1.2u    l=0.45u  ng=2   ad=0.228p  as=0.408p  pd=1.96u   ps=3.76u   $ half of xrise
+xrise_n5      steer_n5   shift5       vcc       vcc  sg13_hv_pmos  w=2.4u    l=0.4u   ng=4   ad=0.456p  as=0.636p  pd=3.92u   ps=5.72u   $ as xrise_p5
+xfall_n5      steer_n5   shift5       vss       vss  sg13_hv_nmos  w=1.2u    l=0.45u  ng=2   ad=0.228p  as=0.408p  pd=1.96u   ps=3.76u   $ as xfall_p5
+
+xpull_n_half  shift_n_half done         vss       vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ beats xhold at 1.08 V, -40 C
+xpull_p_half  shift_half vlogic       done      vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ as xpull_n_half
+xhold_n_half  shift_n_half shift_half   vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ weak, loses to xpull
+xhold_p_half  shift_half shift_n_half vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xhold_n_half
+xrise_p_half  steer_p_half shift_n_half vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
+xfall_p_half  steer_p_half shift_n_half vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
+xrise_n_half  steer_n_half shift_half   vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xrise_p_half
+xfall_n_half  steer_n_half shift_half   vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xfall_p_half
+
+
+.ends trim_dac

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# trim_dac_gen.py  types out trim_dac.spice
+# ----------------------------------------------------------------------------
+# Junction areas and perimeters follow the kit's own formulas for sg13_hv
+# fingers. Run: python3 cells/trim_dac_gen.py > cells/trim_dac.spice
+
+def geometry(w, ng, z1=0.34e-6, z2=0.38e-6):
+    wf = w/ng
+    if ng % 2:
+        a = wf*(z1+(ng-1)/2*z2); p = 2*(wf*((ng-1)/2+1)+z1+(ng-1)/2*z2)
+        return a, a, p, p
+    as_ = wf*(2*z1+max(0,(ng-2)/2)*z2); ad = wf*z2/2*ng
+    ps = 2*(wf*(2+max(ng-2,0)/2)+2*z1+max(ng-2,0)/2*z2); pd = (wf+z2)*ng
+    return ad, as_, pd, ps
+
+
+def num(x):
+    return f"{x:.4g}"
+
+def dev(name, d, gate, s, b, model, w, l, ng, note):
+    ad, as_, pd, ps = geometry(w * 1e-6, ng)
+    cols = [f"{name:<13}", f"{d:<10}", f"{gate:<12}", f"{s:<9}", f"{b:<4}", f"{model:<13}",
+            f"w={num(w)}u".ljust(9), f"l={num(l)}u".ljust(8), f"ng={ng}".ljust(6),
+            f"ad={num(ad*1e12)}p".ljust(10), f"as={num(as_*1e12)}p".ljust(10),
+            f"pd={num(pd*1e6)}u".ljust(10), f"ps={num(ps*1e6)}u".ljust(10)]
+    return " ".join(cols) + f" $ {note}"
+
+out = [
+    "* " + "-" * 76,
+    "* trim_dac.spice  6-bit offset trim DAC with half-step centring",
+    "* " + "-" * 76,
+    "* Typed out by trim_dac_gen.py beside it; change the script, not this file.",
+    "",
+    ".subckt trim_dac trim0 trim1 trim2 trim3 trim4 trim5 done out_p out_n nbias vcc vlogic vss",
+    "",
+]
+sect = lambda t: out.extend(["* " + "-" * 76, "* " + t, "* " + "-" * 76])
+
+sect("Unit bias")
+out += [
+"* The sources are not mirrored from nbias directly. A narrow finger carries",
+"* more current per width than the 5 um fingers of the nbias diode, and the",
+"* excess depends on corner and temperature (30 to 65 % for 1.1 um).",
+"* The copy is therefore turned round in a PMOS mirror into a diode built",
+"* from the same fingers as the sources.",
+dev("xcopy", "pbias", "nbias", "vss", "vss", "sg13_hv_nmos", 5.25, 1, 1, "5 um finger as in nbias, 52.5 uA"),
+dev("xpdiode", "pbias", "pbias", "vcc", "vcc", "sg13_hv_pmos", 10, 1, 2, "low overdrive for 2.25 V"),
+dev("xpcopy", "unit_bias", "pbias", "vcc", "vcc", "sg13_hv_pmos", 10, 1, 2, "1:1 with xpdiode"),
+dev("xunit_ref", "unit_bias", "unit_bias", "vss", "vss", "sg13_hv_nmos", 22, 4, 5, "five source fingers, 10.5 uA each"),
+""]
+
+sect("Binary-weighted sources")
+out += [
+"* Fingers of 4.4 um by 4 um keep the MSB step error near 0.07 LSB sigma.",
+]
+for i in range(6):
+    n = 2 ** i
+    out.append(dev(f"xsource{i}", f"tail{i}", "unit_bias", "vss", "vss", "sg13_hv_nmos", 4.4 * n, 4, n,
+                   f"{n} unit" + ("s" if n > 1 else "")))
+out.append(dev("xsource_half", "tail_half", "unit_bias", "vss", "vss", "sg13_hv_nmos", 2.2, 4, 1, "half unit, half-width finger"))
+out.append("")
+
+sect("Steering pairs")
+out += [
+"* Equal finger density in every bit holds all tails at one voltage, so the",
+"* sources' output conductance adds no DNL.",
+]
+for i in range(6):
+    n = 2 ** i
+    for side in "pn":
+        note = f"{n} x 0.3 um finger" + ("s" if n > 1 else "") if side == "p" else f"as xsteer_p{i}"
+        out.append(dev(f"xsteer_{side}{i}", f"out_{side}", f"steer_{side}{i}", f"tail{i}", "vss", "sg13_hv_nmos", 0.3 * n, 0.45, n, note))
+out.append(dev("xsteer_p_half", "out_p", "steer_p_half", "tail_half", "vss", "sg13_hv_nmos", 0.3, 0.45, 1, "minimum"))
+out.append(dev("xsteer_n_half", "out_n", "steer_n_half", "tail_half", "vss", "sg13_hv_nmos", 0.3, 0.45, 1, "minimum"))
+out.append("")
+
+sect("Level shifters and steering drivers")
+out += [
+"* A steering gate at 1.08 V leaves the sources near 0.1 V at -40 C, so every",
+"* steering gate swings to vcc. xpull_p has its gate on vlogic and its source",
+"* on the input, so it conducts while the input is low and no inverter is",
+"* needed. The input buffer sinks its current.",
+"*",
+"* Each shifter output falls fast and rises slowly, so behind the drivers the",
+"* steering gate that rises leads the one that falls and both sides conduct",
+"* for a moment. A tail that collapsed between the two would kick unit_bias",
+"* through the source overlap, and unit_bias takes tens of ns to recover.",
+]
+bits = ["0", "1", "2", "3", "4", "5", "_half"]
+shift = {"4": (4, 2, 0.6, 1), "5": (4, 2, 0.6, 1)}
+drive = {"3": (0.6, 1, 0.3, 1), "4": (1.2, 2, 0.6, 1), "5": (2.4, 4, 1.2, 2)}
+for b in bits:
+    inp = "done" if b == "_half" else "trim" + b
+    nw, nng, pw, png = shift.get(b, (2, 1, 0.3, 1))
+    rw, rng, fw, fng = drive.get(b, (0.3, 1, 0.3, 1))
+    big = b in shift
+    out.append(dev(f"xpull_n{b}", f"shift_n{b}", inp, "vss", "vss", "sg13_hv_nmos", nw, 0.45, nng,
+                   "drives the larger driver gates" if big else "beats xhold at 1.08 V, -40 C"))
+    out.append(dev(f"xpull_p{b}", f"shift{b}", "vlogic", inp, "vss", "sg13_hv_nmos", nw, 0.45, nng, f"as xpull_n{b}"))
+    out.append(dev(f"xhold_n{b}", f"shift_n{b}", f"shift{b}", "vcc", "vcc", "sg13_hv_pmos", pw, 0.4, png,
+                   "weak, loses to xpull" if not big else "ratio to xpull as in bit 0"))
+    out.append(dev(f"xhold_p{b}", f"shift{b}", f"shift_n{b}", "vcc", "vcc", "sg13_hv_pmos", pw, 0.4, png, f"as xhold_n{b}"))
+    rnote = "minimum" if rw == 0.3 else "scaled with the steering gate"
+    out.append(dev(f"xrise_p{b}", f"steer_p{b}", f"shift_n{b}", "vcc", "vcc", "sg13_hv_pmos", rw, 0.4, rng, rnote))
+    out.append(dev(f"xfall_p{b}", f"steer_p{b}", f"shift_n{b}", "vss", "vss", "sg13_hv_nmos", fw, 0.45, fng, "minimum" if fw == 0.3 else "half of xrise"))
+    out.append(dev(f"xrise_n{b}", f"steer_n{b}", f"shift{b}", "vcc", "vcc", "sg13_hv_pmos", rw, 0.4, rng, f"as xrise_p{b}"))
+    out.append(dev(f"xfall_n{b}", f"steer_n{b}", f"shift{b}", "vss", "vss", "sg13_hv_nmos", fw, 0.45, fng, f"as xfall_p{b}"))
+    out.append("")
+
+out += ["", ".ends trim_dac"]
+print("\n".join(out).rstrip())
