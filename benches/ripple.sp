@@ -46,8 +46,10 @@ cif if_p if_n 1p
 bif_i if_i 0 v=v(if_p,if_n)*cos(6.283185307e8*time)
 bif_q if_q 0 v=v(if_p,if_n)*sin(6.283185307e8*time)
 
-.option method=gear
-.tran 0.4p 12n 0 0.4p
+* The 100 MHz ripple needs no finer step than the LO's own 17 ps period
+* allows, so this 12 ns run takes 0.8 ps steps at a relative tolerance of 1e-3.
+.option method=gear reltol=1e-3
+.tran 0.8p 12n 0 0.8p
 .save v(if_i) v(if_q)
 
 .meas tran if_i_integ integ v(if_i) from=2n to=12n

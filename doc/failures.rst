@@ -58,3 +58,58 @@ draws, and is reported apart (section 3 of the datasheet).
 Doubling the quad devices and adding neutralisation moved the input resonance,
 and S11 rose to -11.2 dB at 57 GHz (hand run, tt). The coils were retuned to
 Lb 225 pH and Le 55 pH, which gave -18.6 dB worst from 57 to 64 GHz.
+
+6. HBTs of the bias mirror and followers above 1.5 V
+----------------------------------------------------
+
+The headroom bench at 2.75 V and 85 C gave 1.90 V on the beta helper, whose
+collector sat on vcc, and 1.52 V on the followers (signoff sim headroom, tt).
+After a 10 kohm rppd in the helper's collector, the reference itself showed
+1.57 V at ss, because its collector sits two VBE up. A 400 ohm rppd now sits
+between the helper's base node and the reference's collector, and the
+follower collector resistors went from 100 to 130 ohm. The peak over every
+HBT is then 1.474, 1.488 and 1.487 V at slow_cold, tt and fast_hot, all at
+2.75 V and 85 C.
+
+7. Operating point lost at ss, 2.75 V, 85 C
+-------------------------------------------
+
+The headroom bench at slow_cold with vdd 2.75 V and 85 C stopped with
+"Transient op failed, timestep too small". The core with its bias converged
+alone, and so did the whole circuit without either the DAC or the
+comparator. With both, gmin and source stepping did not converge. A 1 Tohm
+shunt on every node (rshunt in the configuration's options) lets the
+operating point converge there, and draws at most 3 pA from any node.
+
+8. AC sweep of the input match without an operating point
+---------------------------------------------------------
+
+The match bench's .ac stopped with "Too many iterations without
+convergence" on the whole circuit at tt, while .op on the same netlist
+converged after gmin stepping. The bench now solves op first and then
+sweeps, in a control block.
+
+9. System run over its time budget
+----------------------------------
+
+The first whole-circuit run at tt took 1,232 s of CPU against the 240 s
+planned. It took 2,573 time points for each 0.5 ns instead of the 1,250 that
+the 0.4 ps step gives, because the relative tolerance of 1e-4 cut the step,
+and each point cost 0.56 ms of device evaluation for 142 MOS devices. The
+system bench now runs at a relative tolerance of 1e-3, which took about
+550 s. At 1e-3 the gain bench's conversion gain moved by 0.05 dB, and the
+ripple bench, at a 0.8 ps step, needs no finer step for 100 MHz. The DAC's
+level shifters and drivers (56 of its 81 MOS devices) are the next place to
+save time.
+
+10. DAC code read back 4 mV off after a full-scale step
+-------------------------------------------------------
+
+With the real core as its load, the dac bench read code 32 at 3.0 mV after
+code 63, against -1.1 mV when reached from code 31 (hand run, tt). With the
+npn13G2 self-heating switched off in a copy of the cells, both readings were
+-0.75 mV. A full-scale code step moves the follower VCE by 60 mV and its
+dissipation with it, and the thermal time constant of a few ns leaves a tail
+at the 2.5 ns read. No change was made. In a search the steps halve, so the
+tail of the MSB step has decayed over the following 25 ns. The repeat figure
+of the dac bench (dac_repeat_mv) shows it and gates nothing.

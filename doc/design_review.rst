@@ -1,0 +1,159 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  findings against the plan and their cover
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was reviewed twice before the transistor design. Each finding was
+worked as a concrete case at the worst corner. The table below gives the
+failing case, its severity, the fix and the run that covers it. Figures are
+from the schematic and name their run, where "signoff sim BENCH" stands for
+``signoff sim signoff/downmixer.toml BENCH --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - The lo_cm divider gave vcc/3 + 0.67 V, below every headroom window, so
+       the pair saturated at slow_cold and the quad saw 1.65 V at fast_hot.
+     - blocker
+     - lo_cm = vcc/3 + VBE + 0.25 V from a divider whose lower end is lifted
+       by a diode-connected npn13G2 fed from iref, bypassed by 4 pF. The
+       offset is 0.1 V above the plan's (failure 3).
+     - Headroom bench (vce_limit at 2.75 V and 85 C on every process): 1.474,
+       1.488 and 1.487 V peak at slow_cold, tt and fast_hot (signoff sim
+       headroom). conversion_gain at slow_cold. The crossing at ff, 2.25 V,
+       85 C is not run yet and stands in the pending list.
+   * - R2
+     - Per-instance npn13G2 mismatch gives the comparator's preamplifier
+       3.7 mV sigma, enough to break the 6 mV residual.
+     - blocker
+     - Output offset storage on 200 fF cmim while the synchronised reset is
+       low, with the latch inputs clamped.
+     - Comparator trip point over draws 1 to 3 at tt: 0.27 mV rms residual
+       against 2.4 to 5.6 mV without storage (hand run of the comparator
+       alone). Whole circuit, three draws at tt: offset after calibration
+       0.78 to 1.42 mV (signoff sim system).
+   * - R3
+     - An npn preamplifier on the IF port has no tail at slow_cold and exceeds
+       1.5 V at 2.75 V and 85 C.
+     - blocker
+     - sg13_hv_pmos source followers lift the input by 0.75 to 0.96 V, and
+       anti-parallel npn13G2 clamps bound the collector swing.
+     - Headroom bench, comparator HBTs: 1.04 to 1.14 V peak. System at
+       slow_cold (calibration converges).
+   * - R4
+     - rsil rises with temperature, so on slow resistors at 85 C the followers
+       reach 1.58 V with RF at -10 dBm.
+     - blocker
+     - 130 ohm rsil, bypassed by 1 pF, in each follower collector.
+     - Headroom bench, followers: 1.47 to 1.49 V peak.
+   * - R5
+     - 63 units of 6.35 uA give under 60 mV of range, and the residual is
+       one-sided.
+     - major
+     - 10.6 uA unit (see S3), binary-width single sources and a half-weight
+       source switched by done.
+     - Project rows trim_range, trim_monotonic and trim_saturation on the dac
+       bench, at -40 and 85 C on every corner. Offset rows of the system
+       bench.
+   * - R6
+     - The sign-off may not fit the time budget, and the 240 s system run was
+       a guess.
+     - major
+     - The system run starts from an operating point, saves only what it
+       measures and runs at a relative tolerance of 1e-3. Benches hold only
+       what their figure needs.
+     - One system run at tt took about 550 s of CPU (signoff sim system, three
+       draws in 9 min 18 s on three cores), over twice the 240 s planned. The
+       DAC's 81 and the comparator's 45 MOS devices cost most of it.
+   * - R7
+     - A halved pair current still passes IIP3, so the planned model fault
+       would not be caught.
+     - minor
+     - The model fault is to be chosen to fail iip3 by 2 dB at every corner.
+     - Not built yet (pending).
+   * - R8
+     - trim at 1.08 V on sg13_hv steering gates leaves the unit sources near
+       0.1 V at -40 C.
+     - minor
+     - Every steering gate is driven to vcc through a cross-coupled sg13_hv
+       level shifter and a vcc inverter.
+     - DAC sweep at slow_cold (signoff sim dac --corner slow_cold): least
+       source VDS over the sweep 0.78 V at -40 C, 0.29 V or more above
+       vdsat. The trim_saturation row holds it at every corner.
+   * - R9
+     - The system timeline had no window for the offset before calibration.
+     - minor
+     - Offset before at 3 to 6 ns under reset. With the synchronised release
+       of S1, done comes at 47.6 ns, offset after at 49 to 52 ns, RF at 52 ns
+       and gain at 54 to 57 ns.
+     - System bench.
+
+2. Second review
+----------------
+
+A second reading of the plan gave five more cases. They are kept here with
+their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - With reset released 1 ns after a falling clock edge, the MSB is decided
+       from a comparator result taken with shorted inputs, so the search can
+       end 12 LSB off while done still rises.
+     - major
+     - rst_n is synchronised to clk by two flip-flops. The synchronised reset
+       drives the comparator's offset storage (cal_rst_n), and one idle cycle
+       plus a strobe precede the first capture.
+     - Logic in ngspice with a stand-in comparator, release at four clock
+       phases: the first strobe always 7.5 ns after cal_rst_n rises and the
+       right code every time (hand run). The system bench runs one phase.
+   * - S2
+     - One sigma of mirror mismatch lowers the pair current by 9 % and lifts
+       the quad above 1.5 V at 2.75 V and 85 C.
+     - major
+     - Two instances a side in the pair, 20 ohm emitter ballast in pair and
+       reference (gm RE about 1), and lo_cm 0.1 V higher than planned.
+     - Project row vce_limit_mismatch on the headroom bench (pending until
+       met).
+   * - S3
+     - On fast resistors at -40 C, RL is about 96 ohm and a 7.6 uA unit gives
+       only 46 mV of range.
+     - major
+     - The unit is 10.6 uA, a fixed ratio of iref. The LSB grows to 3.8 mV on
+       slow resistors at 85 C, and the residual budget with it.
+     - Project row trim_range at -40 and 85 C on every corner, which fails
+       below 60 mV.
+   * - S4
+     - Released before LO and bias settle, the search trims a DC-only offset
+       of tens of mV and holds it.
+     - minor
+     - rst_n must stay low until vcc, iref and LO have been stable (port
+       table of the README).
+     - The recalibration run with the shortest reset pulse is not built yet
+       (pending).
+   * - S5
+     - A cubic fitted up to 1 dB compression can report IIP3 8 dB high when
+       higher orders act.
+     - major
+     - The fit is to use only the range where a1 and a3 hold as its upper end
+       is halved, and to fail otherwise.
+     - The model and its fit are not built yet (pending).
