@@ -26,6 +26,10 @@ xdut rf_p rf_n lo_p lo_n if_p if_n iref logic_lo logic_lo logic_lo logic_lo logi
 +     logic_hi logic_lo logic_hi cmp vcc vlogic 0 downmixer
 ccmp cmp 0 5f
 
+* The comparator's SR latch holds either state at rest, so its output is
+* given a start for the operating point, which otherwise can fail to settle.
+.nodeset v(xdut.xcmp.decision)=0
+
 * RF, -10 dBm available from 100 ohm
 .param arf={sqrt(8*100*1e-4)/2}
 vrf_p srf_p 0 sin(0 {arf} 60g)

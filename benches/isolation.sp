@@ -26,6 +26,10 @@ xdut rf_p rf_n lo_p lo_n if_p if_n iref logic_lo logic_lo logic_lo logic_lo logi
 +     logic_hi logic_lo logic_hi cmp vcc vlogic 0 downmixer
 ccmp cmp 0 5f
 
+* The comparator's SR latch holds either state at rest, so its output is
+* given a start for the operating point, which otherwise can fail to settle.
+.nodeset v(xdut.xcmp.decision)=0
+
 * RF source, terminated
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50

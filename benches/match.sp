@@ -26,6 +26,10 @@ xdut rf_p rf_n lo_p lo_n if_p if_n iref logic_lo logic_lo logic_lo logic_lo logi
 +     logic_hi logic_lo logic_hi cmp vcc vlogic 0 downmixer
 ccmp cmp 0 5f
 
+* The comparator's SR latch holds either state at rest, so its output is
+* given a start for the operating point, which otherwise can fail to settle.
+.nodeset v(xdut.xcmp.decision)=0
+
 * RF port, differential EMF of 2 V in AC
 vrf_p srf_p 0 dc 0 ac 1
 vrf_n srf_n 0 dc 0 ac -1

@@ -28,6 +28,10 @@ xlogic clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 strobe done cal_rst_n v
 xdut rf_p rf_n lo_p lo_n if_p if_n iref trim0 trim1 trim2 trim3 trim4 trim5
 +     done strobe cal_rst_n cmp vcc vlogic 0 downmixer
 
+* The comparator's SR latch holds either state at rest, so its output is
+* given a start for the operating point, which otherwise can fail to settle.
+.nodeset v(xdut.xcmp.decision)=0
+
 * RF, terminated during calibration, -30 dBm at 60 GHz from 52 ns
 .param arf={sqrt(8*100*1e-6)/2}
 vrf_p srf_p 0 sin(0 {arf} 60g 52n)

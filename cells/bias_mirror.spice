@@ -33,10 +33,10 @@ xmh helper_out nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.35p as=1.35p pd=5.
 xrf helper_out vbp vss rppd w=2u l=1.66u        $ 250 ohm
 xcf vbp vss cap_cmim w=36u l=36u                $ 2 pF, corner near 300 MHz
 
-* LO common mode, vcc/3 + VBE + 0.25 V
+* LO common mode, vcc/3 + VBE + 0.31 V
 xql lo_ref lo_ref lo_mid vss npn13G2 Nx=1       $ adds one VBE that tracks the quad's
-xrd1 vcc lo_mid vss rppd w=1u l=28.8u           $ 7.5 kohm
-xrd2 lo_mid vss vss rppd w=1u l=14.2u           $ 3.75 kohm, one third of vcc
+xrd1 vcc lo_mid vss rppd w=1u l=35.7u           $ 9.3 kohm
+xrd2 lo_mid vss vss rppd w=1u l=17.7u           $ 4.65 kohm, one third of vcc
 xcl lo_ref vss cap_cmim w=52u l=52u             $ 4 pF, LO common-mode ground
 xrl lo_ref lo_cm vss rsil w=2u l=4u             $ isolates the bypass from the LO termination node
 .ends bias_mirror

@@ -16,10 +16,10 @@ xqf_p col_p c_p if_p vss npn13G2 Nx=2           $ 3 mA, 1.5 mA per unit
 xqf_n col_n c_n if_n vss npn13G2 Nx=2
 
 * follower collector resistors
-* They hold the follower VCE near 0.9 V, so the followers stay under 1.5 V on
+* They hold the follower VCE near 0.8 V, so the followers stay under 1.5 V on
 * slow resistors at 2.75 V and 85 C.
-xrc_p vcc col_p vss rsil w=3u l=54.6u           $ 130 ohm, 0.39 V at 3 mA
-xrc_n vcc col_n vss rsil w=3u l=54.6u
+xrc_p vcc col_p vss rsil w=3u l=71.8u           $ 170 ohm, 0.51 V at 3 mA
+xrc_n vcc col_n vss rsil w=3u l=71.8u
 xcc_p col_p vss cap_cmim w=26u l=26u            $ 1 pF, holds the collector at IF
 xcc_n col_n vss cap_cmim w=26u l=26u
 

@@ -13,10 +13,10 @@
 * excess depends on corner and temperature (30 to 65 % for 1.1 um).
 * The copy is therefore turned round in a PMOS mirror into a diode built
 * from the same fingers as the sources.
-xcopy         pbias      nbias        vss       vss  sg13_hv_nmos  w=5.25u   l=1u     ng=1   ad=1.785p  as=1.785p  pd=11.18u  ps=11.18u  $ 5 um finger as in nbias, 52.5 uA
+xcopy         pbias      nbias        vss       vss  sg13_hv_nmos  w=5.6u    l=1u     ng=1   ad=1.904p  as=1.904p  pd=11.88u  ps=11.88u  $ one finger near the nbias diode's 5 um, 56 uA
 xpdiode       pbias      pbias        vcc       vcc  sg13_hv_pmos  w=10u     l=1u     ng=2   ad=1.9p    as=3.4p    pd=10.76u  ps=21.36u  $ low overdrive for 2.25 V
 xpcopy        unit_bias  pbias        vcc       vcc  sg13_hv_pmos  w=10u     l=1u     ng=2   ad=1.9p    as=3.4p    pd=10.76u  ps=21.36u  $ 1:1 with xpdiode
-xunit_ref     unit_bias  unit_bias    vss       vss  sg13_hv_nmos  w=22u     l=4u     ng=5   ad=4.84p   as=4.84p   pd=28.6u   ps=28.6u   $ five source fingers, 10.5 uA each
+xunit_ref     unit_bias  unit_bias    vss       vss  sg13_hv_nmos  w=22u     l=4u     ng=5   ad=4.84p   as=4.84p   pd=28.6u   ps=28.6u   $ five source fingers, 11.2 uA each
 
 * ----------------------------------------------------------------------------
 * Binary-weighted sources

@@ -44,10 +44,10 @@ out += [
 "* excess depends on corner and temperature (30 to 65 % for 1.1 um).",
 "* The copy is therefore turned round in a PMOS mirror into a diode built",
 "* from the same fingers as the sources.",
-dev("xcopy", "pbias", "nbias", "vss", "vss", "sg13_hv_nmos", 5.25, 1, 1, "5 um finger as in nbias, 52.5 uA"),
+dev("xcopy", "pbias", "nbias", "vss", "vss", "sg13_hv_nmos", 5.6, 1, 1, "one finger near the nbias diode's 5 um, 56 uA"),
 dev("xpdiode", "pbias", "pbias", "vcc", "vcc", "sg13_hv_pmos", 10, 1, 2, "low overdrive for 2.25 V"),
 dev("xpcopy", "unit_bias", "pbias", "vcc", "vcc", "sg13_hv_pmos", 10, 1, 2, "1:1 with xpdiode"),
-dev("xunit_ref", "unit_bias", "unit_bias", "vss", "vss", "sg13_hv_nmos", 22, 4, 5, "five source fingers, 10.5 uA each"),
+dev("xunit_ref", "unit_bias", "unit_bias", "vss", "vss", "sg13_hv_nmos", 22, 4, 5, "five source fingers, 11.2 uA each"),
 ""]
 
 sect("Binary-weighted sources")
