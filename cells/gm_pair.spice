@@ -12,9 +12,9 @@ xrb_p vbp base_p vss rppd w=1u l=3.6u           $ 1 kohm, shunts the base little
 xrb_n vbp base_n vss rppd w=1u l=3.6u
 
 * pair, two instances a side
-* Two Nx=2 devices at 1.5 mA each run at the reference's current density and
-* average two mismatch draws a side.
-xq_p1 out_p base_p e_p1 vss npn13G2 Nx=2         $ 0.75 mA per emitter unit, fT near 290 GHz
+* Two Nx=2 devices of about 1.4 mA each run near the reference's current
+* density and average two mismatch draws a side.
+xq_p1 out_p base_p e_p1 vss npn13G2 Nx=2         $ 0.7 mA per emitter unit, fT near 290 GHz
 xq_p2 out_p base_p e_p2 vss npn13G2 Nx=2
 xq_n1 out_n base_n e_n1 vss npn13G2 Nx=2
 xq_n2 out_n base_n e_n2 vss npn13G2 Nx=2
@@ -24,7 +24,7 @@ xcx_p out_p base_n cap_cmim w=1.6u l=1.6u      $ 4 fF, about the Cbc of one side
 xcx_n out_n base_p cap_cmim w=1.6u l=1.6u
 
 * emitter ballast
-xre_p1 e_p1 emit_p vss rsil w=2u l=4.5u         $ 20 ohm, 30 mV at 1.5 mA, halves mismatch
+xre_p1 e_p1 emit_p vss rsil w=2u l=4.5u         $ 20 ohm, 28 mV at 1.4 mA, halves mismatch
 xre_p2 e_p2 emit_p vss rsil w=2u l=4.5u
 xre_n1 e_n1 emit_n vss rsil w=2u l=4.5u
 xre_n2 e_n2 emit_n vss rsil w=2u l=4.5u

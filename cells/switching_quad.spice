@@ -12,8 +12,8 @@ xrt_p base_p lo_cm vss rsil w=2u l=13.1u        $ 50 ohm, matches the 100 ohm LO
 xrt_n base_n lo_cm vss rsil w=2u l=13.1u
 
 * quad
-* Diagonal devices share an LO phase, so LO at each emitter node cancels.
-xq1a out_p base_p e_p vss npn13G2 Nx=1           $ two instances a device average two draws
+* Each emitter node has one device on each LO phase, so the LO cancels there.
+xq1a out_p base_p e_p vss npn13G2 Nx=1           $ 0.7 mA, two instances a device average two draws
 xq1b out_p base_p e_p vss npn13G2 Nx=1
 xq2a out_n base_n e_p vss npn13G2 Nx=1
 xq2b out_n base_n e_p vss npn13G2 Nx=1

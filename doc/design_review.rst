@@ -30,10 +30,10 @@ from the schematic and name their run, where "signoff sim BENCH" stands for
      - lo_cm = vcc/3 + VBE + 0.25 V from a divider whose lower end is lifted
        by a diode-connected npn13G2 fed from iref, bypassed by 4 pF. The
        offset is 0.1 V above the plan's (failure 3).
-     - Headroom bench (vce_limit at 2.75 V and 85 C on every process): 1.474,
-       1.488 and 1.487 V peak at slow_cold, tt and fast_hot (signoff sim
-       headroom). conversion_gain at slow_cold. The crossing at ff, 2.25 V,
-       85 C is not run yet and stands in the pending list.
+     - Headroom bench (vce_limit at 2.75 V and 85 C on every process): 1.344,
+       1.390 and 1.423 V peak at slow_cold, tt and fast_hot. conversion_gain
+       at slow_cold, 9.36 dB. The crossing at ff, 2.25 V, 85 C is not run
+       yet and stands in the pending list.
    * - R2
      - Per-instance npn13G2 mismatch gives the comparator's preamplifier
        3.7 mV sigma, enough to break the 6 mV residual.
@@ -42,27 +42,28 @@ from the schematic and name their run, where "signoff sim BENCH" stands for
        low, with the latch inputs clamped.
      - Comparator trip point over draws 1 to 3 at tt: 0.27 mV rms residual
        against 2.4 to 5.6 mV without storage (hand run of the comparator
-       alone). Whole circuit, three draws at tt: offset after calibration
-       0.78 to 1.42 mV (signoff sim system).
+       alone). Whole circuit, three draws at each corner: offset after
+       calibration 0.48 to 2.36 mV (system bench).
    * - R3
      - An npn preamplifier on the IF port has no tail at slow_cold and exceeds
        1.5 V at 2.75 V and 85 C.
      - blocker
      - sg13_hv_pmos source followers lift the input by 0.75 to 0.96 V, and
        anti-parallel npn13G2 clamps bound the collector swing.
-     - Headroom bench, comparator HBTs: 1.04 to 1.14 V peak. System at
-       slow_cold (calibration converges).
+     - Headroom bench, comparator HBTs: 1.05 to 1.15 V peak. System at
+       slow_cold: calibration converges in all three draws.
    * - R4
      - rsil rises with temperature, so on slow resistors at 85 C the followers
        reach 1.58 V with RF at -10 dBm.
      - blocker
-     - 130 ohm rsil, bypassed by 1 pF, in each follower collector.
-     - Headroom bench, followers: 1.47 to 1.49 V peak.
+     - 170 ohm rsil, bypassed by 1 pF, in each follower collector.
+     - Headroom bench, followers: 1.34 to 1.41 V peak, and 1.456 V at worst
+       over ten draws at fast_hot.
    * - R5
      - 63 units of 6.35 uA give under 60 mV of range, and the residual is
        one-sided.
      - major
-     - 10.6 uA unit (see S3), binary-width single sources and a half-weight
+     - 11.3 uA unit (see S3), binary-width single sources and a half-weight
        source switched by done.
      - Project rows trim_range, trim_monotonic and trim_saturation on the dac
        bench, at -40 and 85 C on every corner. Offset rows of the system
@@ -74,9 +75,10 @@ from the schematic and name their run, where "signoff sim BENCH" stands for
      - The system run starts from an operating point, saves only what it
        measures and runs at a relative tolerance of 1e-3. Benches hold only
        what their figure needs.
-     - One system run at tt took about 550 s of CPU (signoff sim system, three
-       draws in 9 min 18 s on three cores), over twice the 240 s planned. The
-       DAC's 81 and the comparator's 45 MOS devices cost most of it.
+     - One system run at tt took 550 s of CPU alone and 580 to 620 s with
+       eight at once (the CI run), over twice the 240 s planned. The whole CI
+       run took 21 minutes on eight cores. The DAC's 81 and the comparator's
+       45 MOS devices cost most of each time point.
    * - R7
      - A halved pair current still passes IIP3, so the planned model fault
        would not be caught.
@@ -89,9 +91,9 @@ from the schematic and name their run, where "signoff sim BENCH" stands for
      - minor
      - Every steering gate is driven to vcc through a cross-coupled sg13_hv
        level shifter and a vcc inverter.
-     - DAC sweep at slow_cold (signoff sim dac --corner slow_cold): least
-       source VDS over the sweep 0.78 V at -40 C, 0.29 V or more above
-       vdsat. The trim_saturation row holds it at every corner.
+     - DAC sweep at slow_cold (dac bench in the CI run): least source VDS
+       over the sweep 0.76 V at -40 C, 0.42 V above vdsat, and 0.26 V above
+       at 85 C. The trim_saturation row holds it at every corner.
    * - R9
      - The system timeline had no window for the offset before calibration.
      - minor
@@ -131,17 +133,19 @@ their state.
        the quad above 1.5 V at 2.75 V and 85 C.
      - major
      - Two instances a side in the pair, 20 ohm emitter ballast in pair and
-       reference (gm RE about 1), and lo_cm 0.1 V higher than planned.
-     - Project row vce_limit_mismatch on the headroom bench (pending until
-       met).
+       reference (gm RE about 1), lo_cm 0.16 V higher than planned, and
+       170 ohm follower collector resistors.
+     - Project row vce_limit_mismatch, ten draws at fast_hot, 2.75 V, 85 C:
+       1.456 V at worst.
    * - S3
      - On fast resistors at -40 C, RL is about 96 ohm and a 7.6 uA unit gives
        only 46 mV of range.
      - major
-     - The unit is 10.6 uA, a fixed ratio of iref. The LSB grows to 3.8 mV on
-       slow resistors at 85 C, and the residual budget with it.
+     - The unit is about 11.3 uA, a fixed ratio of iref. The LSB grows to
+       4.0 mV on slow resistors at 85 C, so half an LSB is 2.0 mV and the
+       worst-case residual sum grows from 3.9 to about 4.8 mV.
      - Project row trim_range at -40 and 85 C on every corner, which fails
-       below 60 mV.
+       below 60 mV: 64.6 mV at worst, on fast resistors at -40 C.
    * - S4
      - Released before LO and bias settle, the search trims a DC-only offset
        of tens of mV and holds it.

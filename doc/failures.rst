@@ -113,3 +113,32 @@ dissipation with it, and the thermal time constant of a few ns leaves a tail
 at the 2.5 ns read. No change was made. In a search the steps halve, so the
 tail of the MSB step has decayed over the following 25 ns. The repeat figure
 of the dac bench (dac_repeat_mv) shows it and gates nothing.
+
+11. HBT headroom over mismatch at 2.75 V and 85 C
+-------------------------------------------------
+
+The project row vce_limit_mismatch, ten draws at fast_hot with 2.75 V and
+85 C, gave 1.518 V at worst, on a follower, with the quad at 1.507 V in
+another draw (signoff run). The nominal figures had 12 to 26 mV of margin,
+and the draws spread the follower peak by 30 mV sigma. The lo_cm offset
+went from 0.25 to 0.31 V, and the follower collector resistors from 130 to
+170 ohm. The same draws then gave 1.456 V at worst, and the pair keeps more
+than 0.8 V at slow_cold.
+
+12. Operating point of the comparator's SR latch
+------------------------------------------------
+
+Draw 8 of the same row stopped with "Transient op failed, timestep too
+small" even with the node shunt of failure 7. The comparator's SR latch
+holds either state while strobe is low, and the solver did not leave its
+balanced point. The benches that hold the whole circuit now give the latch
+output a start of 0 V with .nodeset, after which the draw converged.
+
+13. Trim range margin on fast resistors at -40 C
+------------------------------------------------
+
+With the real core as its load, the trim range on fast resistors at -40 C
+was 60.96 mV against the 60 mV required (signoff run, dac bench at fast_hot
+with -40 C). The unit source's copy of nbias went from 5.25 to 5.6 um, which
+raises the unit from about 10.6 to 11.3 uA, and the largest LSB to about
+4 mV on slow resistors at 85 C.

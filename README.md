@@ -21,14 +21,45 @@ removes at start-up under a successive-approximation search.
 
 ## 1 Results
 
-The table gives the figures of the whole circuit on its transistors. Every
-figure comes from the schematic (no layout is drawn yet) and names the run
-that made it. "sim BENCH" is `signoff sim signoff/downmixer.toml BENCH
---corner CORNER`, and "run" is the whole `signoff run
-signoff/downmixer.toml` of CI, whose figures are in
-build/signoff/downmixer/spec/table.md after it.
+The table gives the figures of the whole circuit on its transistors at the
+corners tt (2.5 V, 27 C), slow_cold (ss, 2.25 V, -40 C, slow passives) and
+fast_hot (ff, 2.75 V, 85 C, fast passives). No layout is drawn yet, so every
+figure is from the schematic, with estimated wire loads. After a run, the
+figures are in build/signoff/downmixer/spec/table.md.
 
-RESULTS_TABLE
+The figures come from one `signoff run signoff/downmixer.toml`, the CI run,
+and the draws are its fixed-seed mismatch samples. LO-to-RF isolation is the
+differential 59 GHz power delivered into the 100 ohm source. The common-mode
+part, which a balun or the LNA turns away, is reported apart.
+
+| row | limit | worst | where | best |
+|---|---|---|---|---|
+| conversion gain, whole circuit after calibration, three draws (system bench) | at least 6 dB | 9.38 dB | slow_cold | 11.68 dB at fast_hot |
+| conversion gain (gain bench) | at least 6 dB | 9.36 dB | slow_cold | 11.46 dB at fast_hot |
+| residual IF offset after calibration, three draws (system bench) | at most 6 mV | 2.36 mV | fast_hot | 0.48 mV |
+| IF offset before calibration, reported (system bench) | none | 5.79 mV | tt | 2.02 mV |
+| LO-to-RF isolation, differential (isolation bench) | at least 38 dB | 112.8 dB | fast_hot | 114.8 dB |
+| the same, 30 draws at tt | at least 38 dB | 54.4 dB | draw 11 | 96.9 dB |
+| common-mode LO at the RF port, 30 draws at tt, reported | none | 45.1 dB | | |
+| input reflection, 57 to 64 GHz (match bench) | at most -8 dB, stretch -12 dB | -15.5 dB | fast_hot | -18.5 dB at tt |
+| ripple rejection, 100 MHz (ripple bench) | at least 35 dB | 67.0 dB | slow_cold | 67.9 dB |
+| the same, 20 draws at tt | at least 35 dB | 45.3 dB | draw 9 | 63.6 dB |
+| peak HBT collector-emitter voltage at 2.75 V and 85 C (headroom bench) | at most 1.5 V | 1.423 V | fast_hot, quad | 1.344 V at slow_cold |
+| the same, ten draws at fast_hot (project row) | at most 1.5 V | 1.456 V | draw 8 | 1.421 V |
+| supply power at tt (gain bench) | at most 45 mW | 33.96 mW | tt | |
+| bias loop phase margin (bias_loop bench) | at least 45 deg | 57.9 deg | fast_hot | 66.0 deg |
+| DSB noise figure, estimate from .noise (noise bench, method in its deck) | stretch, at most 14 dB | 8.77 dB | slow_cold | 7.65 dB at fast_hot |
+| trim range at the IF port, -40 and 85 C (dac bench, project row) | at least 60 mV | 64.6 mV | fast_hot, -40 C | 117.0 mV |
+| smallest trim step (dac bench, project row) | above 0 mV | 2.07 mV | fast_hot, -40 C | largest step 3.97 mV at slow_cold, 85 C |
+| DAC source headroom above vdsat (dac bench, project row) | above 0 mV | 259 mV | slow_cold, 85 C | 995 mV |
+
+IIP3, the model's gain agreement, the model's offset over 30 draws, the
+logic bench, the Icarus reset test, the flow's slack and routing, and the
+core area are not measured yet, because the model, the logic's own benches,
+the flow and the layout are not built. They stand in signoff/pending.
+
+A whole-circuit run (57 ns at a 0.4 ps step) takes 580 to 620 s of CPU when
+eight run at once, and the whole CI run took 21 minutes on eight cores.
 
 ## 2 Ports
 
