@@ -19,8 +19,6 @@ fogfree-downmixer noise figure estimate
 .include ../cells/downmixer.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-
-
 * supplies and reference
 vcc    vcc    0 {vdd}
 vlog   vlogic 0 {vlogic}

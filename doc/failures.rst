@@ -142,3 +142,12 @@ was 60.96 mV against the 60 mV required (signoff run, dac bench at fast_hot
 with -40 C). The unit source's copy of nbias went from 5.25 to 5.6 um, which
 raises the unit from about 10.6 to 11.3 uA, and the largest LSB to about
 4 mV on slow resistors at 85 C.
+
+14. Noise bench without its supply
+----------------------------------
+
+The first noise bench had no vcc or vlogic source, because its supply lines
+were left out when the deck was typed, and it still printed 9.27 dB at tt
+(signoff sim noise). The full run noted that the deck never used {vdd}. The
+supplies were added, and the estimate is now 7.6 to 8.8 dB over the corners.
+The first figure was never used.
