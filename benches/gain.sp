@@ -13,22 +13,10 @@ fogfree-downmixer conversion gain and supply power
 .include ../cells/downmixer.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies and reference
+* supply
 vcc    vcc    0 {vdd}
-vlog   vlogic 0 {vlogic}
-iref   vcc    iref 100u
-rref   vcc    iref 1meg
 
-* logic held by tie cells: code 32, done, latch idle
-xhi  logic_hi  vlogic 0 sg13g2_tiehi
-xlo  logic_lo  vlogic 0 sg13g2_tielo
-xdut rf_p rf_n lo_p lo_n if_p if_n iref logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi
-+     logic_hi logic_lo logic_hi cmp vcc vlogic 0 downmixer
-ccmp cmp 0 5f
-
-* The comparator's SR latch holds either state at rest, so its output is
-* given a start for the operating point, which otherwise can fail to settle.
-.nodeset v(xdut.xcmp.decision)=0
+.include fixture.spice
 
 * RF, -30 dBm available from 100 ohm
 .param arf={sqrt(8*100*1e-6)/2}
@@ -43,10 +31,6 @@ vlo_p slo_p 0 sin(0 {alo} 59g)
 vlo_n slo_n 0 sin(0 {-alo} 59g)
 rlo_p slo_p lo_p 50
 rlo_n slo_n lo_n 50
-
-* IF load
-rif if_p if_n 2k
-cif if_p if_n 1p
 
 * IF at 1 GHz by quadrature products
 bif_i if_i 0 v=v(if_p,if_n)*cos(6.283185307e9*time)

@@ -13,22 +13,10 @@ fogfree-downmixer input reflection
 .include ../cells/downmixer.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies and reference
+* supply
 vcc    vcc    0 {vdd}
-vlog   vlogic 0 {vlogic}
-iref   vcc    iref 100u
-rref   vcc    iref 1meg
 
-* logic held by tie cells: code 32, done, latch idle
-xhi  logic_hi  vlogic 0 sg13g2_tiehi
-xlo  logic_lo  vlogic 0 sg13g2_tielo
-xdut rf_p rf_n lo_p lo_n if_p if_n iref logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi
-+     logic_hi logic_lo logic_hi cmp vcc vlogic 0 downmixer
-ccmp cmp 0 5f
-
-* The comparator's SR latch holds either state at rest, so its output is
-* given a start for the operating point, which otherwise can fail to settle.
-.nodeset v(xdut.xcmp.decision)=0
+.include fixture.spice
 
 * RF port, differential EMF of 2 V in AC
 vrf_p srf_p 0 dc 0 ac 1
@@ -39,10 +27,6 @@ rrf_n srf_n rf_n 50
 * LO terminated, quad DC-balanced
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
-
-* IF load
-rif if_p if_n 2k
-cif if_p if_n 1p
 
 * reflection, 2 v(rf_p,rf_n) / EMF - 1
 egam gam_plus 0 rf_p rf_n 1
