@@ -3,23 +3,27 @@
 # ----------------------------------------------------------------------------
 SIGNOFF ?= signoff
 CONFIG  := signoff/downmixer.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all system test generated signoff pending clean
 
-all: system
+all: layout system
 
 include logic.mk
+include layout.mk
+include rules.mk
+include sweeps.mk
 
 # ----------------------------------------------------------------------------
 # Main run: the whole circuit calibrates, then converts, at typical
 # ----------------------------------------------------------------------------
-system: logic
+system: logic layout
 	$(SIGNOFF) sim $(CONFIG) system --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
 # Everything that CI runs
 # ----------------------------------------------------------------------------
-test: logic generated pending signoff
+test: logic layout generated pending rules-test rules signoff
 
 generated:
 	python3 cells/trim_dac_gen.py | diff -q - cells/trim_dac.spice
@@ -28,8 +32,14 @@ pending:
 	@echo "== signoff/pending: rows not met and parts not built"
 	@cat signoff/pending
 
-signoff: logic
-	$(SIGNOFF) run $(CONFIG)
+rules: layout
+
+# Every configuration runs whole, and the target fails if any of them fails.
+signoff: logic layout
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -28,12 +28,4 @@ xre_p1 e_p1 emit_p vss rsil w=2u l=4.5u         $ 20 ohm, 28 mV at 1.4 mA, halve
 xre_p2 e_p2 emit_p vss rsil w=2u l=4.5u
 xre_n1 e_n1 emit_n vss rsil w=2u l=4.5u
 xre_n2 e_n2 emit_n vss rsil w=2u l=4.5u
-
-* wire loads
-xwb_p base_p vss cparasitic c=6f
-xwb_n base_n vss cparasitic c=6f
-xwo_p out_p vss cparasitic c=5f
-xwo_n out_n vss cparasitic c=5f
-xwe_p emit_p vss cparasitic c=4f
-xwe_n emit_n vss cparasitic c=4f
 .ends gm_pair

@@ -26,8 +26,4 @@ xcc_n col_n vss cap_cmim w=26u l=26u
 * sinks
 xms_p if_p nbias vss vss sg13_hv_nmos w=300u l=1u ng=30 ad=32.4p as=37.8p pd=342u ps=370u   $ 30 times the 100 uA reference
 xms_n if_n nbias vss vss sg13_hv_nmos w=300u l=1u ng=30 ad=32.4p as=37.8p pd=342u ps=370u
-
-* wire loads
-xwc_p c_p vss cparasitic c=6f
-xwc_n c_n vss cparasitic c=6f
 .ends load_follower

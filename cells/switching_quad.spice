@@ -21,10 +21,4 @@ xq3a out_p base_n e_n vss npn13G2 Nx=1
 xq3b out_p base_n e_n vss npn13G2 Nx=1
 xq4a out_n base_p e_n vss npn13G2 Nx=1
 xq4b out_n base_p e_n vss npn13G2 Nx=1
-
-* wire loads
-xwl_p base_p vss cparasitic c=8f
-xwl_n base_n vss cparasitic c=8f
-xwo_p out_p vss cparasitic c=6f
-xwo_n out_n vss cparasitic c=6f
 .ends switching_quad
