@@ -4,8 +4,8 @@
 .subckt gm_pair in_p in_n emit_p emit_n out_p out_n vbp vss
 
 * DC blocks
-xcb_p in_p base_p cap_cmim w=18u l=18u         $ 0.49 pF, 5 ohm at 60 GHz
-xcb_n in_n base_n cap_cmim w=18u l=18u
+xcb_p base_p in_p cap_cmim w=18u l=18u         $ 0.49 pF, 5 ohm at 60 GHz
+xcb_n base_n in_n cap_cmim w=18u l=18u
 
 * bias feed
 xrb_p vbp base_p vss rppd w=1u l=3.6u           $ 1 kohm, shunts the base little at 60 GHz

@@ -122,15 +122,19 @@ mstack 1 2 -49.5 120.5
 # ----------------------------------------------------------------------------
 # RF inputs: DC blocks, bias resistors, ballast resistors
 # ----------------------------------------------------------------------------
+# The base takes the top plate, because the bottom plate's substrate
+# capacitance costs less gain on the coil side than at the base.
 place cmim_18 xcb_p -47.0 12.0
 place cmim_18 xcb_n 29.0 12.0
-tag in_p metal6 -38.0 21.0 2.0
-tag in_n metal6 38.0 21.0 2.0
+mrect metal5 -47.0 20.0 -48.6 22.0
+tag in_p metal5 -48.0 21.0 1.2
+tag in_n metal5 48.0 21.0 1.2
 
 place rppd_bias xrb_p -26.5 16.0
 place rppd_bias xrb_n 25.5 16.0
 mstack 1 2 -26.0 19.88
-mvwire metal2 -26.0 19.88 24.3
+vwire metal2 -26.0 19.88 27.3
+vwire metal2 26.0 19.88 20.8
 mstack 1 4 -26.0 15.72
 hwire metal4 15.72 -26.3 26.3
 tag vbp metal4 0.0 15.72
@@ -167,21 +171,27 @@ foreach x $columns name {p1 n1 n2 p2} {
 # bases: p outer, n joined across the axis
 mhwire metal1 28.86 -18.0 -24.3 0.24
 mstack 1 2 -24.0 28.86
-mvwire metal2 -24.0 24.0 29.16
+mvwire metal2 -24.0 27.0 29.16
 hwire metal1 28.86 -6.0 6.0 0.24
 stack 1 3 0.0 28.86
-vwire metal3 0.0 22.5 29.16
-stack 2 3 0.0 22.5
+vwire metal3 0.0 20.5 29.16
+stack 3 5 0.0 20.5
 
-# base buses on Metal2, mirror images but for their track
-hwire metal2 24.0 -28.1 25.3
-hwire metal2 22.5 -25.3 28.1
-stack 2 5 -27.8 24.0
-rect metal5 -28.6 23.7 -27.5 24.3
-stack 2 5 27.8 22.5
-rect metal5 27.5 22.2 28.6 22.8
-tag xgm_base_p metal2 -12.0 24.0
-tag xgm_base_n metal2 12.0 22.5
+# base buses, mirror images but for their track
+# They run on Metal5, which has the least capacitance to the substrate below
+# TopMetal1, and 6.5 um apart, because their mutual capacitance counts twice
+# for the differential signal.
+hwire metal5 27.0 -27.3 25.3
+hwire metal5 20.5 -25.3 27.3
+stack 5 6 -27.3 27.0
+hwire metal6 27.0 -29.6 -27.3 1.8
+stack 5 6 27.3 20.5
+hwire metal6 20.5 27.3 29.6 1.8
+stack 2 5 -26.0 27.0
+stack 2 5 26.0 20.5
+mstack 2 5 -24.0 27.0
+tag xgm_base_p metal5 -12.0 27.0
+tag xgm_base_n metal5 12.0 20.5
 
 # ----------------------------------------------------------------------------
 # Neutralisation and tails
@@ -192,11 +202,11 @@ place cmim_1p6 xcx_p -31.0 35.0
 place cmim_1p6 xcx_n 29.4 35.0
 
 # base_n to xcx_p, base_p to xcx_n
-stack 2 4 -25.0 22.5
-vwire metal4 -25.0 22.5 33.8
+stack 4 5 -25.0 20.5
+vwire metal4 -25.0 20.5 33.8
 hwire metal4 33.5 -30.3 -24.7
-stack 2 4 25.0 24.0
-vwire metal4 25.0 24.0 33.8
+stack 4 5 25.0 27.0
+vwire metal4 25.0 27.0 33.8
 hwire metal4 33.5 24.7 30.3
 mrect metal5 -30.3 33.0 -29.7 34.6
 mstack 4 5 -30.0 33.5
@@ -205,16 +215,22 @@ mstack 4 5 -30.0 33.5
 foreach x $columns {
     vwire metal2 $x 31.07 56.77 1.8
 }
-hwire metal3 35.5 -26.5 18.3
-hwire metal3 37.0 -18.3 26.5
-foreach x {-18 18} { stack 2 3 $x 35.5 }
-foreach x {-6 6} { stack 2 3 $x 37.0 }
+# The tail buses are 3.8 um apart for the same reason as the base buses, and
+# step back to their caps' tracks at the ends.
+hwire metal3 34.0 -24.0 18.3
+hwire metal3 37.8 -18.3 24.0
+vwire metal3 -24.0 34.0 35.5
+vwire metal3 24.0 37.0 37.8
+hwire metal3 35.5 -26.5 -24.0
+hwire metal3 37.0 24.0 26.5
+foreach x {-18 18} { stack 2 3 $x 34.0 }
+foreach x {-6 6} { stack 2 3 $x 37.8 }
 stack 3 6 -26.5 35.5
 stack 3 6 26.5 37.0
 rect metal6 -31.1 34.6 -25.6 36.5
 rect metal6 25.6 34.6 31.1 37.9
-tag tail_p metal3 -12.0 35.5
-tag tail_n metal3 12.0 37.0
+tag tail_p metal3 -12.0 34.0
+tag tail_n metal3 12.0 37.8
 
 # ----------------------------------------------------------------------------
 # Quad, checkerboard of LO phases, a and b of each device point-symmetric
