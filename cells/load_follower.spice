@@ -24,6 +24,8 @@ xcc_p col_p vss cap_cmim w=26u l=26u            $ 1 pF, holds the collector at I
 xcc_n col_n vss cap_cmim w=26u l=26u
 
 * sinks
-xms_p if_p nbias vss vss sg13_hv_nmos w=300u l=1u ng=30 ad=32.4p as=37.8p pd=342u ps=370u   $ 30 times the 100 uA reference
-xms_n if_n nbias vss vss sg13_hv_nmos w=300u l=1u ng=30 ad=32.4p as=37.8p pd=342u ps=370u
+* Six 50 um fingers, as drawn. Few long fingers keep the extracted core's
+* device count, and its simulation time, near the schematic's.
+xms_p if_p nbias vss vss sg13_hv_nmos w=300u l=1u ng=6 ad=57p as=72p pd=302.28u ps=402.88u   $ 30 times the 100 uA reference
+xms_n if_n nbias vss vss sg13_hv_nmos w=300u l=1u ng=6 ad=57p as=72p pd=302.28u ps=402.88u
 .ends load_follower

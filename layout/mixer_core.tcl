@@ -362,41 +362,57 @@ mrect metal5 -30.3 118.0 -29.7 120.8
 mstack 1 5 -30.0 120.5
 
 # if_p: follower emitter up to the sink drains
-mvwire metal2 -12.0 130.5 178.9 1.0
+mvwire metal2 -12.0 130.5 137.85 1.0
 
 # ----------------------------------------------------------------------------
 # Sinks
 # ----------------------------------------------------------------------------
-# The PCell leaves its 30 gates and 31 diffusion stripes unconnected. Gates
-# are joined by poly below, sources run down to the tie strip and drains up
-# to Metal2.
-set sink_x -44.0
-set sink_y 168.0
+# The PCell leaves its gates and diffusion stripes unconnected. Gates are
+# joined by poly above, sources run up to the tie ring and drains down to
+# Metal2. Each stripe carries up to 1 mA along 50 um, so its Metal1 is
+# widened to 0.5 um over the PCell's 0.16 um.
+set sink_fingers 6
+set sink_pitch   1.38
+set sink_length  50.0
+set sink_width   [expr {$sink_fingers * $sink_pitch + 0.3}]
+set sink_x       [expr {-2.3 - $sink_width}]
+set sink_y       138.0
+set sink_top     [expr {$sink_y + $sink_length}]
 place nmos_sink xms_p $sink_x $sink_y
-place nmos_sink xms_n [expr {-$sink_x - 41.7}] $sink_y
-for {set finger 0} {$finger < 30} {incr finger} {
-    set gate [expr {$sink_x + 0.34 + 1.38 * $finger}]
-    mrect poly $gate [expr {$sink_y - 1.0}] [expr {$gate + 1.0}] [expr {$sink_y - 0.18}]
+place nmos_sink xms_n [expr {-$sink_x - $sink_width}] $sink_y
+
+# gates
+for {set finger 0} {$finger < $sink_fingers} {incr finger} {
+    set gate [expr {$sink_x + 0.34 + $sink_pitch * $finger}]
+    mrect poly $gate [expr {$sink_top + 0.18}] [expr {$gate + 1.0}] [expr {$sink_top + 1.0}]
 }
-mrect poly [expr {$sink_x + 0.34}] [expr {$sink_y - 1.5}] -1.3 [expr {$sink_y - 1.0}]
-mrect poly -1.95 [expr {$sink_y - 1.65}] -1.15 [expr {$sink_y - 0.85}]
-mrect pc -1.8 [expr {$sink_y - 1.5}] -1.3 [expr {$sink_y - 1.0}]
-mrect metal1 -1.9 [expr {$sink_y - 1.6}] -1.2 [expr {$sink_y - 0.9}]
-rect metal1 -1.8 [expr {$sink_y - 1.5}] 1.8 [expr {$sink_y - 1.0}]
-tag nbias metal1 0.0 [expr {$sink_y - 1.25}] 0.5
-for {set stripe 0} {$stripe <= 30} {incr stripe} {
-    set x [expr {$sink_x + 0.15 + 1.38 * $stripe}]
+mrect poly [expr {$sink_x + 0.34}] [expr {$sink_top + 1.0}] -1.3 [expr {$sink_top + 1.5}]
+mrect poly -1.95 [expr {$sink_top + 0.85}] -1.15 [expr {$sink_top + 1.65}]
+mrect pc -1.8 [expr {$sink_top + 1.0}] -1.3 [expr {$sink_top + 1.5}]
+mrect metal1 -1.9 [expr {$sink_top + 0.9}] -1.2 [expr {$sink_top + 1.6}]
+rect metal1 -1.8 [expr {$sink_top + 1.0}] 1.8 [expr {$sink_top + 1.5}]
+tag nbias metal1 0.0 [expr {$sink_top + 1.25}] 0.5
+
+# sources up, drains down
+for {set stripe 0} {$stripe <= $sink_fingers} {incr stripe} {
+    set x [expr {$sink_x + 0.15 + $sink_pitch * $stripe}]
     if {$stripe % 2 == 0} {
-        mrect metal1 [expr {$x - 0.08}] [expr {$sink_y - 3.0}] [expr {$x + 0.08}] $sink_y
+        mrect metal1 [expr {$x - 0.25}] $sink_y [expr {$x + 0.25}] 195.5
     } else {
-        mrect metal1 [expr {$x - 0.08}] [expr {$sink_y + 10.0}] [expr {$x + 0.08}] [expr {$sink_y + 11.0}]
-        mrect via1 [expr {$x - 0.16}] [expr {$sink_y + 10.45}] [expr {$x + 0.16}] [expr {$sink_y + 10.85}]
+        mrect metal1 [expr {$x - 0.25}] [expr {$sink_y - 1.0}] [expr {$x + 0.25}] $sink_top
+        mrect via1 [expr {$x - 0.16}] [expr {$sink_y - 0.85}] [expr {$x + 0.16}] [expr {$sink_y - 0.45}]
     }
 }
-ptap -49.0 [expr {$sink_y - 4.0}] 49.0 [expr {$sink_y - 2.8}]
-mhwire metal2 [expr {$sink_y + 10.65}] [expr {$sink_x + 1.3}] [expr {$sink_x + 40.5}]
-tag if_p metal2 -20.0 [expr {$sink_y + 10.65}]
-tag if_n metal2 20.0 [expr {$sink_y + 10.65}]
+mhwire metal2 [expr {$sink_y - 0.65}] -12.5 [expr {$sink_x + 0.15 + $sink_pitch * ($sink_fingers - 1) + 0.25}] 1.0
+tag if_p metal2 -8.0 [expr {$sink_y - 0.65}]
+tag if_n metal2 8.0 [expr {$sink_y - 0.65}]
+
+# ties beside the sinks, joined to the ring and the outer strips
+set tie_x [expr {$sink_x - 2.8}]
+ptap [expr {$tie_x - 1.0}] [expr {$sink_y - 1.0}] $tie_x 195.5
+ptap [expr {-$tie_x}] [expr {$sink_y - 1.0}] [expr {-$tie_x + 1.0}] 195.5
+ptap -49.0 164.0 $tie_x 165.2
+ptap [expr {-$tie_x}] 164.0 49.0 165.2
 
 # ----------------------------------------------------------------------------
 # Supplies on the top metals
