@@ -21,7 +21,14 @@ fogfree-downmixer noise figure estimate
 *
 * Left out: noise folded from the LO harmonics other than the first, the
 * cyclostationary correlation between phases, and any noise of the LO
-* source other than its 50 ohm terminations.
+* source other than its 50 ohm terminations. The pair's ballast and bias
+* resistors are counted in the baseband part as well, because extraction
+* numbers them afresh and no name picks them out, so the estimate is
+* pessimistic by their share.
+*
+* Names of the core's inner nets and transistors are the extracted netlist's.
+* A base resistance far from 50 ohm means a phase current found no base net,
+* and counts as a failed phase.
 .include ../cells/gm_pair.spice
 .include ../cells/switching_quad.spice
 .include ../cells/load_follower.spice
@@ -53,22 +60,20 @@ rlo_p slo_p lo_p 50
 rlo_n slo_n lo_n 50
 
 * LO phase currents into the quad bases, zero but in the phase sweep
-ilo_p 0 xdut.xcore.xsw.base_p dc 0
-ilo_n 0 xdut.xcore.xsw.base_n dc 0
+ilo_p 0 xdut.xcore.xsw_base_p dc 0
+ilo_n 0 xdut.xcore.xsw_base_n dc 0
 
 * IF at 1 GHz and LO at the quad bases, by quadrature products
 bif_i if_i 0 v=v(if_p,if_n)*cos(6.283185307e9*time)
 bif_q if_q 0 v=v(if_p,if_n)*sin(6.283185307e9*time)
-blo_i lo_i 0 v=v(xdut.xcore.xsw.base_p,xdut.xcore.xsw.base_n)*cos(6.283185307e9*59*time)
-blo_q lo_q 0 v=v(xdut.xcore.xsw.base_p,xdut.xcore.xsw.base_n)*sin(6.283185307e9*59*time)
+blo_i lo_i 0 v=v(xdut.xcore.xsw_base_p,xdut.xcore.xsw_base_n)*cos(6.283185307e9*59*time)
+blo_q lo_q 0 v=v(xdut.xcore.xsw_base_p,xdut.xcore.xsw_base_n)*sin(6.283185307e9*59*time)
 
 btemp celsius 0 v=temper
 .option method=gear
 .control
 set excluded = ( rrf_p rrf_n r.xdut.xcoil.rb_p r.xdut.xcoil.rb_n r.xdut.xcoil.re_p r.xdut.xcoil.re_n
-+ q.xdut.xcore.xgm.xq_p1.qnpn13g2 q.xdut.xcore.xgm.xq_p2.qnpn13g2 q.xdut.xcore.xgm.xq_n1.qnpn13g2 q.xdut.xcore.xgm.xq_n2.qnpn13g2
-+ n.xdut.xcore.xgm.xrb_p.nr1 n.xdut.xcore.xgm.xrb_n.nr1
-+ n.xdut.xcore.xgm.xre_p1.nr1 n.xdut.xcore.xgm.xre_p2.nr1 n.xdut.xcore.xgm.xre_n1.nr1 n.xdut.xcore.xgm.xre_n2.nr1 )
++ q.xdut.xcore.xgm_xq_p1.qnpn13g2 q.xdut.xcore.xgm_xq_p2.qnpn13g2 q.xdut.xcore.xgm_xq_n1.qnpn13g2 q.xdut.xcore.xgm_xq_n2.qnpn13g2 )
 
 * Vectors that outlive the analyses are made in the constants plot first,
 * because a let with a plot prefix does not create one.
@@ -118,9 +123,12 @@ let const.iphase_n = -iphase
 alter ilo_p dc = $&iphase
 alter ilo_n dc = $&iphase_n
 op
-let const.ohms = ohms*(v(xdut.xcore.xsw.base_p) - v(xdut.xcore.xsw.base_n))/lo_base
+let const.ohms = ohms*(v(xdut.xcore.xsw_base_p) - v(xdut.xcore.xsw_base_n))/lo_base
 let base_ohms = ohms
 print base_ohms
+if abs(ohms - 50) > 25
+  let const.phase_error_max = 1
+end
 destroy all
 
 * baseband part over the LO phases
@@ -131,7 +139,7 @@ while k < phases
   alter ilo_p dc = $&iphase
   alter ilo_n dc = $&iphase_n
   op
-  let base_diff = v(xdut.xcore.xsw.base_p) - v(xdut.xcore.xsw.base_n)
+  let base_diff = v(xdut.xcore.xsw_base_p) - v(xdut.xcore.xsw_base_n)
   let phase_error = abs(base_diff - vdiff)/lo_base
   if phase_error > phase_error_max
     let const.phase_error_max = phase_error

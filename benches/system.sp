@@ -14,41 +14,15 @@ fogfree-downmixer whole circuit: calibration, then conversion
 .include sar_logic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies and reference
-vcc    vcc    0 {vdd}
-vlog   vlogic 0 {vlogic}
-iref   vcc    iref 100u
-rref   vcc    iref 1meg
-
-* clock, 200 MHz rising at 2.5 ns + 5 ns k, and reset released at 6 ns
-vclk   clk    0 pulse(0 {vlogic} 2.49n 20p 20p 2.48n 5n)
+* reset released at 6 ns
+.subckt reset_drive rst_n
 vrst   rst_n  0 pwl(0 0 5.99n 0 6.01n {vlogic})
-
-xlogic clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 strobe done cal_rst_n vlogic 0 sar_logic
-xdut rf_p rf_n lo_p lo_n if_p if_n iref trim0 trim1 trim2 trim3 trim4 trim5
-+     done strobe cal_rst_n cmp vcc vlogic 0 downmixer
-
-* The comparator's SR latch holds either state at rest, so its output is
-* given a start for the operating point, which otherwise can fail to settle.
-.nodeset v(xdut.xcmp.decision)=0
+.ends reset_drive
 
 * RF, terminated during calibration, -30 dBm at 60 GHz from 52 ns
-.param arf={sqrt(8*100*1e-6)/2}
-vrf_p srf_p 0 sin(0 {arf} 60g 52n)
-vrf_n srf_n 0 sin(0 {-arf} 60g 52n)
-rrf_p srf_p rf_p 50
-rrf_n srf_n rf_n 50
+.param arf={sqrt(8*100*1e-6)/2} rf_start=52n
 
-* LO, 0 dBm available from 100 ohm
-.param alo={sqrt(8*100*1e-3)/2}
-vlo_p slo_p 0 sin(0 {alo} 59g)
-vlo_n slo_n 0 sin(0 {-alo} 59g)
-rlo_p slo_p lo_p 50
-rlo_n slo_n lo_n 50
-
-* IF load
-rif if_p if_n 2k
-cif if_p if_n 1p
+.include system_fixture.spice
 
 * IF at 1 GHz by quadrature products
 bif_i if_i 0 v=v(if_p,if_n)*cos(6.283185307e9*time)

@@ -1,0 +1,399 @@
+.. ---------------------------------------------------------------------------
+.. crossings.rst  block benches at the corner crossings
+.. ---------------------------------------------------------------------------
+
+Corner crossings
+================
+
+1. Runs
+-------
+
+The locked corners pair slow transistors with slow passives (slow_cold) and
+fast transistors with fast passives (fast_hot). The specification's ranges
+also allow the crossings below, and the shortest bench of every block and
+the whole-circuit system bench were run once at each of them, without
+mismatch. Every figure is from the schematic, and no extracted netlist was
+used. The drawn core's cells (gm_pair, switching_quad, load_follower)
+carried no estimated wire loads, and the coils were Lb 175 pH and Le 50 pH.
+The system runs followed the block benches by a few minutes, after the
+follower sinks went from 30 to 6 fingers of the same total width.
+
+The table below gives the three crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 10 14 14 16
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - rsil and cmim
+     - npn13G2
+     - Why
+   * - slow_cold_fast_passives
+     - ss
+     - 2.25 V
+     - -40 C
+     - bcs
+     - wcs
+     - least load resistance, so least gain
+   * - fast_hot_slow_passives
+     - ff
+     - 2.75 V
+     - 85 C
+     - wcs
+     - bcs
+     - most load resistance and gain, so most IF swing
+   * - fast_hot at 2.25 V
+     - ff
+     - 2.25 V
+     - 85 C
+     - bcs
+     - bcs
+     - least room for the pair under the quad
+
+The corners are kept in sweeps/crossings.toml, which includes the sign-off
+configuration and adds the first two, so CI does not run them.
+``make crossings`` runs every bench at every crossing and leaves
+the logs in build/sweeps/. Each figure below was made by the command given
+above its table, with the bench of its row in place of BENCH. The headroom
+bench runs at 2.75 V and 85 C, where its row holds, except at the third
+crossing, where the command line sets 2.25 V. The DAC rows hold at -40 and
+85 C.
+
+2. Figures
+----------
+
+2.1 ss, 2.25 V, -40 C, fast passives
+....................................
+
+The figures below come from
+``signoff sim sweeps/crossings.toml BENCH --corner slow_cold_fast_passives --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 18 18 10
+
+   * - Bench
+     - Row and figure
+     - Limit
+     - Figure
+     - Result
+   * - gain
+     - conversion_gain
+     - at least 6 dB
+     - 7.70 dB
+     - met
+   * - gain
+     - supply power, reported (the row holds at tt)
+     - at most 45 mW
+     - 29.20 mW
+     - met
+   * - headroom
+     - vce_limit at 2.75 V and 85 C (quad)
+     - at most 1.5 V
+     - 1.476 V
+     - met
+   * - isolation
+     - lo_rf_isolation
+     - at least 38 dB
+     - 115.8 dB
+     - met
+   * - match
+     - input_reflection
+     - at most -8 dB
+     - -10.58 dB
+     - met
+   * - match
+     - input_reflection_stretch
+     - at most -12 dB
+     - -10.58 dB
+     - missed (stretch)
+   * - ripple
+     - ripple_rejection
+     - at least 35 dB
+     - 69.5 dB
+     - met
+   * - bias_loop
+     - bias_stability
+     - at least 45 deg
+     - 63.6 deg
+     - met
+   * - dac
+     - trim_range at -40 and 85 C
+     - at least 60 mV
+     - 61.11 and 90.16 mV
+     - met
+   * - dac
+     - trim_monotonic at -40 and 85 C
+     - above 0 mV
+     - 1.94 and 2.83 mV
+     - met
+   * - dac
+     - trim_saturation at -40 and 85 C
+     - above 0 mV
+     - 427 and 257 mV
+     - met
+   * - system
+     - function, conversion gain after calibration
+     - at least 6 dB
+     - 7.69 dB
+     - met
+   * - system
+     - offset_after_calibration
+     - at most 6 mV
+     - 0.47 mV (code 31, done at 47.61 ns)
+     - met
+   * - system
+     - offset_before_calibration, reported
+     - none
+     - 0.51 mV
+     -
+
+2.2 ff, 2.75 V, 85 C, slow passives
+...................................
+
+The figures below come from
+``signoff sim sweeps/crossings.toml BENCH --corner fast_hot_slow_passives --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 18 18 10
+
+   * - Bench
+     - Row and figure
+     - Limit
+     - Figure
+     - Result
+   * - gain
+     - conversion_gain
+     - at least 6 dB
+     - 13.71 dB
+     - met
+   * - gain
+     - supply power, reported (the row holds at tt)
+     - at most 45 mW
+     - 38.85 mW
+     - met
+   * - headroom
+     - vce_limit at 2.75 V and 85 C (followers)
+     - at most 1.5 V
+     - 1.547 V
+     - missed
+   * - isolation
+     - lo_rf_isolation
+     - at least 38 dB
+     - 113.1 dB
+     - met
+   * - match
+     - input_reflection
+     - at most -8 dB
+     - -7.21 dB
+     - missed
+   * - match
+     - input_reflection_stretch
+     - at most -12 dB
+     - -7.21 dB
+     - missed (stretch)
+   * - ripple
+     - ripple_rejection
+     - at least 35 dB
+     - 65.3 dB
+     - met
+   * - bias_loop
+     - bias_stability
+     - at least 45 deg
+     - 60.1 deg
+     - met
+   * - dac
+     - trim_range at -40 and 85 C
+     - at least 60 mV
+     - 83.80 and 122.5 mV
+     - met
+   * - dac
+     - trim_monotonic at -40 and 85 C
+     - above 0 mV
+     - 2.69 and 3.92 mV
+     - met
+   * - dac
+     - trim_saturation at -40 and 85 C
+     - above 0 mV
+     - 990 and 803 mV
+     - met
+   * - system
+     - function, conversion gain after calibration
+     - at least 6 dB
+     - 13.70 dB
+     - met
+   * - system
+     - offset_after_calibration
+     - at most 6 mV
+     - 0.92 mV (code 31, done at 47.57 ns)
+     - met
+   * - system
+     - offset_before_calibration, reported
+     - none
+     - 1.08 mV
+     -
+
+2.3 ff, 2.25 V, 85 C, fast passives
+...................................
+
+The figures below come from
+``signoff sim sweeps/crossings.toml BENCH --corner fast_hot --at vdd=2.25 --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 18 18 10
+
+   * - Bench
+     - Row and figure
+     - Limit
+     - Figure
+     - Result
+   * - gain
+     - conversion_gain
+     - at least 6 dB
+     - 11.64 dB
+     - met
+   * - gain
+     - supply power, reported (the row holds at tt)
+     - at most 45 mW
+     - 30.52 mW
+     - met
+   * - headroom
+     - peak VCE at 2.25 V and 85 C, reported (the row holds at 2.75 V)
+     - at most 1.5 V
+     - 1.412 V
+     - met
+   * - isolation
+     - lo_rf_isolation
+     - at least 38 dB
+     - 113.4 dB
+     - met
+   * - match
+     - input_reflection
+     - at most -8 dB
+     - -8.25 dB
+     - met
+   * - match
+     - input_reflection_stretch
+     - at most -12 dB
+     - -8.25 dB
+     - missed (stretch)
+   * - ripple
+     - ripple_rejection
+     - at least 35 dB
+     - 67.5 dB
+     - met
+   * - bias_loop
+     - bias_stability
+     - at least 45 deg
+     - 57.6 deg
+     - met
+   * - dac
+     - trim_range at -40 and 85 C
+     - at least 60 mV
+     - 62.37 and 91.76 mV
+     - met
+   * - dac
+     - trim_monotonic at -40 and 85 C
+     - above 0 mV
+     - 2.00 and 2.94 mV
+     - met
+   * - dac
+     - trim_saturation at -40 and 85 C
+     - above 0 mV
+     - 566 and 398 mV
+     - met
+   * - system
+     - function, conversion gain after calibration
+     - at least 6 dB
+     - 11.63 dB
+     - met
+   * - system
+     - offset_after_calibration
+     - at most 6 mV
+     - 0.69 mV (code 31, done at 47.57 ns)
+     - met
+   * - system
+     - offset_before_calibration, reported
+     - none
+     - 0.79 mV
+     -
+
+3. Misses
+---------
+
+3.1 Follower collector-emitter voltage on slow passives
+.......................................................
+
+On ff with slow passives at 2.75 V and 85 C, the followers reach 1.547 V
+against the specification's 1.5 V, while the pair peaks at 1.446 V and the
+quad at 1.232 V. The collector-emitter voltage of a follower is 0.74 V
+without RF. With RF at -10 dBm the slow rsil gives the highest load
+resistance and gain, and the IF swings from 0.93 to 1.48 V at if_p. The
+follower current falls as its emitter falls, and the follower collector
+then rises, because the 1 pF across the 170 ohm collector resistor has its
+corner at 0.94 GHz and does not hold the collector at 1 GHz. The collector
+swings from 1.67 to 2.49 V, in phase with the falling emitter, and the two
+swings add. These figures come from a copy of the headroom bench with the
+follower collector and IF nodes measured (hand run at this crossing, with
+Lb 225 pH and Le 55 pH, where the peak was 1.550 V).
+
+Doubling the collector capacitor to 2 pF (cmim 36.5 um by 36.5 um) holds the
+collector and gives the figures below in the same copy of the bench, with a
+copy of load_follower. The change is not in cells/load_follower.spice yet,
+and the row stands as missed. The pair then sets the peak at this crossing
+with 51 mV of margin, and no mismatch draws were run there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure (hand run)
+     - 1 pF
+     - 2 pF
+   * - peak VCE, ff, slow passives, 2.75 V, 85 C
+     - 1.550 V (followers)
+     - 1.449 V (pair), followers 1.388 V
+   * - peak VCE, fast_hot
+     - 1.423 V (quad), followers 1.421 V
+     - 1.429 V (quad), followers 1.325 V
+   * - least follower VCE, slow_cold at 2.25 V and -40 C, RF -10 dBm
+     - 0.929 V
+     - 0.919 V
+   * - conversion gain, slow_cold
+     - 9.860 dB
+     - 9.854 dB
+
+3.2 Input reflection on slow passives
+.....................................
+
+On ff with slow passives the worst reflection is -7.21 dB against the
+specification's -8 dB, and on ff at 2.25 V with fast passives it is
+-8.25 dB, 0.25 dB inside the row. Both follow from the base coil going from
+225 to 175 pH, which centres the match on the extracted core's lower input
+resistance. On the schematic core at this crossing the slow cmim and the
+fast npn13G2 then pull the resonance out of the band. With Lb 225 pH and
+Le 50 pH the same crossing gives -10.23 dB (hand run of a copy of the match
+bench), and the earlier coils (225 and 55 pH) gave -9.98, -14.41 and
+-11.17 dB at the three crossings. The row stands as missed on the schematic
+until the extracted core is simulated at the crossings. The stretch row
+(-12 dB) is missed at all three crossings and gates nothing.
+
+4. Notes
+--------
+
+The collector node of the bias mirror's reference sits two VBE above
+ground, so the collector-emitter voltages in the bias mirror rise in the
+cold. The largest of them was 1.490 V at slow_cold and 1.535 V at ss,
+2.25 V, -40 C with fast passives, with RF at -10 dBm (hand runs of a copy of
+the headroom bench at the corner's own supply and temperature). Which of the
+three bias HBTs peaks was not measured apart. The specification bounds collector-emitter voltage
+at 2.75 V and 85 C only, so no row covers these figures.
+
+The trim range at -40 C on ss with fast passives is 61.11 mV, 1.1 mV above
+its row, and the DAC's read-back after a full-scale step (dac_repeat_mv,
+which gates nothing) reaches 9.14 mV on ff with slow passives at 85 C.

@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# sweeps.mk  corner crossings and recalibration, outside CI
+# ----------------------------------------------------------------------------
+SIGNOFF      ?= signoff
+SWEEP_CONFIG := sweeps/crossings.toml
+SWEEP_BUILD  := build/sweeps
+
+ifndef LOGIC_OBJECT
+include logic.mk
+endif
+
+.PHONY: crossings recalibration sweep_force
+
+# ----------------------------------------------------------------------------
+# Crossings: every block's shortest bench once, without mismatch
+# ----------------------------------------------------------------------------
+CROSSING_BENCHES := gain headroom isolation match ripple bias_loop dac system
+
+crossing_slow_cold_fast_passives := --corner slow_cold_fast_passives
+crossing_fast_hot_slow_passives  := --corner fast_hot_slow_passives
+crossing_fast_hot_low_supply     := --corner fast_hot --at vdd=2.25
+
+CROSSINGS     := slow_cold_fast_passives fast_hot_slow_passives fast_hot_low_supply
+CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),\
+                   $(foreach bench,$(CROSSING_BENCHES),$(SWEEP_BUILD)/$(crossing)/$(bench).log))
+
+crossings: $(CROSSING_LOGS)
+	@grep -h "^row" $(CROSSING_LOGS)
+
+# Each run has its own signoff folder (crossings-CROSSING.sim.BENCH), so the
+# runs can go in parallel with make -j.
+$(SWEEP_BUILD)/%.log: sweep_force | logic
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim $(SWEEP_CONFIG) $(*F) $(crossing_$(*D)) --samples 0 -D run=$(*D) \
+	    > $@ 2>&1 || { tail -n 20 $@; exit 1; }
+
+sweep_force:
+
+# ----------------------------------------------------------------------------
+# Recalibration after a reset pulse, at typical
+# ----------------------------------------------------------------------------
+RECALIBRATION_LOG     := build/signoff/crossings-recalibration.sim.recalibration/spec/recalibration/tt/run.log
+RECALIBRATION_FIGURES := offset_before_mv|offset_first_mv|offset_second_mv|code_first|code_second|code_held|done_first_ns|done_clear_ns|done_second_ns|cal_low_ns|stored_shift_mv
+
+recalibration: logic
+	@mkdir -p $(SWEEP_BUILD)/recalibration
+	$(SIGNOFF) sim $(SWEEP_CONFIG) recalibration --corner tt --samples 0 -D run=recalibration \
+	    > $(SWEEP_BUILD)/recalibration/tt.log 2>&1 || { tail -n 20 $(SWEEP_BUILD)/recalibration/tt.log; exit 1; }
+	@grep -E "^($(RECALIBRATION_FIGURES)) +=" $(RECALIBRATION_LOG) | awk '{ print $$1 " = " $$3 }'
+	@grep -h "^row" $(SWEEP_BUILD)/recalibration/tt.log
