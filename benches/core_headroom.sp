@@ -9,14 +9,7 @@ fogfree-downmixer HBT headroom of the drawn core
 .include ../cells/coils.spice
 .include ../cells/mixer_core.spice
 
-* supply and reference
-vcc    vcc    0 {vdd}
-iref   vcc    iref 100u
-rref   vcc    iref 1meg
-
-xbias iref vbp lo_cm nbias helper helper vcc 0 bias_mirror
-xcoil rf_p rf_n in_p in_n emit_p emit_n 0 coils
-xcore in_p in_n emit_p emit_n lo_p lo_n lo_cm c_p c_n if_p if_n vbp nbias vcc 0 mixer_core
+.include core_fixture.spice
 
 * RF, -10 dBm available from 100 ohm
 .param arf={sqrt(8*100*1e-4)/2}
@@ -31,10 +24,6 @@ vlo_p slo_p 0 sin(0 {alo} 59g)
 vlo_n slo_n 0 sin(0 {-alo} 59g)
 rlo_p slo_p lo_p 50
 rlo_n slo_n lo_n 50
-
-* IF load
-rif if_p if_n 2k
-cif if_p if_n 1p
 
 * collector-emitter voltages
 bvce_pair pair_vce 0 v=max(max(v(xcore.tail_p,xcore.xgm.e_p1),v(xcore.tail_p,xcore.xgm.e_p2)),

@@ -344,9 +344,9 @@ Lb 225 pH and Le 55 pH, where the peak was 1.550 V).
 
 Doubling the collector capacitor to 2 pF (cmim 36.5 um by 36.5 um) holds the
 collector and gives the figures below in the same copy of the bench, with a
-copy of load_follower. The change is not in cells/load_follower.spice yet,
-and the row stands as missed. The pair then sets the peak at this crossing
-with 51 mV of margin, and no mismatch draws were run there.
+copy of load_follower. The pair then sets the peak at this crossing with
+51 mV of margin, and no mismatch draws were run there. The change was not
+made, because the extracted core meets the row at this crossing (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -379,11 +379,60 @@ resistance. On the schematic core at this crossing the slow cmim and the
 fast npn13G2 then pull the resonance out of the band. With Lb 225 pH and
 Le 50 pH the same crossing gives -10.23 dB (hand run of a copy of the match
 bench), and the earlier coils (225 and 55 pH) gave -9.98, -14.41 and
--11.17 dB at the three crossings. The row stands as missed on the schematic
-until the extracted core is simulated at the crossings. The stretch row
+-11.17 dB at the three crossings. The extracted core, which the coils were
+tuned for, meets the row at this crossing (section 4). The stretch row
 (-12 dB) is missed at all three crossings and gates nothing.
 
-4. Notes
+4. Extracted core
+-----------------
+
+The sign-off simulates the drawn core's extracted netlist, and the crossings
+were run again on it for the rows that the schematic missed or nearly
+missed. The two crossing corners are kept in signoff/mixer_core.toml, so
+CI holds the core's gain, match and headroom there. The figures below come
+from ``signoff sim signoff/mixer_core.toml BENCH --corner CORNER --samples 0``
+(core_gain, core_match, core_headroom: the extracted core with its coils and
+the bias mirror's schematic) and, for isolation and the whole-circuit match,
+from the same command on a copy of signoff/downmixer.toml with both
+crossing corners added. The whole-circuit match gave the same figure as
+core_match to 0.01 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 18 18 18
+
+   * - Figure (extracted core)
+     - Limit
+     - ss, 2.25 V, -40 C, fast passives
+     - ff, 2.75 V, 85 C, slow passives
+     - Result
+   * - conversion gain (core_gain)
+     - at least 6 dB
+     - 6.33 dB
+     - 12.29 dB
+     - met
+   * - worst S11, 57 to 64 GHz (match)
+     - at most -8 dB
+     - -9.66 dB
+     - -8.09 dB
+     - met
+   * - peak VCE at 2.75 V and 85 C (core_headroom)
+     - at most 1.5 V
+     - not run apart
+     - 1.407 V (pair), followers 1.387 V
+     - met
+   * - LO-to-RF isolation (isolation)
+     - at least 38 dB
+     - 112.4 dB
+     - 112.7 dB
+     - met
+
+The cold crossing's gain was 5.1 dB on the first extracted core, and the
+changes that raised it are failure 22 of the design failures. Since the
+crossing configuration includes the sign-off configuration, ``make
+crossings`` now runs on the extracted core as well.
+
+5. Notes
 --------
 
 The collector node of the bias mirror's reference sits two VBE above

@@ -32,8 +32,8 @@ from the schematic and name their run, where "signoff sim BENCH" stands for
        offset is 0.1 V above the plan's (failure 3).
      - Headroom bench (vce_limit at 2.75 V and 85 C on every process): 1.344,
        1.390 and 1.423 V peak at slow_cold, tt and fast_hot. conversion_gain
-       at slow_cold, 9.36 dB. The crossing at ff, 2.25 V, 85 C is not run
-       yet and stands in the pending list.
+       at slow_cold, 9.36 dB. The crossing at ff, 2.25 V, 85 C gave
+       11.64 dB and 1.412 V peak (make crossings, schematic).
    * - R2
      - Per-instance npn13G2 mismatch gives the comparator's preamplifier
        3.7 mV sigma, enough to break the 6 mV residual.
@@ -152,8 +152,10 @@ their state.
      - minor
      - rst_n must stay low until vcc, iref and LO have been stable (port
        table of the README).
-     - The recalibration run with the shortest reset pulse is not built yet
-       (pending).
+     - make recalibration: a 10 ns reset pulse after done, released with
+       vcc, iref and LO settled, gave done again at 107.6 ns, the same code
+       31 and 0.68 mV offset (schematic). The port table states the 10 ns
+       minimum.
    * - S5
      - A cubic fitted up to 1 dB compression can report IIP3 8 dB high when
        higher orders act.
@@ -161,3 +163,78 @@ their state.
      - The fit is to use only the range where a1 and a3 hold as its upper end
        is halved, and to fail otherwise.
      - The model and its fit are not built yet (pending).
+
+3. Review of the layout work
+----------------------------
+
+A review of the work for the drawn core gave the first two cases below.
+The others were found while the core was drawn and the crossings were run,
+and are kept with the same columns. Figures name their run, and "extracted"
+means the core's extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - T1
+     - The kit's fixed npn13G2 cell is Nx=1 only, and two parallel Nx=1
+       cells extract as m=2 at Nx=1, so the pair and the followers (Nx=2)
+       could not match LVS.
+     - blocker
+     - The Nx=2 devices come from KLayout's npn13G2 PCell, the quad's Nx=1
+       devices from the fixed cell.
+     - LVS of mixer_core in signoff/mixer_core.toml (match).
+   * - T5
+     - DC on the LO port does not reach the quad through its coupling
+       capacitors, so every phase of a noise estimate would see the balanced
+       quad.
+     - major
+     - The noise bench sets each of 16 phases with DC currents into the
+       quad's base nets, scaled by the base resistance that it measures at
+       the peak phase, and prints the base voltage of each phase.
+     - Project row noise_lo_phases: 0.05 to 0.07 % worst phase error at the
+       three corners (noise bench).
+   * - L1
+     - The extracted core lost 2.5 dB of gain, and 5.1 dB at ss, 2.25 V,
+       -40 C with fast passives is below 6 dB (failure 22).
+     - blocker
+     - DC blocks with the base on the top plate, base buses on Metal5 and
+       6.5 um apart, coils retuned to 175 and 50 pH.
+     - Row core_conversion_gain at five corners including both crossings
+       (signoff/mixer_core.toml): 6.33 dB at the cold crossing.
+   * - L2
+     - On the schematic the followers reach 1.547 V at ff, 2.75 V, 85 C with
+       slow passives (failure 26).
+     - major
+     - None on the extracted core, which peaks at 1.407 V there.
+     - Row core_vce_limit at 2.75 V and 85 C on all five corners.
+   * - L3
+     - After the coil retune the match at ff, 2.75 V, 85 C with slow
+       passives has 0.09 dB of margin (failure 27).
+     - minor
+     - None yet. A shunt MIM at the RF port is the next step.
+     - Row core_input_reflection at all five corners.
+   * - L4
+     - LO headers on fixed tracks loaded lo_p and lo_n unequally, and the
+       common-mode LO at the RF port fell to 68.9 dB (failure 21).
+     - major
+     - The headers swap tracks at the RF axis.
+     - Isolation bench on the extracted core (common-mode figure).
+   * - L5
+     - The sinks' 60 extracted fingers raised the CPU time of every
+       whole-circuit run by half (failure 24).
+     - major
+     - Sinks drawn with six fingers.
+     - CPU time of the sign-off (R6).
+   * - L6
+     - Probes of inner core nets under the analog top read a floating node
+       at 0 V on the extracted core (failure 25).
+     - major
+     - Extracted names in the decks, and a probe that finds no net fails
+       its row.
+     - Headroom bench (follower_collector_min_v) and noise_lo_phases.

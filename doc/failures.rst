@@ -151,3 +151,144 @@ were left out when the deck was typed, and it still printed 9.27 dB at tt
 (signoff sim noise). The full run noted that the deck never used {vdd}. The
 supplies were added, and the estimate is now 7.6 to 8.8 dB over the corners.
 The first figure was never used.
+
+15. Port labels lost in the first extraction
+--------------------------------------------
+
+The first trial extraction of the drawn core found none of its ports
+(signoff extract signoff/mixer_core.toml). Each label sat alone on a shape
+of a device subcell, which the extraction refuses for a port of the top
+cell. Every label, ports and inner nets alike, now sits on a small pad
+painted in the top cell. Inner nets take flat names (xgm_e_p1), because
+Magic writes no GDS label that holds a slash.
+
+16. Stale cell loaded in place of the drawn one
+-----------------------------------------------
+
+A rebuilt core extracted with the device count of an earlier trial. Magic
+had loaded a .mag file left in the build folder instead of the cell that
+the script drew. The layout target now deletes every .mag file there before
+Magic starts.
+
+17. Sink gate contacts (M1.c1, Cnt.d)
+-------------------------------------
+
+The first DRC of the core (signoff run signoff/mixer_core.toml --only drc)
+flagged the gate contacts of the IF sinks. Magic's 0.5 um poly contact left
+too little poly and Metal1 around the cut. The script paints the margins
+around each contact.
+
+18. TopVia1 enclosure (TV1.d)
+-----------------------------
+
+The same run gave 46 TV1.d errors. Magic places TopVia1 cuts only 0.1 um
+inside the painted via area, so the TopMetal1 enclosure of 0.42 um was
+missed. A 1.8 um TopMetal1 pad is painted at every TopVia1.
+
+19. Wide TopMetal2 straps (TM2.bR)
+----------------------------------
+
+The 4 um vcc strap and the 5.2 um vss strap ran side by side over 98 um
+only 3.4 um apart, under the 5 um that the rule asks beside a wide line.
+The kit's deck and the project's own rule script (make rules) both flagged
+it. Both straps are now 2.4 um wide and 7 um apart.
+
+20. TopMetal1 notch (TM1.b) and the smallest MIM (TM1.a)
+--------------------------------------------------------
+
+The second DRC found a notch 1.28 um from the filter capacitor's top plate,
+where a connecting box sat 0.05 um off its via pad. Boxes are now aligned to
+their pads. The kit's 1.6 um cmim PCell draws a 1.26 um top plate, which
+breaks the kit's own TM1.a, and Magic's generator refuses any MIM under
+2 um. A 1.8 um TopMetal1 plate is drawn over the neutralisation capacitors,
+which the deck and LVS accept.
+
+21. Common-mode LO at the RF port on the extracted core
+-------------------------------------------------------
+
+The first isolation run on the extracted core gave 112 dB differential but
+only 68.9 dB for the common mode (signoff sim isolation, tt, extracted).
+The two LO headers above the quad ran on fixed tracks, so lo_p and lo_n
+loaded differently, about 1 fF apart to vss. The headers now swap tracks at
+the RF axis, which gave 102.3 dB.
+
+22. Conversion gain of the extracted core at the cold crossing
+--------------------------------------------------------------
+
+On the first extracted core the conversion gain fell by about 2.5 dB from
+the schematic, to 8.5 dB at tt and 5.1 dB at ss, 2.25 V, -40 C with fast
+passives, below the specification's 6 dB (signoff sim
+signoff/mixer_core.toml core_gain, with that crossing added). Each RF base
+net carried about 18 fF against the 6 fF estimated. Half of it was the DC
+block's bottom plate, because the base sat on the Metal5 plate, and half the
+53 um Metal2 base buses, which ran 1.5 um apart, so their mutual capacitance
+counted twice for the differential signal. Three changes were made. The DC
+blocks take the base on their top plate. The base buses run on Metal5,
+6.5 um apart, and the tail buses 3.8 um apart. The coils were retuned for
+the extracted input, from Lb 225 pH and Le 55 pH to 175 and 50 pH. Each base
+net then carries 13 fF, and the gain is 9.8, 8.5 and 10.5 dB at tt,
+slow_cold and fast_hot and 6.33 dB at the cold crossing. The crossing is
+kept as a corner of the core's configuration with its gain row. Lowering
+Le further raises the gain but loses the match, whose real part the base
+wiring has lowered to about 50 ohm differential. The next step, should
+more margin be wanted, is a shunt MIM of about 45 fF a side at the RF port
+with Lb 240 pH and Le 30 pH, which gave 7.5 dB and -11.4 dB S11 at every
+corner in a trial with an ideal capacitor.
+
+23. Wider base-bus spacing on Metal5
+------------------------------------
+
+The base buses first moved to Metal5 at 3.5 um apart, and their mutual
+capacitance rose from 1.17 to 1.42 fF, because Metal5 has the larger
+sidewall capacitance in the extraction. At 6.5 um apart it is 0.96 fF. A
+trial that moved the neutralisation risers outward added 0.5 to 0.65 fF
+from each base to the other side's input and was reverted.
+
+24. Sink fingers in the extracted netlist
+-----------------------------------------
+
+The first drawn IF sinks (ng=30, 10 um fingers) extracted as 30 transistors
+each, and a whole-circuit gain run on the extracted core took 114 s of CPU
+against 70 s with them merged. The system bench took 951 s at tt. The sinks
+are now drawn with six 50 um fingers (ng=6), which gave 75 s for the gain
+run at 9.71 dB against 9.74 dB. The junction areas of the schematic's sink
+line were recomputed from the kit's geometry at the same time, and equal
+the extracted ones.
+
+25. Inner-net probes under the analog top
+-----------------------------------------
+
+With the extracted core, the headroom bench printed -0.99 V for the
+followers (signoff sim, headroom, fast_hot with slow passives). Probes of
+the core's inner nets under the analog top, such as
+v(xdut.xcore.xld.col_p), keep their schematic names in the deck, while the
+extracted netlist names the net xld_col_p, and ngspice took the unknown
+name as a new floating node at 0 V. The headroom and noise benches now use
+the extracted names. The headroom bench counts its figure only when both
+follower collectors are above 1 V, and the noise bench counts a phase as
+failed when the base resistance that its currents see is far from 50 ohm,
+so a probe that finds no net fails its row instead of passing.
+
+26. Follower headroom on slow passives, schematic
+-------------------------------------------------
+
+The crossing headroom run at ff, 2.75 V, 85 C with slow passives gave
+1.547 V on the followers on the schematic (make crossings). At -10 dBm RF
+the IF swings from 0.93 to 1.48 V at if_p, and the follower collector
+follows it in phase, because 1 pF across 170 ohm has its corner at 0.94 GHz.
+A 2 pF collector capacitor gave 1.449 V in a trial. On the extracted core,
+whose gain at that crossing is 1.4 dB lower, the peak is 1.407 V on the
+pair and 1.387 V on the followers (signoff sim signoff/mixer_core.toml
+core_headroom), so no change was made. The crossing is kept as a corner of
+the core's configuration with the row core_vce_limit.
+
+27. Input match on slow passives after the coil retune
+------------------------------------------------------
+
+With the coils retuned for the extracted core, the schematic's match at
+ff, 2.75 V, 85 C with slow passives is -7.21 dB (make crossings). On the
+extracted core, which the coils were tuned for, it is -8.09 dB, 0.09 dB
+inside the specification's -8 dB (core_match and the whole-circuit match
+bench agree). The crossing is kept as a corner of the core's configuration
+with the row core_input_reflection. The shunt MIM of failure 22 would give
+about 3 dB more.

@@ -72,7 +72,7 @@ comparator's offset storage.
 |---|---|---|
 | rf_p, rf_n | in | RF, 57 to 64 GHz from 100 ohm differential, through the off-core coils |
 | lo_p, lo_n | in | LO, 59 GHz, 0 dBm available from 100 ohm, AC coupled |
-| if_p, if_n | out | IF up to 1 GHz, DC coupled, into 2 kohm and 1 pF across the pair |
+| if_p, if_n | out | IF up to 1 GHz, DC coupled, into 2 kohm and 1 pF across the pair, common mode IFCM |
 | iref | in | 100 uA reference current, sunk by the block |
 | trim0 to trim5, done | in | DAC code and the half-step, vlogic levels |
 | strobe, rst_n | in | latch clock, and offset storage while rst_n is low (driven by cal_rst_n) |
@@ -81,7 +81,16 @@ comparator's offset storage.
 
 rst_n must be held low until vcc, iref and the LO have been stable for at
 least 100 ns, because the search trims the offset that it sees at release and
-holds it. Without LO the offset is several times larger than with it.
+holds it. Without LO the offset is several times larger than with it. To
+calibrate again with everything settled, rst_n must be low for at least
+10 ns (two clk periods). The synchronised reset then stays low for at least
+15 ns, in which the comparator's stored offset settles to within 0.13 mV
+from an 11 mV imbalance (make recalibration).
+
+Conversion gain is a voltage gain: the differential IF amplitude at 1 GHz
+into 2 kohm and 1 pF over the differential RF port voltage of a matched
+100 ohm source, which is half its EMF, with RF at 60 GHz and LO at 59 GHz.
+A poor match therefore shows as lost gain.
 
 ## 3 Calibration
 
@@ -96,17 +105,23 @@ the residual, and stops strobe. The code holds until the next reset.
 
 ## 4 Use
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice 45,
-Verilator, the ihp-sg13g2 kit under PDK_ROOT and signoff on the PATH).
+The set-up of a fresh machine of this kind (ngspice 45, Verilator, Magic,
+KLayout with its Python module, the ihp-sg13g2 kit under PDK_ROOT and
+signoff on the PATH) takes the commands below. pytest is installed into
+the Python that holds the klayout module (PYTHON_EXE) by .ci/run.
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic for d_cosim, then runs the whole circuit at typical and prints the offset before and after calibration, the final code, done's time and the conversion gain |
-| `make test` | everything that CI runs: the logic build, the check of the generated DAC netlist, the pending list and `signoff run` on each configuration in signoff/ |
+| `make` | builds the core's GDS and the logic for d_cosim, then runs the whole circuit at typical and prints the offset before and after calibration, the final code, done's time and the conversion gain |
+| `make layout`, `make layout-png` | the core's GDS under build/layout, and its picture doc/mixer_core.png |
+| `make rules`, `make rules-test` | the project's own measurement of LU.b and the wide-metal spacing rules on the core's GDS, and its tests |
+| `make crossings`, `make recalibration` | the benches at the corner crossings, and the recalibration run, outside CI (doc/crossings.rst) |
+| `make test` | everything that CI runs: the logic and layout builds, the check of the generated DAC netlist, the pending list, the rule script and its tests, and `signoff run` on each configuration in signoff/ |
 
 The project needs `signoff`, the sign-off command of this machine. It runs
 the benches of signoff/downmixer.toml at the corners and mismatch draws of
-the locked limits, and its last line is the verdict. Only SIGNOFF PASS is
+the locked limits, and those of signoff/mixer_core.toml, which also judges
+the core's DRC and LVS. Its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, the list of rows not met and parts not built yet, which CI
 prints.
@@ -116,8 +131,10 @@ prints.
 | path | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, the level cells mixer_core and downmixer, and the off-core coils |
+| layout/ | the core drawn in Magic Tcl, its kit PCells, its picture, and the own rule script |
 | rtl/ | the search in SystemVerilog and its d_cosim wrapper |
-| benches/ | plain ngspice benches, one a figure, and the logic's d_cosim subcircuit |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/faults/ | planted faults, each a patch that a check must catch |
-| doc/ | the design review and the design failures |
+| benches/ | plain ngspice benches, one a figure, their shared fixtures, and the logic's d_cosim subcircuit |
+| signoff/ | the configurations of the mixer and of the drawn core, the locked limits and the pending list |
+| sweeps/ | the configuration of the crossings and the recalibration run, which CI does not run |
+| tests/ | the rule script's tests, and planted faults, each a patch that a check must catch |
+| doc/ | the design review, the design failures, the crossing runs and the layout picture |
