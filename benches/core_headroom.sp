@@ -6,10 +6,19 @@ fogfree-downmixer HBT headroom of the drawn core
 .include ../cells/switching_quad.spice
 .include ../cells/load_follower.spice
 .include ../cells/bias_mirror.spice
+.include ../cells/trim_dac.spice
 .include ../cells/coils.spice
 .include ../cells/mixer_core.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .include core_fixture.spice
+
+* DAC at mid-scale with done, which adds its share of current to the loads
+* and so lowers the quad's collector-emitter voltage
+vlog   vlogic 0 {vlogic}
+xhi    logic_hi vlogic 0 sg13g2_tiehi
+xlo    logic_lo vlogic 0 sg13g2_tielo
+xdac   logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi logic_hi c_p c_n nbias vcc vlogic 0 trim_dac
 
 * RF, -10 dBm available from 100 ohm
 .param arf={sqrt(8*100*1e-4)/2}

@@ -392,7 +392,7 @@ missed. The two crossing corners are kept in signoff/mixer_core.toml, so
 CI holds the core's gain, match and headroom there. The figures below come
 from ``signoff sim signoff/mixer_core.toml BENCH --corner CORNER --samples 0``
 (core_gain, core_match, core_headroom: the extracted core with its coils and
-the bias mirror's schematic) and, for isolation and the whole-circuit match,
+the bias mirror's schematic, and in core_headroom the DAC at mid-scale) and, for isolation and the whole-circuit match,
 from the same command on a copy of signoff/downmixer.toml with both
 crossing corners added. The whole-circuit match gave the same figure as
 core_match to 0.01 dB.
@@ -408,18 +408,18 @@ core_match to 0.01 dB.
      - Result
    * - conversion gain (core_gain)
      - at least 6 dB
-     - 6.33 dB
-     - 12.29 dB
+     - 6.30 dB
+     - 12.27 dB
      - met
    * - worst S11, 57 to 64 GHz (match)
      - at most -8 dB
      - -9.66 dB
      - -8.09 dB
      - met
-   * - peak VCE at 2.75 V and 85 C (core_headroom)
+   * - peak VCE at 2.75 V and 85 C (core_headroom, DAC at mid-scale)
      - at most 1.5 V
-     - not run apart
-     - 1.407 V (pair), followers 1.387 V
+     - 1.459 V (quad)
+     - 1.461 V (followers)
      - met
    * - LO-to-RF isolation (isolation)
      - at least 38 dB

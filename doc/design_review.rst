@@ -76,9 +76,14 @@ from the schematic and name their run, where "signoff sim BENCH" stands for
        measures and runs at a relative tolerance of 1e-3. Benches hold only
        what their figure needs.
      - One system run at tt took 550 s of CPU alone and 580 to 620 s with
-       eight at once (the CI run), over twice the 240 s planned. The whole CI
-       run took 21 minutes on eight cores. The DAC's 81 and the comparator's
-       45 MOS devices cost most of each time point.
+       eight at once, over twice the 240 s planned. The DAC's 81 and the
+       comparator's 45 MOS devices cost most of each time point. A 0.8 ps
+       step moved the offset by 0.2 uV and the gain by 0.025 dB but took
+       11 % more CPU, because the error control sets the step, so 0.4 ps was
+       kept. With the extracted core the whole sign-off took 183
+       CPU-minutes for signoff/downmixer.toml (26 minutes on eight cores)
+       and 4 for signoff/mixer_core.toml, 187 in all, under the 200
+       CPU-minutes that a two-core machine can carry within CI's limit.
    * - R7
      - A halved pair current still passes IIP3, so the planned model fault
        would not be caught.
@@ -206,12 +211,12 @@ means the core's extracted netlist.
      - DC blocks with the base on the top plate, base buses on Metal5 and
        6.5 um apart, coils retuned to 175 and 50 pH.
      - Row core_conversion_gain at five corners including both crossings
-       (signoff/mixer_core.toml): 6.33 dB at the cold crossing.
+       (signoff/mixer_core.toml): 6.30 dB at the cold crossing.
    * - L2
      - On the schematic the followers reach 1.547 V at ff, 2.75 V, 85 C with
        slow passives (failure 26).
      - major
-     - None on the extracted core, which peaks at 1.407 V there.
+     - None on the extracted core, which peaks at 1.461 V there.
      - Row core_vce_limit at 2.75 V and 85 C on all five corners.
    * - L3
      - After the coil retune the match at ff, 2.75 V, 85 C with slow

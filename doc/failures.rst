@@ -227,7 +227,7 @@ blocks take the base on their top plate. The base buses run on Metal5,
 6.5 um apart, and the tail buses 3.8 um apart. The coils were retuned for
 the extracted input, from Lb 225 pH and Le 55 pH to 175 and 50 pH. Each base
 net then carries 13 fF, and the gain is 9.8, 8.5 and 10.5 dB at tt,
-slow_cold and fast_hot and 6.33 dB at the cold crossing. The crossing is
+slow_cold and fast_hot and 6.30 dB at the cold crossing. The crossing is
 kept as a corner of the core's configuration with its gain row. Lowering
 Le further raises the gain but loses the match, whose real part the base
 wiring has lowered to about 50 ohm differential. The next step, should
@@ -277,10 +277,16 @@ The crossing headroom run at ff, 2.75 V, 85 C with slow passives gave
 the IF swings from 0.93 to 1.48 V at if_p, and the follower collector
 follows it in phase, because 1 pF across 170 ohm has its corner at 0.94 GHz.
 A 2 pF collector capacitor gave 1.449 V in a trial. On the extracted core,
-whose gain at that crossing is 1.4 dB lower, the peak is 1.407 V on the
-pair and 1.387 V on the followers (signoff sim signoff/mixer_core.toml
-core_headroom), so no change was made. The crossing is kept as a corner of
+whose gain at that crossing is 1.4 dB lower, the peak is 1.461 V on the
+followers (signoff run signoff/mixer_core.toml, core_headroom with the DAC
+at mid-scale), so no change was made. The crossing is kept as a corner of
 the core's configuration with the row core_vce_limit.
+
+A first core_headroom bench without the DAC read 1.511 V on the quad at
+ss, 2.75 V, 85 C with fast passives, against 1.459 V for the whole circuit
+at the same crossing. The DAC's mid-scale current into the loads lowers the
+quad's collectors by about 50 mV, so the bench now holds the DAC at
+mid-scale as the core's real load and gives 1.459 V there too.
 
 27. Input match on slow passives after the coil retune
 ------------------------------------------------------

@@ -21,45 +21,69 @@ removes at start-up under a successive-approximation search.
 
 ## 1 Results
 
-The table gives the figures of the whole circuit on its transistors at the
-corners tt (2.5 V, 27 C), slow_cold (ss, 2.25 V, -40 C, slow passives) and
-fast_hot (ff, 2.75 V, 85 C, fast passives). No layout is drawn yet, so every
-figure is from the schematic, with estimated wire loads. After a run, the
-figures are in build/signoff/downmixer/spec/table.md.
+The table gives the figures of the whole circuit at the corners tt (2.5 V,
+27 C), slow_cold (ss, 2.25 V, -40 C, slow passives) and fast_hot (ff,
+2.75 V, 85 C, fast passives). The core (gm_pair, switching_quad and
+load_follower) is simulated from its extracted layout, with capacitance
+only. The bias mirror, the DAC, the comparator, the coils and the logic's
+drivers are simulated from their schematics, so signoff labels the rows
+"on the schematic". The figures come from one `signoff run
+signoff/downmixer.toml`, the same run that CI makes, and the draws are its
+fixed-seed mismatch samples. After a run they are in
+build/signoff/downmixer/spec/table.md.
 
-The figures come from one `signoff run signoff/downmixer.toml`, the CI run,
-and the draws are its fixed-seed mismatch samples. LO-to-RF isolation is the
-differential 59 GHz power delivered into the 100 ohm source. The common-mode
-part, which a balun or the LNA turns away, is reported apart.
+LO-to-RF isolation is the differential 59 GHz power delivered into the
+100 ohm source. The common-mode part, which a balun or the LNA turns away,
+is reported apart.
 
 | row | limit | worst | where | best |
 |---|---|---|---|---|
-| conversion gain, whole circuit after calibration, three draws (system bench) | at least 6 dB | 9.38 dB | slow_cold | 11.68 dB at fast_hot |
-| conversion gain (gain bench) | at least 6 dB | 9.36 dB | slow_cold | 11.46 dB at fast_hot |
-| residual IF offset after calibration, three draws (system bench) | at most 6 mV | 2.36 mV | fast_hot | 0.48 mV |
-| IF offset before calibration, reported (system bench) | none | 5.79 mV | tt | 2.02 mV |
-| LO-to-RF isolation, differential (isolation bench) | at least 38 dB | 112.8 dB | fast_hot | 114.8 dB |
-| the same, 30 draws at tt | at least 38 dB | 54.4 dB | draw 11 | 96.9 dB |
-| common-mode LO at the RF port, 30 draws at tt, reported | none | 45.1 dB | | |
-| input reflection, 57 to 64 GHz (match bench) | at most -8 dB, stretch -12 dB | -15.5 dB | fast_hot | -18.5 dB at tt |
-| ripple rejection, 100 MHz (ripple bench) | at least 35 dB | 67.0 dB | slow_cold | 67.9 dB |
-| the same, 20 draws at tt | at least 35 dB | 45.3 dB | draw 9 | 63.6 dB |
-| peak HBT collector-emitter voltage at 2.75 V and 85 C (headroom bench) | at most 1.5 V | 1.423 V | fast_hot, quad | 1.344 V at slow_cold |
-| the same, ten draws at fast_hot (project row) | at most 1.5 V | 1.456 V | draw 8 | 1.421 V |
-| supply power at tt (gain bench) | at most 45 mW | 33.96 mW | tt | |
-| bias loop phase margin (bias_loop bench) | at least 45 deg | 57.9 deg | fast_hot | 66.0 deg |
-| DSB noise figure, estimate from .noise (noise bench, method in its deck) | stretch, at most 14 dB | 8.77 dB | slow_cold | 7.65 dB at fast_hot |
-| trim range at the IF port, -40 and 85 C (dac bench, project row) | at least 60 mV | 64.6 mV | fast_hot, -40 C | 117.0 mV |
-| smallest trim step (dac bench, project row) | above 0 mV | 2.07 mV | fast_hot, -40 C | largest step 3.97 mV at slow_cold, 85 C |
-| DAC source headroom above vdsat (dac bench, project row) | above 0 mV | 259 mV | slow_cold, 85 C | 995 mV |
+| conversion gain, whole circuit after calibration, three draws (system bench) | at least 6 dB | 8.19 dB | slow_cold | 10.51 dB at fast_hot |
+| conversion gain (gain bench) | at least 6 dB | 8.43 dB | slow_cold | 10.44 dB at fast_hot |
+| residual IF offset after calibration, three draws (system bench) | at most 6 mV | 1.01 mV | fast_hot | 0.01 mV |
+| IF offset before calibration, reported (system bench) | none | 14.6 mV | | 10.2 mV |
+| LO-to-RF isolation, differential (isolation bench) | at least 38 dB | 111.6 dB | tt | 112.0 dB |
+| the same, 30 draws at tt | at least 38 dB | 54.3 dB | draw 27 | 88.1 dB |
+| common-mode LO at the RF port, 30 draws at tt, reported | none | 39.9 dB | | |
+| input reflection, 57 to 64 GHz (match bench) | at most -8 dB, stretch -12 dB | -8.68 dB | slow_cold | -9.23 dB at fast_hot |
+| ripple rejection, 100 MHz (ripple bench) | at least 35 dB | 66.8 dB | tt | 68.1 dB |
+| the same, 20 draws at tt | at least 35 dB | 36.9 dB | draw 17 | 57.8 dB |
+| peak HBT collector-emitter voltage at 2.75 V and 85 C (headroom bench) | at most 1.5 V | 1.419 V | fast_hot | 1.302 V at slow_cold |
+| the same, ten draws at fast_hot (project row) | at most 1.5 V | 1.424 V | draw 7 | 1.393 V |
+| supply power at tt (gain bench) | at most 45 mW | 33.48 mW | tt | |
+| bias loop phase margin (bias_loop bench) | at least 45 deg | 58.1 deg | fast_hot | 66.1 deg |
+| DSB noise figure, estimate from .noise (noise bench, method in its deck) | stretch, at most 14 dB | 11.84 dB | slow_cold | 11.25 dB at fast_hot |
+| trim range at the IF port, -40 and 85 C (dac bench, project row) | at least 60 mV | 64.3 mV | fast_hot, -40 C | 116.7 mV |
+| smallest trim step (dac bench, project row) | above 0 mV | 2.06 mV | fast_hot, -40 C | |
+| DAC source headroom above vdsat (dac bench, project row) | above 0 mV | 258 mV | slow_cold, 85 C | 992 mV |
+| LO phases of the noise estimate (noise bench, project row) | at most 2 % error | 0.07 % | tt | |
+
+The drawn core has a configuration of its own, signoff/mixer_core.toml,
+which judges its DRC and LVS and holds the core with its coils and the
+bias mirror at the three corners and at two crossings of process and
+passives (doc/crossings.rst). Its figures below come from one `signoff run
+signoff/mixer_core.toml`, on the extracted core.
+
+| row | limit | worst | where | best |
+|---|---|---|---|---|
+| DRC (kit deck), LVS | no error, match | met | | |
+| conversion gain (core_gain bench) | at least 6 dB | 6.30 dB | ss, 2.25 V, -40 C, fast passives | 12.27 dB on ff, slow passives |
+| input reflection, 57 to 64 GHz (core_match bench) | at most -8 dB | -8.09 dB | ff, 2.75 V, 85 C, slow passives | |
+| peak HBT collector-emitter voltage at 2.75 V and 85 C (core_headroom bench) | at most 1.5 V | 1.461 V | ff, slow passives | |
+| core area, reported | none | 19785 um2 | 100.0 by 197.7 um | |
 
 IIP3, the model's gain agreement, the model's offset over 30 draws, the
-logic bench, the Icarus reset test, the flow's slack and routing, and the
-core area are not measured yet, because the model, the logic's own benches,
-the flow and the layout are not built. They stand in signoff/pending.
+logic bench, the Icarus reset test and the flow's slack and routing are not
+measured yet, because the model, the logic's own benches and the flow are
+not built. They stand in signoff/pending.
 
-A whole-circuit run (57 ns at a 0.4 ps step) takes 580 to 620 s of CPU when
-eight run at once, and the whole CI run took 21 minutes on eight cores.
+The whole `signoff run signoff/downmixer.toml` took 183 CPU-minutes, 26
+minutes on eight cores, and `signoff run signoff/mixer_core.toml` 4
+CPU-minutes, so the sign-off takes 187 CPU-minutes in all. The drawn core is shown below (make layout-png),
+with the RF axis up the middle, the pair at the bottom, the quad above it,
+and the loads, followers and sinks at the top.
+
+![mixer_core layout](doc/mixer_core.png)
 
 ## 2 Ports
 
@@ -72,7 +96,7 @@ comparator's offset storage.
 |---|---|---|
 | rf_p, rf_n | in | RF, 57 to 64 GHz from 100 ohm differential, through the off-core coils |
 | lo_p, lo_n | in | LO, 59 GHz, 0 dBm available from 100 ohm, AC coupled |
-| if_p, if_n | out | IF up to 1 GHz, DC coupled, into 2 kohm and 1 pF across the pair, common mode IFCM |
+| if_p, if_n | out | IF up to 1 GHz, DC coupled, into 2 kohm and 1 pF across the pair, common mode 0.93, 1.18 and 1.47 V at slow_cold, tt and fast_hot (gain bench) |
 | iref | in | 100 uA reference current, sunk by the block |
 | trim0 to trim5, done | in | DAC code and the half-step, vlogic levels |
 | strobe, rst_n | in | latch clock, and offset storage while rst_n is low (driven by cal_rst_n) |
