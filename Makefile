@@ -13,6 +13,8 @@ include logic.mk
 include layout.mk
 include rules.mk
 include sweeps.mk
+include model.mk
+include flow.mk
 
 # ----------------------------------------------------------------------------
 # Main run: the whole circuit calibrates, then converts, at typical
@@ -23,7 +25,7 @@ system: logic layout
 # ----------------------------------------------------------------------------
 # Everything that CI runs
 # ----------------------------------------------------------------------------
-test: logic layout generated pending rules-test rules signoff
+test: logic layout generated pending rules-test model-test rules signoff
 
 generated:
 	python3 cells/trim_dac_gen.py | diff -q - cells/trim_dac.spice

@@ -21,3 +21,10 @@ $(LOGIC_OBJECT): $(LOGIC_SOURCES) logic.mk
 	    $(abspath $(LOGIC_SOURCES)) > vlnggen.log 2>&1
 	test -f $(LOGIC_BUILD)/.so || { cat $(LOGIC_BUILD)/vlnggen.log; exit 1; }
 	mv $(LOGIC_BUILD)/.so $@
+
+# ----------------------------------------------------------------------------
+# Search testbench and Icarus reset test
+# ----------------------------------------------------------------------------
+.PHONY: logic-bench
+logic-bench:
+	sh benches/logic.sh

@@ -38,15 +38,17 @@ brf_ni rf_ni 0 v=v(rf_n)*cos(6.283185307e9*59*time)
 brf_nq rf_nq 0 v=v(rf_n)*sin(6.283185307e9*59*time)
 
 .option method=gear
-.tran 0.4p 3n 0 0.4p
+* One nanosecond of settling is enough. Draw 27 at tt, the worst of 30, read
+* 54.29 dB from 1 to 2 ns and 54.32 dB from 1 to 3 ns.
+.tran 0.4p 2n 0 0.4p
 .save v(rf_pi) v(rf_pq) v(rf_ni) v(rf_nq)
 
-.meas tran rf_pi_integ integ v(rf_pi) from=1n to=3n
-.meas tran rf_pq_integ integ v(rf_pq) from=1n to=3n
-.meas tran rf_ni_integ integ v(rf_ni) from=1n to=3n
-.meas tran rf_nq_integ integ v(rf_nq) from=1n to=3n
-.meas tran rf_diff_mw  param='((rf_pi_integ-rf_ni_integ)^2+(rf_pq_integ-rf_nq_integ)^2)/1e-18/200*1e3'
-.meas tran rf_common_mw param='((rf_pi_integ+rf_ni_integ)^2+(rf_pq_integ+rf_nq_integ)^2)/4/1e-18/50*1e3'
+.meas tran rf_pi_integ integ v(rf_pi) from=1n to=2n
+.meas tran rf_pq_integ integ v(rf_pq) from=1n to=2n
+.meas tran rf_ni_integ integ v(rf_ni) from=1n to=2n
+.meas tran rf_nq_integ integ v(rf_nq) from=1n to=2n
+.meas tran rf_diff_mw  param='((rf_pi_integ-rf_ni_integ)^2+(rf_pq_integ-rf_nq_integ)^2)/0.25e-18/200*1e3'
+.meas tran rf_common_mw param='((rf_pi_integ+rf_ni_integ)^2+(rf_pq_integ+rf_nq_integ)^2)/4/0.25e-18/50*1e3'
 .meas tran lo_rf_isolation_db    param='10*log10(1/rf_diff_mw)'
 .meas tran lo_rf_common_mode_db  param='10*log10(1/rf_common_mw)'
 .end

@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------
+# bench_runs.py  settings, ngspice and model runs of the benches
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+MODEL_SOURCES = ["model/downmixer_model.sv", "model/trim_dac_model.sv",
+                 "model/comparator_model.sv", "model/model_tb.sv",
+                 "rtl/sar_calibration.sv"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+def environment(bench):
+    settings = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value or not Path(value).is_file():
+            raise BenchError(f"{name} names no file ({value!r})")
+        settings[name] = Path(value).resolve()
+    work = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / bench)
+    settings["SIGNOFF_DIR"] = Path(work).resolve()
+    settings["SIGNOFF_DIR"].mkdir(parents=True, exist_ok=True)
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    settings["STDCELL"] = Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not settings["STDCELL"].is_file():
+        raise BenchError(f"no standard-cell netlist at {settings['STDCELL']}")
+    return settings
+
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
+def run_ngspice(work, name, text):
+    deck = work / f"{name}.sp"
+    deck.write_text(text)
+    log = work / f"{name}.log"
+    with open(log, "w") as output:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=work,
+                                stdout=output, stderr=subprocess.STDOUT).returncode
+    log_text = log.read_text(errors="replace")
+    if status != 0:
+        raise BenchError(f"ngspice stopped with {status} on {deck} (log {log})")
+    for line in log_text.splitlines():
+        if re.match(r"\s*error\b", line, re.IGNORECASE) or "no such vector" in line:
+            raise BenchError(f"ngspice error on {deck}: {line.strip()}")
+    return log_text
+
+
+def deck_head(settings, title):
+    return "\n".join([
+        f"fogfree-downmixer {title}",
+        f".include {settings['SIGNOFF_HEADER']}",
+        f".include {settings['SIGNOFF_NETLIST']}",
+        f".include {settings['STDCELL']}",
+    ]) + "\n"
+
+
+def read_columns(path, columns):
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != columns or data.shape[0] < 2:
+        raise BenchError(f"{path} holds {data.shape}, not {columns} columns")
+    return data
+
+
+# ----------------------------------------------------------------------------
+# Model in Icarus
+# ----------------------------------------------------------------------------
+
+def compile_model(work):
+    binary = work / "model.vvp"
+    sources = [str(ROOT / source) for source in MODEL_SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed:\n{result.stderr}")
+    return binary
+
+
+def run_model(work, binary, name, arguments):
+    result = subprocess.run(["vvp", "-n", str(binary)] + arguments,
+                            capture_output=True, text=True, cwd=work)
+    output = result.stdout + result.stderr
+    (work / f"{name}.log").write_text(output)
+    if result.returncode != 0 or "FATAL" in output:
+        raise BenchError(f"model run {name} failed:\n{output}")
+    return result.stdout
