@@ -48,3 +48,49 @@ recalibration: logic
 	    > $(SWEEP_BUILD)/recalibration/tt.log 2>&1 || { tail -n 20 $(SWEEP_BUILD)/recalibration/tt.log; exit 1; }
 	@grep -E "^($(RECALIBRATION_FIGURES)) +=" $(RECALIBRATION_LOG) | awk '{ print $$1 " = " $$3 }'
 	@grep -h "^row" $(SWEEP_BUILD)/recalibration/tt.log
+
+# ----------------------------------------------------------------------------
+# Datasheet: model and trim runs at tt, transistor curves, then the plots
+# ----------------------------------------------------------------------------
+# The plots need matplotlib, which is installed into a venv under build.
+DATASHEET_CONFIG := sweeps/datasheet.toml
+DATASHEET_CURVES := ds_if_response ds_two_tone ds_calibration ds_reflection
+DATASHEET_LOGS   := $(foreach curve,$(DATASHEET_CURVES),$(SWEEP_BUILD)/datasheet/$(curve).log)
+PLOT_ENV         := build/plot_env
+
+.PHONY: datasheet two-tone trim-compare
+
+datasheet: $(DATASHEET_LOGS) $(SWEEP_BUILD)/datasheet/model.log $(SWEEP_BUILD)/datasheet/trim.log \
+           layout-png $(PLOT_ENV)/done
+	$(PLOT_ENV)/bin/python sweeps/datasheet_plots.py
+
+$(SWEEP_BUILD)/datasheet/ds_%.log: sweep_force | logic
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) ds_$* --corner tt --samples 0 -D run=ds_$* \
+	    > $@ 2>&1 || { tail -n 20 $@; exit 1; }
+
+$(SWEEP_BUILD)/datasheet/model.log: sweep_force
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt > $@ 2>&1 || { tail -n 20 $@; exit 1; }
+
+$(SWEEP_BUILD)/datasheet/trim.log: sweep_force
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt > $@ 2>&1 || { tail -n 20 $@; exit 1; }
+
+$(PLOT_ENV)/done:
+	python3 -m venv --system-site-packages $(PLOT_ENV)
+	$(PLOT_ENV)/bin/pip install -q matplotlib
+	touch $@
+
+# transistor two-tone run at tt, beside the model's IIP3
+two-tone: $(SWEEP_BUILD)/datasheet/ds_two_tone.log
+	@cat build/signoff/datasheet-ds_two_tone.sim.ds_two_tone/spec/ds_two_tone/tt/command.log
+
+# ----------------------------------------------------------------------------
+# Codes of the model's search against the whole circuit, same draws at tt
+# ----------------------------------------------------------------------------
+# Reads the system and trim runs of the last signoff run of the configuration.
+TRIM_COMPARE_RUN ?= build/signoff/downmixer
+
+trim-compare:
+	python3 sweeps/trim_compare.py $(TRIM_COMPARE_RUN)

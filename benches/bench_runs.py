@@ -48,17 +48,25 @@ def environment(bench):
 # ----------------------------------------------------------------------------
 
 def run_ngspice(work, name, text):
+    """Runs a deck in work and returns its standard output.
+
+    Standard error goes to a file of its own, because ngspice's notes there
+    are unbuffered and would split an echoed figure from its value.
+    """
     deck = work / f"{name}.sp"
     deck.write_text(text)
     log = work / f"{name}.log"
-    with open(log, "w") as output:
+    errors = work / f"{name}.err"
+    with open(log, "w") as output, open(errors, "w") as error_output:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=work,
-                                stdout=output, stderr=subprocess.STDOUT).returncode
+                                stdout=output, stderr=error_output).returncode
     log_text = log.read_text(errors="replace")
     if status != 0:
         raise BenchError(f"ngspice stopped with {status} on {deck} (log {log})")
-    for line in log_text.splitlines():
-        if re.match(r"\s*error\b", line, re.IGNORECASE) or "no such vector" in line:
+    for line in (log_text + errors.read_text(errors="replace")).splitlines():
+        if (re.match(r"\s*error\b", line, re.IGNORECASE)
+                or re.search(r"no such vector|cannot open|failed to load|simulation interrupted",
+                             line, re.IGNORECASE)):
             raise BenchError(f"ngspice error on {deck}: {line.strip()}")
     return log_text
 

@@ -42,8 +42,11 @@ from the schematic and name their run, where "signoff sim BENCH" stands for
        low, with the latch inputs clamped.
      - Comparator trip point over draws 1 to 3 at tt: 0.27 mV rms residual
        against 2.4 to 5.6 mV without storage (hand run of the comparator
-       alone). Whole circuit, three draws at each corner: offset after
-       calibration 0.48 to 2.36 mV (system bench).
+       alone). Over the 30 draws of the trim bench, with the LO off and a
+       0.25 mV staircase: -1.23 to 1.28 mV, 0.69 mV sigma, twice the
+       budget. Whole circuit, three draws at each corner: offset after
+       calibration 0.01 to 1.01 mV (system bench). Model, 30 draws: at most
+       2.42 mV (trim bench).
    * - R3
      - An npn preamplifier on the IF port has no tail at slow_cold and exceeds
        1.5 V at 2.75 V and 85 C.
@@ -80,16 +83,24 @@ from the schematic and name their run, where "signoff sim BENCH" stands for
        comparator's 45 MOS devices cost most of each time point. A 0.8 ps
        step moved the offset by 0.2 uV and the gain by 0.025 dB but took
        11 % more CPU, because the error control sets the step, so 0.4 ps was
-       kept. With the extracted core the whole sign-off took 183
+       kept. ngspice lowers its time-step tolerance (trtol) from 7 to 1 for
+       any XSPICE device, and keeping 7 (set xtrtol=7) cut a system run at
+       tt from 731 to 508 s with the same code, done time and offsets
+       (within 0.01 mV) and 0.02 dB less gain (hand runs of the tt draw).
+       With the model bench (about 130 s a corner), the trim bench (about
+       41 s a draw, 20.5 CPU-minutes over 30), the logic bench (under 1 s),
+       the flow (67 s) and three faults, the whole sign-off took 166
        CPU-minutes for signoff/downmixer.toml (26 minutes on eight cores)
-       and 4 for signoff/mixer_core.toml, 187 in all, under the 200
+       and 4 for signoff/mixer_core.toml, 170 in all, under the 200
        CPU-minutes that a two-core machine can carry within CI's limit.
    * - R7
      - A halved pair current still passes IIP3, so the planned model fault
        would not be caught.
      - minor
      - The model fault is to be chosen to fail iip3 by 2 dB at every corner.
-     - Not built yet (pending).
+     - Not met. Eight slips in the pair's bias and degeneration were run
+       through the model bench, and none brought IIP3 from 2.2 to -12 dBm
+       (design failure 31). The fault stands in signoff/pending.
    * - R8
      - trim at 1.08 V on sg13_hv steering gates leaves the unit sources near
        0.1 V at -40 C.
@@ -167,7 +178,10 @@ their state.
      - major
      - The fit is to use only the range where a1 and a3 hold as its upper end
        is halved, and to fail otherwise.
-     - The model and its fit are not built yet (pending).
+     - The fit's tests (make model-test): the fifth-order case returns
+       alpha3 within 7 % and IIP3 within 0.3 dB, or fails, and a sweep that
+       is compressed everywhere fails. On the extracted pair the fit holds
+       up to 320 mV EMF at every corner (model bench).
 
 3. Review of the layout work
 ----------------------------
@@ -194,6 +208,35 @@ means the core's extracted netlist.
      - The Nx=2 devices come from KLayout's npn13G2 PCell, the quad's Nx=1
        devices from the fixed cell.
      - LVS of mixer_core in signoff/mixer_core.toml (match).
+   * - T2
+     - A model that switches the pair's collector current with an ideal LO
+       sign reads about 5 dB above the transistors, because the emitter
+       nodes and the finite LO lose that much between pair and loads.
+     - blocker
+     - The model's quad takes the IF current into the loads per unit of
+       60 GHz pair current, measured at each corner on the whole circuit's
+       gain fixture with the real LO (0.576 at tt, against 2/pi = 0.637
+       for an ideal quad).
+     - Row model_gain_agreement at every corner (model bench).
+   * - T3
+     - IIP3's amplitude and cubic term were not fixed, so a figure could read
+       6 dB or 1.25 dB high and the model's own two-tone run would agree.
+     - major
+     - A is the differential EMF of the 100 ohm source, the fit is
+       I1 = a1 A + (3/4) a3 A^3, and dBm = 20 log A + 10 log(1000/800).
+     - The fit's tests (make model-test): y = x - x^3/3 gives 6.99 dBm from
+       the fit and from a two-tone record. Row iip3, with the closed form
+       printed beside the two-tone figure (model bench).
+   * - T4
+     - A trim bench that reruns the whole-circuit search costs about 50
+       CPU-minutes over 30 draws, and a deck with another device order
+       draws another die under the same seed.
+     - major
+     - One ngspice run a draw holds the DC steps, the LO-on offset and the
+       comparator's trip, in the system deck's fixture and order with held
+       logic in place of the search. The code comparison is a make target.
+     - Trim bench CPU time in R6. make trim-compare on the sign-off run
+       (README, section 1).
    * - T5
      - DC on the LO port does not reach the quad through its coupling
        capacitors, so every phase of a noise estimate would see the balanced

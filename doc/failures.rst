@@ -298,3 +298,80 @@ inside the specification's -8 dB (core_match and the whole-circuit match
 bench agree). The crossing is kept as a corner of the core's configuration
 with the row core_input_reflection. The shunt MIM of failure 22 would give
 about 3 dB more.
+
+28. Level-dependent error of the pair sweep
+-------------------------------------------
+
+The first pair sweep for the model, at a 0.4 ps step, gave no range on which
+alpha1 and alpha3 held as the top was halved (model bench, tt). The 60 GHz
+pair current over EMF fell by 0.42 % from 20 to 57 mV, against 0.24 % for a
+cubic, and the step was the cause: at 0.2 ps, or at 0.4 ps with a relative
+tolerance of 1e-5, the same points fell by 0.24 % (hand runs of the bench's
+deck). The error is as large as the third-order term at 60 mV. The sweep now
+takes 0.2 ps, with 0.6 ns of settling and 0.5 ns of record a point, and the
+fit holds up to 320 mV at tt.
+
+29. Spurs of the model's sampled LO
+-----------------------------------
+
+The model's first two-tone run gave IIP3 1.2 dB apart from its two
+third-order products (-1.79 and -2.99 dBm against -1.76 dBm in closed form,
+with test figures). The ideal LO sign sampled at 4 THz had its edges on a
+grid that the 59.5 GHz period does not divide, so the edges jittered and put
+spurs about 76 dB under the fundamental next to each IF tone, near enough to
+a product 62 dB under it to move it. The model now takes 64 steps a LO
+period, sampled half a step off the zero crossings, and the two products
+agree within 0.09 dB.
+
+30. First comparator decision of the trim bench
+-----------------------------------------------
+
+The trim bench's first draw read a 1 at the lowest level of its staircase
+and 0 at the next five (trim bench, tt, draw 1). The injection had moved the
+IF by about 9 mV at the first level, 2 ns ahead of the strobe, and the
+preamplifier had not yet forgotten the step. Moving the first strobe to
+7.5 ns after release, as in the search, did not change it. The first level
+now stands from time zero, through storage, so that only 0.25 mV steps
+reach the comparator afterwards, and the draw reads one clean rise.
+
+31. No planted slip in the pair's bias or degeneration fails IIP3
+------------------------------------------------------------------
+
+A planted fault must move a figure of the model and fail iip3 by 2 dB at
+every corner, that is bring IIP3 from 2.2 dBm to -12 dBm or less. Each slip
+below was run through the model bench at tt (figures on the extracted core
+unless marked schematic):
+
+- degeneration coil 5 pH instead of 50 pH: 0.1 dBm;
+- degeneration coil 50 fH (unit slip): -0.1 dBm;
+- emitter ballast 2 ohm instead of 20 ohm (schematic): 5.5 dBm;
+- no emitter ballast (schematic): 5.1 dBm;
+- lower resistor of the lo_cm divider one third of its value, 0.4 V less
+  collector bias on the pair: 1.8 dBm;
+- the same resistor a tenth, the pair near saturation: the fit finds no
+  range where alpha3 holds, and a cubic over the lowest points gives
+  -5.4 dBm;
+- pair current a tenth (mirror finger width typed for the total width):
+  the current expands, the fit finds no range, and the lowest points give
+  about -5 dBm;
+- reference emitter resistor ten times its value, pair current about twice:
+  the current clips near 160 mV EMF with almost no third-order term below,
+  and the fit finds no range.
+
+The pair's third-order term is small. By an estimate from the measured
+terms, only about a fifth of the EMF reaches the base-emitter junctions
+through the match, and with gm RE near 1 each device lies beyond the point
+(gm RE = 0.5) where the exponential's own third-order term cancels, so less
+degeneration moves it toward that point and lifts IIP3. A slip that makes
+the pair strongly nonlinear makes the fit refuse it rather than give a
+figure. The
+planted model fault therefore stays on the pending list with this reason.
+
+32. An echoed figure split from its value
+-----------------------------------------
+
+Draw 19 of the trim bench stopped on "printed no dc_bit4" in the sign-off
+run. ngspice wrote the echoed name on standard output and a gmin-stepping
+note on standard error between the name and its value, and both went to one
+log. The bench runs now keep standard error in a file of their own, which is
+still searched for errors, and the draw gives its figures.

@@ -1,0 +1,425 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  fogfree-downmixer datasheet
+.. ---------------------------------------------------------------------------
+
+fogfree-downmixer
+=================
+
+Self-calibrating 60 GHz double-balanced down-conversion mixer, IHP SG13G2
+
+1. Design
+---------
+
+fogfree-downmixer converts a 57 to 64 GHz differential RF signal to a DC to
+1 GHz differential IF for a direct-conversion receiver. An npn13G2
+transconductance pair with inductive emitter degeneration drives a
+cross-coupled npn13G2 switching quad. rsil loads and emitter followers
+drive the IF port. The core is drawn strictly symmetric about the RF axis,
+with the quad in common centroid and the LO routes mirrored, so most of
+the LO that leaks toward the RF port cancels there. The LO that still leaks
+self-mixes into a DC offset at the IF. At start-up a successive-approximation
+search trims that offset with a 6-bit current DAC into the loads, sensing the
+IF with a latch comparator that stores its own offset during reset.
+
+The blocks are the transconductance pair, the switching quad, the loads and
+followers (drawn together as mixer_core), a cascoded bias mirror with
+RC-filtered bases that also sets the LO common mode, the trim DAC of
+binary-weighted sg13_hv sources with a half-weight source switched by done,
+and the comparator (sg13_hv_pmos level shift, npn preamplifier with offset
+storage on cmim, sg13_lv latch). The matching and degeneration coils, of
+Q 15, are off the core.
+
+2. Electrical characteristics
+-----------------------------
+
+The table gives each figure over the locked corners tt (2.5 V, 27 C),
+slow_cold (ss, 2.25 V, -40 C, slow passives) and fast_hot (ff, 2.75 V,
+85 C, fast passives) and over the fixed-seed mismatch draws where stated.
+Minimum and maximum are over those runs, and typical is tt without
+mismatch, left empty where only draws were run. Each figure comes from the run that is named, one `signoff run
+signoff/downmixer.toml` unless stated otherwise, with the core extracted
+from its layout (capacitance only) and the other blocks on their
+schematics. Figures marked model come from the real-number model, whose
+parameters are block simulations of the same corner. The trim bench's
+figures come from `signoff sim signoff/downmixer.toml trim --corner tt`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 7 32
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run and source
+   * - Conversion gain, RF 60 GHz at -30 dBm, LO 59 GHz, IF 1 GHz
+     - 8.43
+     - 9.71
+     - 10.44
+     - dB
+     - gain bench, extracted core
+   * - Conversion gain after calibration, three draws a corner
+     - 8.17
+     -
+     - 10.49
+     - dB
+     - system bench (whole circuit with its logic), extracted core
+   * - Residual IF offset after calibration, three draws a corner
+     - 0.01
+     -
+     - 1.01
+     - mV
+     - system bench, extracted core
+   * - Residual IF offset after calibration, 30 draws at tt
+     - 0.04
+     -
+     - 2.42
+     - mV
+     - trim bench, model with block figures of each draw
+   * - IF offset before calibration, three draws a corner
+     - 10.2
+     -
+     - 14.6
+     - mV
+     - system bench, extracted core
+   * - IF offset before calibration, 30 draws at tt
+     - 0.06
+     -
+     - 25.5
+     - mV
+     - trim bench, extracted core
+   * - Comparator trip after storage, 30 draws at tt
+     - -1.23
+     -
+     - 1.28
+     - mV
+     - trim bench (0.25 mV staircase, LO off), schematic
+   * - LO-to-RF isolation at 59 GHz
+     - 111.5
+     - 111.5
+     - 112.1
+     - dB
+     - isolation bench, extracted core
+   * - LO-to-RF isolation, 30 draws at tt
+     - 54.3
+     -
+     - 88.0
+     - dB
+     - isolation bench, extracted core
+   * - Input reflection, 57 to 64 GHz (worst in band)
+     - -9.23
+     - -8.97
+     - -8.68
+     - dB
+     - match bench, extracted core
+   * - Supply ripple rejection at 100 MHz
+     - 66.8
+     - 66.8
+     - 68.1
+     - dB
+     - ripple bench, extracted core
+   * - Supply ripple rejection, 20 draws at tt
+     - 36.9
+     -
+     - 57.8
+     - dB
+     - ripple bench, extracted core
+   * - IIP3, tones 60.0 and 59.9 GHz, LO 59.5 GHz
+     - 1.62
+     - 2.18
+     - 2.51
+     - dBm
+     - model bench, model of the extracted pair
+   * - IIP3, same tones, whole circuit at tt, -20 dBm a tone
+     -
+     - -1.3
+     -
+     - dBm
+     - make two-tone, extracted core
+   * - Model gain less transistor gain, magnitude
+     - 0.020
+     - 0.020
+     - 0.026
+     - dB
+     - model bench
+   * - DSB noise figure, estimate
+     - 11.3
+     - 11.5
+     - 11.8
+     - dB
+     - noise bench, extracted core (section 3)
+   * - IF bandwidth, -3 dB of the load transimpedance (20 points a decade)
+     - 1.78
+     - 2.00
+     - 2.00
+     - GHz
+     - model bench (AC on the whole circuit), extracted core
+   * - Peak HBT collector-emitter voltage, 2.75 V, 85 C
+     - 1.30
+     - 1.35
+     - 1.42
+     - V
+     - headroom bench, extracted core
+   * - The same, ten draws at fast_hot
+     - 1.39
+     -
+     - 1.42
+     - V
+     - headroom bench, extracted core
+   * - Trim range at the IF port, from mid-scale, -40 and 85 C
+     - 64.3
+     -
+     - 116.7
+     - mV
+     - dac bench, schematic
+   * - Smallest trim step
+     - 2.06
+     -
+     - 3.58
+     - mV
+     - dac bench, schematic
+   * - Bias loop phase margin
+     - 58.1
+     - 62.1
+     - 66.1
+     - deg
+     - bias_loop bench, schematic
+   * - Supply power at tt, LO on
+     -
+     - 33.5
+     -
+     - mW
+     - gain bench, extracted core
+
+IIP3 as the specification defines it is that of the transconductance pair:
+alpha1 and alpha3 come from the pair's 60 GHz collector current in a
+single-tone sweep, and the model's two-tone run is read through the same
+tone extraction (section 6). The whole circuit on transistors shows about
+3.5 dB less at tt, because the quad and the followers add third-order
+terms of their own, which the model leaves out. Its products rise by only
+2.5 dB a dB between -25 and -20 dBm a tone, and by less below, so part of
+each is a floor of the run, and its IIP3 reads low.
+
+3. Definitions
+--------------
+
+Conversion gain is a voltage gain: the differential IF amplitude at 1 GHz
+into 2 kohm and 1 pF across the IF pair, over the differential RF port
+voltage of a matched 100 ohm source, which is half its EMF. A poor match
+therefore shows as lost gain.
+
+LO-to-RF isolation is the available LO power (0 dBm from 100 ohm) over the
+59 GHz power delivered differentially into the 100 ohm RF source. The
+common-mode part, which a balun or the LNA turns away, is reported apart by
+the isolation bench (39.9 dB at worst over 30 draws).
+
+IIP3 is given in available power of the 100 ohm source. With A the
+differential EMF amplitude, the pair's fundamental current is
+I1 = a1 A + (3/4) a3 A^3, IIP3 = 20 log sqrt(4/3 |a1/a3|) in volts of EMF,
+and dBm = 20 log A + 10 log(1000/800).
+
+The noise figure is an estimate, because ngspice has no periodic noise
+analysis. It adds the RF-band noise of the pair and coils to the baseband
+noise of the core over 16 LO phases frozen by DC currents into the quad's
+bases. It counts the pair's ballast and bias resistors in the baseband part
+as well, so it reads high.
+
+4. Ports
+--------
+
+The analog top (cells/downmixer.spice) and the logic
+(rtl/sar_calibration.sv) have the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - rf_p, rf_n
+     - in
+     - RF, 57 to 64 GHz from 100 ohm differential, through the off-core
+       coils
+   * - lo_p, lo_n
+     - in
+     - LO, 59 GHz, 0 dBm available from 100 ohm, AC coupled
+   * - if_p, if_n
+     - out
+     - IF up to 1 GHz into 2 kohm and 1 pF, DC coupled, common mode 0.93,
+       1.18 and 1.47 V at slow_cold, tt and fast_hot
+   * - iref
+     - in
+     - 100 uA reference current, sunk by the block
+   * - clk
+     - in
+     - 200 MHz calibration clock, vlogic levels
+   * - rst_n
+     - in
+     - search reset, low active, vlogic levels
+   * - trim[5:0], done
+     - out
+     - trim code and end of search, drive the DAC
+   * - strobe, cal_rst_n
+     - out
+     - latch strobe, and the synchronised reset that holds the comparator
+       in offset storage
+   * - cmp
+     - in
+     - comparator decision, 1 when if_p is above if_n
+   * - vcc, vlogic, vss
+     - supply
+     - 2.25 to 2.75 V analog, 1.08 to 1.32 V logic, ground
+
+rst_n must be held low until vcc, iref and the LO have been stable for at
+least 100 ns, because the search trims the offset that it sees at release
+and holds it. To calibrate again, rst_n must be low for at least 10 ns (two
+clk periods).
+
+5. Calibration timing
+---------------------
+
+While cal_rst_n is low the code sits at mid-scale (100000) and the
+comparator stores its offset. The release of rst_n is synchronised by two
+flip-flops, one idle cycle follows, and then six decisions are made, one a
+clock cycle, MSB first. strobe fires the latch while clk is low, and each
+rising edge keeps the trial bit when cmp is 1. done then switches the
+half-weight source, which centres the residual, and stops strobe. The
+timing below is that of the system bench, with rst_n released at 6 ns and
+clk rising at 2.5 ns + 5 ns k.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Event
+     - Time
+     - Cycles after release
+   * - rst_n released
+     - 6.0 ns
+     - 0
+   * - cal_rst_n released (second flip-flop)
+     - 12.5 ns
+     - 2
+   * - first strobe (MSB)
+     - 20.0 ns
+     - 3.5
+   * - done, code held
+     - 47.6 ns
+     - 8.5
+
+The calibration of the nominal circuit at tt is shown below (make
+datasheet, whole circuit with its logic, extracted core). The IF offset is
+the mean over each nanosecond, which holds 59 LO periods.
+
+.. image:: datasheet_calibration.png
+
+The offset before and after calibration over the 30 draws of the trim bench
+at tt follows (model with the block figures of each draw, make datasheet).
+
+.. image:: datasheet_offsets.png
+
+6. Curves
+---------
+
+Input reflection over the RF band at tt (make datasheet, extracted core):
+
+.. image:: datasheet_s11.png
+
+Conversion gain against IF at tt, with RF at 59 GHz plus IF and LO at
+59 GHz. The points are whole-circuit runs on transistors (make datasheet),
+the line is the model with the load pole of its bench:
+
+.. image:: datasheet_if_response.png
+
+Fundamental and third-order product against input power at tt. The lines
+are the model, the points whole-circuit two-tone runs on transistors (make
+two-tone). The dashed line is the model's IIP3:
+
+.. image:: datasheet_two_tone.png
+
+7. Model
+--------
+
+The real-number model (model/downmixer_model.sv) holds the pair's a1 and
+a3, the quad's conversion, the load transimpedance with one IF pole, the
+offset at mid-scale, each DAC bit's step, the half step and the
+comparator's trip. The model bench fills the signal figures at each corner
+from the extracted core, as below (one `signoff run`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - slow_cold
+     - tt
+     - fast_hot
+   * - a1 (mA/V of EMF)
+     - 21.71
+     - 21.96
+     - 22.78
+   * - a3 (mA/V^3 of EMF)
+     - -24.66
+     - -21.95
+     - -21.09
+   * - quad conversion, IF current per pair current
+     - 0.567
+     - 0.576
+     - 0.581
+   * - load transimpedance at 100 MHz (ohm)
+     - 121.8
+     - 135.7
+     - 138.8
+   * - IF pole (GHz)
+     - 1.89
+     - 1.98
+     - 2.16
+   * - IIP3, two-tone run of the model (dBm)
+     - 1.62
+     - 2.18
+     - 2.51
+   * - IIP3, closed form (dBm)
+     - 1.67
+     - 2.22
+     - 2.55
+
+8. Calibration logic
+--------------------
+
+The search is synthesised and routed with the kit's stock OpenROAD flow
+(flow/run_flow.py) at 200 MHz, timed at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) standard-cell corners with a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Value
+     - Unit
+   * - Worst setup slack
+     - 0.361
+     - ns
+   * - Worst hold slack
+     - 0.107
+     - ns
+   * - Detailed-route violations
+     - 0
+     -
+   * - Logic bench failures, 320 searches around the model's DAC and comparator
+     - 0
+     -
+   * - Unknown outputs in the Icarus reset test
+     - 0
+     -
+
+9. Area and power
+-----------------
+
+The drawn core (pair, quad, loads and followers) measures 100.0 by
+197.7 um, 19785 um2. The whole circuit takes 33.5 mW from 2.5 V at tt with
+the LO on (gain bench).
+
+.. image:: mixer_core.png

@@ -38,11 +38,11 @@ is reported apart.
 
 | row | limit | worst | where | best |
 |---|---|---|---|---|
-| conversion gain, whole circuit after calibration, three draws (system bench) | at least 6 dB | 8.19 dB | slow_cold | 10.51 dB at fast_hot |
+| conversion gain, whole circuit after calibration, three draws (system bench) | at least 6 dB | 8.17 dB | slow_cold | 10.49 dB at fast_hot |
 | conversion gain (gain bench) | at least 6 dB | 8.43 dB | slow_cold | 10.44 dB at fast_hot |
 | residual IF offset after calibration, three draws (system bench) | at most 6 mV | 1.01 mV | fast_hot | 0.01 mV |
 | IF offset before calibration, reported (system bench) | none | 14.6 mV | | 10.2 mV |
-| LO-to-RF isolation, differential (isolation bench) | at least 38 dB | 111.6 dB | tt | 112.0 dB |
+| LO-to-RF isolation, differential (isolation bench) | at least 38 dB | 111.5 dB | tt | 112.1 dB |
 | the same, 30 draws at tt | at least 38 dB | 54.3 dB | draw 27 | 88.1 dB |
 | common-mode LO at the RF port, 30 draws at tt, reported | none | 39.9 dB | | |
 | input reflection, 57 to 64 GHz (match bench) | at most -8 dB, stretch -12 dB | -8.68 dB | slow_cold | -9.23 dB at fast_hot |
@@ -72,14 +72,42 @@ signoff/mixer_core.toml`, on the extracted core.
 | peak HBT collector-emitter voltage at 2.75 V and 85 C (core_headroom bench) | at most 1.5 V | 1.461 V | ff, slow passives | |
 | core area, reported | none | 19785 um2 | 100.0 by 197.7 um | |
 
-IIP3, the model's gain agreement, the model's offset over 30 draws, the
-logic bench, the Icarus reset test and the flow's slack and routing are not
-measured yet, because the model, the logic's own benches and the flow are
-not built. They stand in signoff/pending.
+The model rows, the logic's benches and the flow come from the same run,
+except the trim row, which comes from `signoff sim signoff/downmixer.toml
+trim --corner tt` after a repair of the bench's log reading (design failure
+32).
+The model's signal figures are block simulations of the extracted core at
+each corner (model bench), and its DC figures those of each mismatch draw
+(trim bench, section 3).
 
-The whole `signoff run signoff/downmixer.toml` took 183 CPU-minutes, 26
-minutes on eight cores, and `signoff run signoff/mixer_core.toml` 4
-CPU-minutes, so the sign-off takes 187 CPU-minutes in all. The drawn core is shown below (make layout-png),
+| row | limit | worst | where | best |
+|---|---|---|---|---|
+| IIP3, tones 60.0 and 59.9 GHz, LO 59.5 GHz (model bench, model) | at least -10 dBm | 1.62 dBm | slow_cold | 2.51 dBm at fast_hot |
+| model gain less transistor gain, magnitude (model bench) | at most 1 dB | 0.026 dB | slow_cold | 0.020 dB at tt |
+| residual IF offset after calibration, 30 draws at tt (trim bench, model) | at most 6 mV | 2.42 mV | draw 23 | 0.04 mV |
+| logic bench failures, 320 searches (logic bench) | 0 | 0 | | |
+| unknown outputs in the Icarus reset test (logic bench) | 0 | 0 | | |
+| worst setup slack, slow and fast corners, 5 % derate (flow) | at least 0 ns | 0.361 ns | | |
+| worst hold slack (flow) | at least 0 ns | 0.107 ns | | |
+| detailed-route violations (flow) | 0 | 0 | | |
+
+IIP3 is that of the transconductance pair, as the specification defines
+it. The whole circuit on transistors, in a two-tone run at tt with
+-20 dBm a tone (make two-tone), gives -1.3 dBm, because the quad and the
+followers add third-order terms of their own. No planted fault that moves
+a model figure is in place yet: no slip in the pair's bias or degeneration
+was found that brings IIP3 under -12 dBm (design failure 31), so it stands
+in signoff/pending. The datasheet (doc/datasheet.rst) gives every figure
+with its minimum, typical and maximum, and the main curves.
+
+The whole `signoff run signoff/downmixer.toml` took 166 CPU-minutes, 26
+minutes on eight cores, with the model, trim, logic and flow benches and
+three planted faults, and `signoff run signoff/mixer_core.toml` 4
+CPU-minutes, so the sign-off takes 170 CPU-minutes in all. The system
+bench lets ngspice keep its time-step tolerance with the d_cosim devices in
+place (set xtrtol=7), which saved 30 % of its time at the same code and
+offsets, and the isolation bench records one nanosecond after one of
+settling. The drawn core is shown below (make layout-png),
 with the RF axis up the middle, the pair at the bottom, the quad above it,
 and the loads, followers and sinks at the top.
 
@@ -127,6 +155,24 @@ With rst_n released at 6 ns and clk rising at 2.5 ns + 5 ns k, done rises at
 47.6 ns. done then switches the half-weight source to if_p, which centres
 the residual, and stops strobe. The code holds until the next reset.
 
+The trim bench runs the search on the model over the 30 draws of the
+offset row. For each draw one ngspice run of the whole circuit, with the
+system deck's fixture and device order and held logic in place of the
+search, gives the IF offset at mid-scale with the LO on, each DAC bit's
+step and the half step from operating points, and the comparator's trip
+point after offset storage from a strobed 0.25 mV staircase. The search
+(rtl/sar_calibration.sv) then runs in Icarus against the model with those
+figures. `make trim-compare` sets its codes beside those of the whole
+circuit on the same draws. On the sign-off run the offsets before
+calibration agree within 0.26 mV, so the trim bench holds the same die, and
+the codes agree in two draws of three and differ by one step in the third.
+
+| draw at tt | code, whole circuit | code, model | offset after, whole circuit | offset after, model |
+|---|---|---|---|---|
+| 1 | 27 | 27 | 0.33 mV | 1.13 mV |
+| 2 | 35 | 35 | 0.45 mV | 0.82 mV |
+| 3 | 36 | 37 | 0.59 mV | 1.25 mV |
+
 ## 4 Use
 
 The set-up of a fresh machine of this kind (ngspice 45, Verilator, Magic,
@@ -140,7 +186,11 @@ the Python that holds the klayout module (PYTHON_EXE) by .ci/run.
 | `make layout`, `make layout-png` | the core's GDS under build/layout, and its picture doc/mixer_core.png |
 | `make rules`, `make rules-test` | the project's own measurement of LU.b and the wide-metal spacing rules on the core's GDS, and its tests |
 | `make crossings`, `make recalibration` | the benches at the corner crossings, and the recalibration run, outside CI (doc/crossings.rst) |
-| `make test` | everything that CI runs: the logic and layout builds, the check of the generated DAC netlist, the pending list, the rule script and its tests, and `signoff run` on each configuration in signoff/ |
+| `make model-test` | the tests of the tone extraction and the fit (model/tones.py, model/fit.py) |
+| `make logic-bench`, `make flow` | the search's self-checking bench and Icarus reset test, and its OpenROAD flow, with the figures that signoff judges |
+| `make datasheet`, `make two-tone` | the runs behind the datasheet's curves and the curves themselves (a venv with matplotlib under build), and the transistor two-tone run at tt alone, outside CI |
+| `make trim-compare` | the model's codes against the whole circuit's on the same draws, from the last sign-off run |
+| `make test` | everything that CI runs: the logic and layout builds, the check of the generated DAC netlist, the pending list, the rule script and its tests, the tone and fit tests, and `signoff run` on each configuration in signoff/ |
 
 The project needs `signoff`, the sign-off command of this machine. It runs
 the benches of signoff/downmixer.toml at the corners and mismatch draws of
@@ -157,8 +207,10 @@ prints.
 | cells/ | one SPICE subcircuit a block, the level cells mixer_core and downmixer, and the off-core coils |
 | layout/ | the core drawn in Magic Tcl, its kit PCells, its picture, and the own rule script |
 | rtl/ | the search in SystemVerilog and its d_cosim wrapper |
-| benches/ | plain ngspice benches, one a figure, their shared fixtures, and the logic's d_cosim subcircuit |
+| model/ | the real-number model in SystemVerilog with its testbench, and the tone extraction and fit in numpy |
+| flow/ | the OpenROAD flow of the search: its settings, constraints and the script that runs it |
+| benches/ | plain ngspice benches, one a figure, their shared fixtures, the logic's d_cosim subcircuit, the model and trim command benches, and the logic's testbenches |
 | signoff/ | the configurations of the mixer and of the drawn core, the locked limits and the pending list |
-| sweeps/ | the configuration of the crossings and the recalibration run, which CI does not run |
-| tests/ | the rule script's tests, and planted faults, each a patch that a check must catch |
-| doc/ | the design review, the design failures, the crossing runs and the layout picture |
+| sweeps/ | the configurations of the crossings, the recalibration run and the datasheet's runs, which CI does not run, and the datasheet's plot script |
+| tests/ | the tests of the rule script, the tone extraction and the fit, their input cases, and planted faults, each a patch that a check must catch |
+| doc/ | the datasheet and its curves, the design review, the design failures, the crossing runs and the layout picture |
