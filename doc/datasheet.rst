@@ -40,8 +40,7 @@ mismatch, left empty where only draws were run. Each figure comes from the run t
 signoff/downmixer.toml` unless stated otherwise, with the core extracted
 from its layout (capacitance only) and the other blocks on their
 schematics. Figures marked model come from the real-number model, whose
-parameters are block simulations of the same corner. The trim bench's
-figures come from `signoff sim signoff/downmixer.toml trim --corner tt`.
+parameters are block simulations of the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +315,9 @@ the mean over each nanosecond, which holds 59 LO periods.
 .. image:: datasheet_calibration.png
 
 The offset before and after calibration over the 30 draws of the trim bench
-at tt follows (model with the block figures of each draw, make datasheet).
+at tt follows (make datasheet). The offset before is the whole circuit's on
+transistors with the extracted core, the offset after comes from the search
+on the model with the block figures of each draw.
 
 .. image:: datasheet_offsets.png
 

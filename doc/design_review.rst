@@ -93,14 +93,16 @@ from the schematic and name their run, where "signoff sim BENCH" stands for
        CPU-minutes for signoff/downmixer.toml (26 minutes on eight cores)
        and 4 for signoff/mixer_core.toml, 170 in all, under the 200
        CPU-minutes that a two-core machine can carry within CI's limit.
+       The whole .ci/run on a clean clone, builds included, took 184.
    * - R7
      - A halved pair current still passes IIP3, so the planned model fault
        would not be caught.
      - minor
      - The model fault is to be chosen to fail iip3 by 2 dB at every corner.
-     - Not met. Eight slips in the pair's bias and degeneration were run
-       through the model bench, and none brought IIP3 from 2.2 to -12 dBm
-       (design failure 31). The fault stands in signoff/pending.
+     - Not met. Eight slips in the pair's bias and degeneration, and a
+       pair starved thirty times, were run through the model bench, and
+       none brought IIP3 from 2.2 to -12 dBm with a fit that held (design
+       failure 31). The fault stands in signoff/pending.
    * - R8
      - trim at 1.08 V on sg13_hv steering gates leaves the unit sources near
        0.1 V at -40 C.

@@ -338,7 +338,7 @@ reach the comparator afterwards, and the draw reads one clean rise.
 ------------------------------------------------------------------
 
 A planted fault must move a figure of the model and fail iip3 by 2 dB at
-every corner, that is bring IIP3 from 2.2 dBm to -12 dBm or less. Each slip
+every corner, that is bring IIP3 from 2.2 dBm to -12 dBm or less. Each change
 below was run through the model bench at tt (figures on the extracted core
 unless marked schematic):
 
@@ -356,7 +356,11 @@ unless marked schematic):
   about -5 dBm;
 - reference emitter resistor ten times its value, pair current about twice:
   the current clips near 160 mV EMF with almost no third-order term below,
-  and the fit finds no range.
+  and the fit finds no range;
+- pair current about a thirtieth (the mirror's output device at 3 % of its
+  width, more than one slip): the current expands, a cubic over the lowest
+  points gives -12.2 dBm, and the fit refuses at a 5.8 % shift of alpha3
+  against its 5 %.
 
 The pair's third-order term is small. By an estimate from the measured
 terms, only about a fifth of the EMF reaches the base-emitter junctions
@@ -364,8 +368,9 @@ through the match, and with gm RE near 1 each device lies beyond the point
 (gm RE = 0.5) where the exponential's own third-order term cancels, so less
 degeneration moves it toward that point and lifts IIP3. A slip that makes
 the pair strongly nonlinear makes the fit refuse it rather than give a
-figure. The
-planted model fault therefore stays on the pending list with this reason.
+figure. Only a starved pair, at a thirtieth of its current or less, comes
+near -12 dBm, and no single slip found gives that. The planted model fault
+therefore stays on the pending list with this reason.
 
 32. An echoed figure split from its value
 -----------------------------------------

@@ -131,13 +131,13 @@ def offsets(trim_folders):
         after.append(found["offset_after_mv"])
     draws = np.arange(1, len(before) + 1)
     figure, axis = plot.subplots(figsize=SIZE)
-    axis.plot(draws, before, "o", label="before calibration")
-    axis.plot(draws, after, "s", label="after calibration")
+    axis.plot(draws, before, "o", label="before calibration, transistors")
+    axis.plot(draws, after, "s", label="after calibration, model's search")
     axis.axhline(6, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("mismatch draw at tt")
     axis.set_ylabel("|IF offset| (mV)")
     axis.legend(fontsize=8)
-    axis.set_title("Offset over 30 draws, trim bench on the model", fontsize=9)
+    axis.set_title("IF offset over 30 draws at tt, trim bench", fontsize=9)
     save(figure, "offsets")
 
 

@@ -72,10 +72,7 @@ signoff/mixer_core.toml`, on the extracted core.
 | peak HBT collector-emitter voltage at 2.75 V and 85 C (core_headroom bench) | at most 1.5 V | 1.461 V | ff, slow passives | |
 | core area, reported | none | 19785 um2 | 100.0 by 197.7 um | |
 
-The model rows, the logic's benches and the flow come from the same run,
-except the trim row, which comes from `signoff sim signoff/downmixer.toml
-trim --corner tt` after a repair of the bench's log reading (design failure
-32).
+The model rows, the logic's benches and the flow come from the same run.
 The model's signal figures are block simulations of the extracted core at
 each corner (model bench), and its DC figures those of each mismatch draw
 (trim bench, section 3).
@@ -103,7 +100,9 @@ with its minimum, typical and maximum, and the main curves.
 The whole `signoff run signoff/downmixer.toml` took 166 CPU-minutes, 26
 minutes on eight cores, with the model, trim, logic and flow benches and
 three planted faults, and `signoff run signoff/mixer_core.toml` 4
-CPU-minutes, so the sign-off takes 170 CPU-minutes in all. The system
+CPU-minutes, so the sign-off takes 170 CPU-minutes in all. The whole
+.ci/run on a clean clone, builds included, took 184 CPU-minutes (27 minutes
+on eight cores). The system
 bench lets ngspice keep its time-step tolerance with the d_cosim devices in
 place (set xtrtol=7), which saved 30 % of its time at the same code and
 offsets, and the isolation bench records one nanosecond after one of
