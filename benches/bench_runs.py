@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+import fit
+import tones
+
 ROOT = Path(__file__).resolve().parent.parent
 
 MODEL_SOURCES = ["model/downmixer_model.sv", "model/trim_dac_model.sv",
@@ -87,6 +90,22 @@ def read_columns(path, columns):
     if data.shape[1] != columns or data.shape[0] < 2:
         raise BenchError(f"{path} holds {data.shape}, not {columns} columns")
     return data
+
+
+# ----------------------------------------------------------------------------
+# Two-tone IIP3
+# ----------------------------------------------------------------------------
+
+def two_tone_iip3(samples, step, tone_dbm, rf_hz, lo_hz):
+    """IF amplitudes (first, second, lower product, upper product) and the
+    IIP3 of each product, in dBm, from a whole-period IF record."""
+    first_if = abs(rf_hz[0] - lo_hz)
+    second_if = abs(rf_hz[1] - lo_hz)
+    first, second, lower, upper = tones.amplitudes(
+        samples, step, [first_if, second_if, 2 * second_if - first_if, 2 * first_if - second_if])
+    return ((first, second, lower, upper),
+            fit.two_tone_iip3_dbm(tone_dbm, second, lower),
+            fit.two_tone_iip3_dbm(tone_dbm, first, upper))
 
 
 # ----------------------------------------------------------------------------

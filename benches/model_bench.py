@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import fit    # noqa: E402
 import tones  # noqa: E402
 from bench_runs import (BenchError, compile_model, deck_head, environment,  # noqa: E402
-                        read_columns, run_model, run_ngspice)
+                        read_columns, run_model, run_ngspice, two_tone_iip3)
 
 
 # ----------------------------------------------------------------------------
@@ -121,7 +121,7 @@ def difference(probes):
 # Pair sweep
 # ----------------------------------------------------------------------------
 
-def pair_sweep(settings, pair, quad):
+def pair_sweep(settings, pair):
     work = settings["SIGNOFF_DIR"]
     lines = [deck_head(settings, "model bench: pair sweep"),
              f".include {ROOT / 'benches' / 'model_pair.spice'}",
@@ -234,8 +234,8 @@ def model_tones(work, binary, figures, name, rf, lo_hz, record_s):
 def main():
     settings = environment("model_bench")
     work = settings["SIGNOFF_DIR"]
-    pair, quad = collector_probes(settings["SIGNOFF_NETLIST"], "xcore")
-    amplitudes, fundamentals = pair_sweep(settings, pair, quad)
+    pair, _ = collector_probes(settings["SIGNOFF_NETLIST"], "xcore")
+    amplitudes, fundamentals = pair_sweep(settings, pair)
     pair_fit = fit.fit(amplitudes, fundamentals)
 
     pair, quad = collector_probes(settings["SIGNOFF_NETLIST"], "xdut.xcore")
@@ -260,15 +260,8 @@ def main():
     samples, step = model_tones(work, binary, figures, "model_two_tone",
                                 ((TWO_TONE_HZ[0], GAIN_EMF), (TWO_TONE_HZ[1], GAIN_EMF)),
                                 TWO_TONE_LO, TWO_TONE_REC)
-    first_if = abs(TWO_TONE_HZ[0] - TWO_TONE_LO)
-    second_if = abs(TWO_TONE_HZ[1] - TWO_TONE_LO)
-    lower_product = 2 * second_if - first_if
-    upper_product = 2 * first_if - second_if
-    first, second, lower, upper = tones.amplitudes(
-        samples, step, [first_if, second_if, lower_product, upper_product])
-    tone_dbm = fit.available_dbm(GAIN_EMF)
-    iip3_lower = fit.two_tone_iip3_dbm(tone_dbm, second, lower)
-    iip3_upper = fit.two_tone_iip3_dbm(tone_dbm, first, upper)
+    _, iip3_lower, iip3_upper = two_tone_iip3(samples, step, fit.available_dbm(GAIN_EMF),
+                                              TWO_TONE_HZ, TWO_TONE_LO)
 
     print(f"iip3_dbm = {min(iip3_lower, iip3_upper):.4f}")
     print(f"iip3_closed_form_dbm = {fit.iip3_dbm(pair_fit.alpha1, pair_fit.alpha3):.4f}")

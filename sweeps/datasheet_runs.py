@@ -17,9 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import fit    # noqa: E402
 import tones  # noqa: E402
-from bench_runs import BenchError, deck_head, environment, read_columns, run_ngspice  # noqa: E402
+from bench_runs import (BenchError, deck_head, environment, read_columns,  # noqa: E402
+                        run_ngspice, two_tone_iip3)
 
 OUTPUT = ROOT / "build" / "datasheet"
 STEP_S = 0.4e-12
@@ -98,9 +98,9 @@ def two_tone(settings):
                              rf_sources([(60.0e9, emf), (59.9e9, emf)]) + "\n" + lo_sources(59.5e9),
                              if_control(SETTLE + 10e-9) + f"\nwrdata {name}.txt diff")
         samples = if_record(settings, name, text, 10e-9)
-        first, second, lower, upper = tones.amplitudes(samples, STEP_S, [0.5e9, 0.4e9, 0.3e9, 0.6e9])
-        iip3 = min(fit.two_tone_iip3_dbm(tone_dbm, second, lower),
-                   fit.two_tone_iip3_dbm(tone_dbm, first, upper))
+        (first, second, lower, upper), iip3_lower, iip3_upper = two_tone_iip3(
+            samples, STEP_S, tone_dbm, (60.0e9, 59.9e9), 59.5e9)
+        iip3 = min(iip3_lower, iip3_upper)
         rows.append((tone_dbm, first, second, lower, upper, iip3))
         print(f"iip3_{-tone_dbm:g}dbm = {iip3:.3f}")
     np.savetxt(OUTPUT / "two_tone.csv", rows, delimiter=",",
