@@ -93,7 +93,10 @@ from the schematic and name their run, where "signoff sim BENCH" stands for
        CPU-minutes for signoff/downmixer.toml (26 minutes on eight cores)
        and 4 for signoff/mixer_core.toml, 170 in all, under the 200
        CPU-minutes that a two-core machine can carry within CI's limit.
-       The whole .ci/run on a clean clone, builds included, took 184.
+       Three clean-clone runs of the whole .ci/run with the same work,
+       builds included, took 184, 190 and 220 CPU-minutes, so the budget
+       is not held with margin; the system bench's DAC and comparator
+       devices are the next place to save.
    * - R7
      - A halved pair current still passes IIP3, so the planned model fault
        would not be caught.

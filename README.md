@@ -100,9 +100,10 @@ with its minimum, typical and maximum, and the main curves.
 The whole `signoff run signoff/downmixer.toml` took 166 CPU-minutes, 26
 minutes on eight cores, with the model, trim, logic and flow benches and
 three planted faults, and `signoff run signoff/mixer_core.toml` 4
-CPU-minutes, so the sign-off takes 170 CPU-minutes in all. The whole
-.ci/run on a clean clone, builds included, took 184 CPU-minutes (27 minutes
-on eight cores). The system
+CPU-minutes, so the sign-off takes 170 CPU-minutes in all. Three runs of
+the whole .ci/run on clean clones, builds included and with the same work,
+took 184, 190 and 220 CPU-minutes (27 to 31 minutes on eight cores), so the
+200 CPU-minute budget is not held with margin on this machine. The system
 bench lets ngspice keep its time-step tolerance with the d_cosim devices in
 place (set xtrtol=7), which saved 30 % of its time at the same code and
 offsets, and the isolation bench records one nanosecond after one of
