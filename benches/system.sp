@@ -30,9 +30,15 @@ bif_q if_q 0 v=v(if_p,if_n)*sin(6.283185307e9*time)
 bif_d if_d 0 v=v(if_p,if_n)
 
 * A relative tolerance of 1e-3 halves the time points of this 57 ns run. The
-* gain bench, at 1e-4, checks the conversion figure that it gives.
-.option method=gear reltol=1e-3
-.tran 0.4p 57n 0 0.4p
+* gain bench, at 1e-4, checks the conversion figure that it gives. With the
+* time-step tolerance kept at 7 (set xtrtol=7), the error control takes steps
+* of about 0.6 ps at 60 GHz, 28 a LO period. The trapezoidal rule at 0.6 ps
+* damps the 60 GHz signals less than Gear's at 0.4 ps: on the nine draws of
+* the three corners it gave the same codes, offsets within 0.05 mV and gains
+* 0.05 dB higher, in about half the CPU time. Gear at 0.6 ps read the gain
+* 0.12 dB lower than at 0.4 ps.
+.option method=trap reltol=1e-3
+.tran 0.6p 57n 0 0.6p
 .save v(if_d) v(if_i) v(if_q) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 
 * offset at mid-scale under reset, and after the search
