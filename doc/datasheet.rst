@@ -59,13 +59,13 @@ parameters are block simulations of the same corner.
      - dB
      - gain bench, extracted core
    * - Conversion gain after calibration, three draws a corner
-     - 8.17
+     - 8.22
      -
-     - 10.49
+     - 10.54
      - dB
      - system bench (whole circuit with its logic), extracted core
    * - Residual IF offset after calibration, three draws a corner
-     - 0.01
+     - 0.02
      -
      - 1.01
      - mV

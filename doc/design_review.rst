@@ -45,7 +45,7 @@ from the schematic and name their run, where "signoff sim BENCH" stands for
        alone). Over the 30 draws of the trim bench, with the LO off and a
        0.25 mV staircase: -1.23 to 1.28 mV, 0.69 mV sigma, twice the
        budget. Whole circuit, three draws at each corner: offset after
-       calibration 0.01 to 1.01 mV (system bench). Model, 30 draws: at most
+       calibration 0.02 to 1.01 mV (system bench). Model, 30 draws: at most
        2.42 mV (trim bench).
    * - R3
      - An npn preamplifier on the IF port has no tail at slow_cold and exceeds

@@ -38,9 +38,9 @@ is reported apart.
 
 | row | limit | worst | where | best |
 |---|---|---|---|---|
-| conversion gain, whole circuit after calibration, three draws (system bench) | at least 6 dB | 8.17 dB | slow_cold | 10.49 dB at fast_hot |
+| conversion gain, whole circuit after calibration, three draws (system bench) | at least 6 dB | 8.22 dB | slow_cold | 10.54 dB at fast_hot |
 | conversion gain (gain bench) | at least 6 dB | 8.43 dB | slow_cold | 10.44 dB at fast_hot |
-| residual IF offset after calibration, three draws (system bench) | at most 6 mV | 1.01 mV | fast_hot | 0.01 mV |
+| residual IF offset after calibration, three draws (system bench) | at most 6 mV | 1.01 mV | fast_hot | 0.02 mV |
 | IF offset before calibration, reported (system bench) | none | 14.6 mV | | 10.2 mV |
 | LO-to-RF isolation, differential (isolation bench) | at least 38 dB | 111.5 dB | tt | 112.1 dB |
 | the same, 30 draws at tt | at least 38 dB | 54.3 dB | draw 27 | 88.1 dB |
