@@ -94,9 +94,16 @@ from the schematic and name their run, where "signoff sim BENCH" stands for
        and 4 for signoff/mixer_core.toml, 170 in all, under the 200
        CPU-minutes that a two-core machine can carry within CI's limit.
        Three clean-clone runs of the whole .ci/run with the same work,
-       builds included, took 184, 190 and 220 CPU-minutes, so the budget
-       is not held with margin; the system bench's DAC and comparator
-       devices are the next place to save.
+       builds included, took 184, 190 and 220 CPU-minutes, of which the
+       system bench's nine runs took about 92. With xtrtol=7 the error
+       control takes steps near 0.6 ps, and the trapezoidal rule at a
+       0.6 ps ceiling gave the same codes, offsets within 0.05 mV and
+       gains 0.05 dB higher than Gear's rule at 0.4 ps on all nine draws
+       (hand runs at the three corners, then signoff sim at tt), in half
+       the time; Gear's rule at 0.6 ps read the gain 0.12 dB low, and KLU
+       failed the operating point of one tt draw. The whole .ci/run then
+       took 128 CPU-minutes on a clean clone (19 minutes on eight cores),
+       the system bench 49 of them.
    * - R7
      - A halved pair current still passes IIP3, so the planned model fault
        would not be caught.

@@ -97,17 +97,17 @@ was found that brings IIP3 under -12 dBm (design failure 31), so it stands
 in signoff/pending. The datasheet (doc/datasheet.rst) gives every figure
 with its minimum, typical and maximum, and the main curves.
 
-The whole `signoff run signoff/downmixer.toml` took 166 CPU-minutes, 26
-minutes on eight cores, with the model, trim, logic and flow benches and
-three planted faults, and `signoff run signoff/mixer_core.toml` 4
-CPU-minutes, so the sign-off takes 170 CPU-minutes in all. Three runs of
-the whole .ci/run on clean clones, builds included and with the same work,
-took 184, 190 and 220 CPU-minutes (27 to 31 minutes on eight cores), so the
-200 CPU-minute budget is not held with margin on this machine. The system
-bench lets ngspice keep its time-step tolerance with the d_cosim devices in
-place (set xtrtol=7), which saved 30 % of its time at the same code and
-offsets, and the isolation bench records one nanosecond after one of
-settling. The drawn core is shown below (make layout-png),
+The system bench steps its 57 ns run by the trapezoidal rule at 0.6 ps,
+which gave the same codes, offsets within 0.05 mV and 0.05 dB more gain
+than Gear's rule at 0.4 ps on all nine draws in half the CPU time, and it
+lets ngspice keep its time-step tolerance with the d_cosim devices in place
+(set xtrtol=7). The isolation bench records one nanosecond after one of
+settling. The whole .ci/run on a clean clone, builds and both sign-off
+configurations included, took 128 CPU-minutes (19 minutes on eight cores),
+under the 200 CPU-minute budget; by ngspice's own times the system
+bench's nine runs took 49 of them, the ripple bench's 23 runs 20 and the
+isolation bench's 33 runs 12. The drawn core is shown below (make
+layout-png),
 with the RF axis up the middle, the pair at the bottom, the quad above it,
 and the loads, followers and sinks at the top.
 
@@ -164,14 +164,14 @@ point after offset storage from a strobed 0.25 mV staircase. The search
 (rtl/sar_calibration.sv) then runs in Icarus against the model with those
 figures. `make trim-compare` sets its codes beside those of the whole
 circuit on the same draws. On the sign-off run the offsets before
-calibration agree within 0.26 mV, so the trim bench holds the same die, and
+calibration agree within 0.22 mV, so the trim bench holds the same die, and
 the codes agree in two draws of three and differ by one step in the third.
 
 | draw at tt | code, whole circuit | code, model | offset after, whole circuit | offset after, model |
 |---|---|---|---|---|
-| 1 | 27 | 27 | 0.33 mV | 1.13 mV |
-| 2 | 35 | 35 | 0.45 mV | 0.82 mV |
-| 3 | 36 | 37 | 0.59 mV | 1.25 mV |
+| 1 | 27 | 27 | 0.34 mV | 1.13 mV |
+| 2 | 35 | 35 | 0.44 mV | 0.82 mV |
+| 3 | 36 | 37 | 0.62 mV | 1.25 mV |
 
 ## 4 Use
 
