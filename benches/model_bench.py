@@ -83,7 +83,9 @@ def current(prefix, device):
     return f"@q.{prefix}.{device}.qnpn13g2[ic]"
 
 
-def collector_probes(netlist_path, prefix):
+def collector_devices(netlist_path):
+    """The pair's and the quad's npn13G2 devices under mixer_core, each as its
+    path inside the core and the sign of its collector's side."""
     text = netlist_path.read_text()
     core = subcircuit(text, "mixer_core")
     if core is None:
@@ -94,9 +96,9 @@ def collector_probes(netlist_path, prefix):
     if flat:
         for name, collector, _, emitter in flat:
             if collector in ("tail_p", "tail_n"):
-                pair.append((current(prefix, name), 1 if collector == "tail_p" else -1))
+                pair.append((name, 1 if collector == "tail_p" else -1))
             elif collector in ("c_p", "c_n") and emitter in ("tail_p", "tail_n"):
-                quad.append((current(prefix, name), 1 if collector == "c_p" else -1))
+                quad.append((name, 1 if collector == "c_p" else -1))
     else:
         for block, instance, outputs in (("gm_pair", "xgm", pair), ("switching_quad", "xsw", quad)):
             body = subcircuit(text, block)
@@ -104,13 +106,18 @@ def collector_probes(netlist_path, prefix):
                 raise BenchError(f"{netlist_path} holds neither a flat core nor {block}")
             for name, collector, _, _ in npn_devices(body):
                 if collector in ("out_p", "out_n"):
-                    outputs.append((current(f"{prefix}.{instance}", name), 1 if collector == "out_p" else -1))
+                    outputs.append((f"{instance}.{name}", 1 if collector == "out_p" else -1))
 
-    for what, probes in (("pair", pair), ("quad", quad)):
-        plus = sum(1 for _, sign in probes if sign > 0)
-        if plus == 0 or plus * 2 != len(probes):
-            raise BenchError(f"found {plus} of {len(probes)} {what} devices on the positive side")
+    for what, devices in (("pair", pair), ("quad", quad)):
+        plus = sum(1 for _, sign in devices if sign > 0)
+        if plus == 0 or plus * 2 != len(devices):
+            raise BenchError(f"found {plus} of {len(devices)} {what} devices on the positive side")
     return pair, quad
+
+
+def probes(prefix, devices):
+    """Collector-current vectors of the devices, with the core at prefix."""
+    return [(current(prefix, path), sign) for path, sign in devices]
 
 
 def difference(probes):
@@ -234,12 +241,12 @@ def model_tones(work, binary, figures, name, rf, lo_hz, record_s):
 def main():
     settings = environment("model_bench")
     work = settings["SIGNOFF_DIR"]
-    pair, _ = collector_probes(settings["SIGNOFF_NETLIST"], "xcore")
-    amplitudes, fundamentals = pair_sweep(settings, pair)
+    pair, quad = collector_devices(settings["SIGNOFF_NETLIST"])
+    amplitudes, fundamentals = pair_sweep(settings, probes("xcore", pair))
     pair_fit = fit.fit(amplitudes, fundamentals)
 
-    pair, quad = collector_probes(settings["SIGNOFF_NETLIST"], "xdut.xcore")
-    gain_transistor_db, quad_conversion, load_ohm, pole_hz, corner_hz = whole_circuit(settings, pair, quad)
+    gain_transistor_db, quad_conversion, load_ohm, pole_hz, corner_hz = whole_circuit(
+        settings, probes("xdut.xcore", pair), probes("xdut.xcore", quad))
 
     figures = {
         "alpha1":          pair_fit.alpha1,
