@@ -54,7 +54,7 @@ recalibration: logic
 # ----------------------------------------------------------------------------
 # The plots need matplotlib, which is installed into a venv under build.
 DATASHEET_CONFIG := sweeps/datasheet.toml
-DATASHEET_CURVES := ds_if_response ds_two_tone ds_calibration ds_reflection
+DATASHEET_CURVES := ds_if_response ds_calibration ds_reflection
 DATASHEET_LOGS   := $(foreach curve,$(DATASHEET_CURVES),$(SWEEP_BUILD)/datasheet/$(curve).log)
 PLOT_ENV         := build/plot_env
 
@@ -82,9 +82,9 @@ $(PLOT_ENV)/done:
 	$(PLOT_ENV)/bin/pip install -q matplotlib
 	touch $@
 
-# transistor two-tone run at tt, beside the model's IIP3
-two-tone: $(SWEEP_BUILD)/datasheet/ds_two_tone.log
-	@cat build/signoff/datasheet-ds_two_tone.sim.ds_two_tone/spec/ds_two_tone/tt/command.log
+# transistor two-tone runs of the drawn core at tt, beside the model's IIP3
+two-tone: $(SWEEP_BUILD)/datasheet/model.log
+	@grep -E "^(chain_|transistor_|im3_|iip3_dbm)" build/signoff/downmixer.sim.model/spec/model/tt/command.log
 
 # ----------------------------------------------------------------------------
 # Codes of the model's search against the whole circuit, same draws at tt

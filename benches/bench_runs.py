@@ -37,6 +37,7 @@ def environment(bench):
     work = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / bench)
     settings["SIGNOFF_DIR"] = Path(work).resolve()
     settings["SIGNOFF_DIR"].mkdir(parents=True, exist_ok=True)
+    settings["CORNER"] = os.environ.get("SIGNOFF_CORNER", "")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set")

@@ -33,11 +33,12 @@ IF_HZ          = 1e9
 # EMF sweep of the 100 ohm source, ratio sqrt(2), so that halving a top
 # lands on a point. A 0.4 ps step leaves a level-dependent error of about
 # 0.2 % in the pair current, as large as the third-order term at 60 mV, so
-# the sweep takes 0.2 ps.
+# the sweep takes 0.2 ps. The record holds three IF periods, the fewest that
+# the tone extraction takes.
 SWEEP_EMF      = [0.01 * 2 ** (k / 2) for k in range(14)]
 SWEEP_STEP_S   = 0.2e-12
 SWEEP_SETTLE_S = 0.6e-9
-SWEEP_RECORD_S = 0.5e-9
+SWEEP_RECORD_S = 3e-9
 
 # gain fixture: -30 dBm, 0.4 ps step, three IF periods from 2 to 5 ns
 GAIN_EMF       = math.sqrt(8 * 100 * 1e-6)
@@ -51,6 +52,16 @@ TWO_TONE_LO   = 59.5e9
 MODEL_SETTLE  = 2e-9
 TWO_TONE_REC  = 10e-9
 GAIN_REC      = 3e-9
+
+# Transistor two-tone runs of the drawn core at tt, 3 dB apart. The lowest
+# level only gives the next one its IM3 slope. Products that rise by less
+# than 2.7 or more than 3.3 dB a dB are not third-order alone (the
+# transient's numerical floor at low levels, higher orders at high ones), so
+# such a point is not compared.
+TWO_TONE_CORNER   = "tt"
+TWO_TONE_LEVELS   = (-30.0, -27.0, -24.0)
+TWO_TONE_SETTLE_S = 1e-9
+SLOPE_LIMITS      = (2.7, 3.3)
 
 # ----------------------------------------------------------------------------
 # Collector probes of the pair and the quad
@@ -125,38 +136,92 @@ def difference(probes):
 
 
 # ----------------------------------------------------------------------------
-# Pair sweep
+# Single-tone sweep of the core
 # ----------------------------------------------------------------------------
+# One run gives both the pair's 60 GHz current and the 1 GHz IF that the
+# quad, loads and followers make of it.
 
-def pair_sweep(settings, pair):
+def core_sweep(settings, pair):
     work = settings["SIGNOFF_DIR"]
-    lines = [deck_head(settings, "model bench: pair sweep"),
+    lines = [deck_head(settings, "model bench: single-tone sweep"),
              f".include {ROOT / 'benches' / 'model_pair.spice'}",
              ".control",
              "set wr_singlescale",
-             "save " + " ".join(vector for vector, _ in pair)]
+             "save v(if_p) v(if_n) " + " ".join(vector for vector, _ in pair)]
     for index, emf in enumerate(SWEEP_EMF):
         lines += [f"alter @vrf_p[sin] = [ 0 {emf / 2:.9g} {RF_HZ:.6g} ]",
                   f"alter @vrf_n[sin] = [ 0 {-emf / 2:.9g} {RF_HZ:.6g} ]",
                   f"tran {SWEEP_STEP_S:.6g} {SWEEP_SETTLE_S + SWEEP_RECORD_S:.6g} "
                   f"{SWEEP_SETTLE_S:.6g} {SWEEP_STEP_S:.6g}",
                   f"let i_pair = {difference(pair)}",
-                  "linearize i_pair",
-                  f"wrdata sweep_{index}.txt i_pair",
+                  "let v_if = v(if_p) - v(if_n)",
+                  "linearize i_pair v_if",
+                  f"wrdata sweep_{index}.txt i_pair v_if",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
-    run_ngspice(work, "pair", "\n".join(lines) + "\n")
+    run_ngspice(work, "sweep", "\n".join(lines) + "\n")
 
-    fundamentals = []
+    pair_current, if_voltage = [], []
     for index in range(len(SWEEP_EMF)):
-        data = read_columns(work / f"sweep_{index}.txt", 2)[:-1]
-        fundamentals.append(tones.amplitudes(data[:, 1], SWEEP_STEP_S, [RF_HZ])[0])
+        data = read_columns(work / f"sweep_{index}.txt", 3)[:-1]
+        pair_current.append(tones.amplitudes(data[:, 1], SWEEP_STEP_S, [RF_HZ])[0])
+        if_voltage.append(tones.amplitudes(data[:, 2], SWEEP_STEP_S, [IF_HZ])[0])
 
-    with open(work / "pair_sweep.txt", "w") as sweep_file:
-        sweep_file.write("# EMF (V)  60 GHz pair current (A)\n")
-        for emf, fundamental in zip(SWEEP_EMF, fundamentals):
-            sweep_file.write(f"{emf:.9e} {fundamental:.9e}\n")
-    return np.array(SWEEP_EMF), np.array(fundamentals)
+    with open(work / "core_sweep.txt", "w") as sweep_file:
+        sweep_file.write("# EMF (V)  60 GHz pair current (A)  1 GHz IF (V)\n")
+        for row in zip(SWEEP_EMF, pair_current, if_voltage):
+            sweep_file.write("{:.9e} {:.9e} {:.9e}\n".format(*row))
+    return np.array(SWEEP_EMF), np.array(pair_current), np.array(if_voltage)
+
+
+# ----------------------------------------------------------------------------
+# Transistor two-tone runs of the core
+# ----------------------------------------------------------------------------
+
+def transistor_two_tone(settings):
+    """IF amplitudes and IIP3 of the drawn core at each of TWO_TONE_LEVELS."""
+    work = settings["SIGNOFF_DIR"]
+    lo = math.sqrt(8 * 100 * 1e-3) / 2
+    lines = [deck_head(settings, "model bench: transistor two-tone runs"),
+             f".include {ROOT / 'benches' / 'model_pair.spice'}",
+             ".control",
+             "set wr_singlescale",
+             "save v(if_p) v(if_n)",
+             f"alter @vlo_p[sin] = [ 0 {lo:.9g} {TWO_TONE_LO:.6g} ]",
+             f"alter @vlo_n[sin] = [ 0 {-lo:.9g} {TWO_TONE_LO:.6g} ]"]
+    for index, tone_dbm in enumerate(TWO_TONE_LEVELS):
+        emf = fit.emf_of_dbm(tone_dbm)
+        for source, frequency in (("vrf", TWO_TONE_HZ[0]), ("vrf2", TWO_TONE_HZ[1])):
+            lines += [f"alter @{source}_p[sin] = [ 0 {emf / 2:.9g} {frequency:.6g} ]",
+                      f"alter @{source}_n[sin] = [ 0 {-emf / 2:.9g} {frequency:.6g} ]"]
+        lines += [f"tran {SWEEP_STEP_S:.6g} {TWO_TONE_SETTLE_S + TWO_TONE_REC:.6g} "
+                  f"{TWO_TONE_SETTLE_S:.6g} {SWEEP_STEP_S:.6g}",
+                  "let v_if = v(if_p) - v(if_n)",
+                  "linearize v_if",
+                  f"wrdata two_tone_{index}.txt v_if",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    run_ngspice(work, "two_tone", "\n".join(lines) + "\n")
+
+    points, rows = [], []
+    for index, tone_dbm in enumerate(TWO_TONE_LEVELS):
+        samples = read_columns(work / f"two_tone_{index}.txt", 2)[:-1, 1]
+        amplitudes, iip3_lower, iip3_upper = two_tone_iip3(samples, SWEEP_STEP_S, tone_dbm,
+                                                           TWO_TONE_HZ, TWO_TONE_LO)
+        product = math.sqrt((amplitudes[2] ** 2 + amplitudes[3] ** 2) / 2)
+        points.append((tone_dbm, product, min(iip3_lower, iip3_upper)))
+        rows.append((tone_dbm, *amplitudes, min(iip3_lower, iip3_upper)))
+    np.savetxt(work / "two_tone_core.csv", rows, delimiter=",",
+               header="tone_dbm,if_0p5ghz_v,if_0p4ghz_v,im3_0p3ghz_v,im3_0p6ghz_v,iip3_dbm",
+               comments="")
+    return points
+
+
+def im3_slopes(points):
+    """Each level above the lowest with the rise of its products in dB a dB
+    from the level below, and its IIP3."""
+    return [(upper[0], 20 * math.log10(upper[1] / lower[1]) / (upper[0] - lower[0]), upper[2])
+            for lower, upper in zip(points, points[1:])]
 
 
 # ----------------------------------------------------------------------------
@@ -242,8 +307,15 @@ def main():
     settings = environment("model_bench")
     work = settings["SIGNOFF_DIR"]
     pair, quad = collector_devices(settings["SIGNOFF_NETLIST"])
-    amplitudes, fundamentals = pair_sweep(settings, probes("xcore", pair))
-    pair_fit = fit.fit(amplitudes, fundamentals)
+    amplitudes, pair_current, if_voltage = core_sweep(settings, probes("xcore", pair))
+    pair_fit = fit.fit(amplitudes, pair_current)
+
+    # The IF of the same sweep holds the whole chain's odd term. Less the
+    # pair's, that leaves the quad, loads and followers, which the model
+    # applies to the pair current: i + chain_cubic i^3.
+    chain_fit = fit.fit(amplitudes, if_voltage)
+    chain_cubic = (chain_fit.alpha3 / chain_fit.alpha1
+                   - pair_fit.alpha3 / pair_fit.alpha1) / pair_fit.alpha1 ** 2
 
     gain_transistor_db, quad_conversion, load_ohm, pole_hz, corner_hz = whole_circuit(
         settings, probes("xdut.xcore", pair), probes("xdut.xcore", quad))
@@ -252,6 +324,7 @@ def main():
         "alpha1":          pair_fit.alpha1,
         "alpha3":          pair_fit.alpha3,
         "quad_conversion": quad_conversion,
+        "chain_cubic":     chain_cubic,
         "load_ohm":        load_ohm,
         "if_pole_hz":      pole_hz,
     }
@@ -263,27 +336,54 @@ def main():
     if_amplitude = tones.amplitudes(samples, step, [IF_HZ])[0]
     gain_model_db = 20 * math.log10(if_amplitude / (GAIN_EMF / 2))
 
-    # two tones, each at -30 dBm
-    samples, step = model_tones(work, binary, figures, "model_two_tone",
-                                ((TWO_TONE_HZ[0], GAIN_EMF), (TWO_TONE_HZ[1], GAIN_EMF)),
-                                TWO_TONE_LO, TWO_TONE_REC)
-    _, iip3_lower, iip3_upper = two_tone_iip3(samples, step, fit.available_dbm(GAIN_EMF),
-                                              TWO_TONE_HZ, TWO_TONE_LO)
+    # two tones, each at -30 dBm: the pair alone, as IIP3 is defined, then
+    # the whole chain
+    two_tones = ((TWO_TONE_HZ[0], GAIN_EMF), (TWO_TONE_HZ[1], GAIN_EMF))
+    iip3 = {}
+    for name, cubic in (("pair", 0.0), ("chain", chain_cubic)):
+        samples, step = model_tones(work, binary, dict(figures, chain_cubic=cubic),
+                                    f"model_two_tone_{name}", two_tones, TWO_TONE_LO, TWO_TONE_REC)
+        _, lower, upper = two_tone_iip3(samples, step, fit.available_dbm(GAIN_EMF),
+                                        TWO_TONE_HZ, TWO_TONE_LO)
+        iip3[name] = (min(lower, upper), lower, upper)
 
-    print(f"iip3_dbm = {min(iip3_lower, iip3_upper):.4f}")
+    print(f"iip3_dbm = {iip3['pair'][0]:.4f}")
     print(f"iip3_closed_form_dbm = {fit.iip3_dbm(pair_fit.alpha1, pair_fit.alpha3):.4f}")
-    print(f"iip3_lower_product_dbm = {iip3_lower:.4f}")
-    print(f"iip3_upper_product_dbm = {iip3_upper:.4f}")
+    print(f"iip3_lower_product_dbm = {iip3['pair'][1]:.4f}")
+    print(f"iip3_upper_product_dbm = {iip3['pair'][2]:.4f}")
+    print(f"chain_iip3_dbm = {iip3['chain'][0]:.4f}")
+    print(f"chain_iip3_closed_form_dbm = {fit.iip3_dbm(chain_fit.alpha1, chain_fit.alpha3):.4f}")
     print(f"gain_error_db = {abs(gain_model_db - gain_transistor_db):.4f}")
     print(f"gain_model_db = {gain_model_db:.4f}")
     print(f"gain_transistor_db = {gain_transistor_db:.4f}")
     print(f"alpha1_ma_per_v = {pair_fit.alpha1 * 1e3:.6g}")
     print(f"alpha3_ma_per_v3 = {pair_fit.alpha3 * 1e3:.6g}")
     print(f"fit_top_mv = {pair_fit.span[1] * 1e3:.4g}")
+    print(f"chain_cubic_per_a2 = {chain_cubic:.6g}")
+    print(f"chain_fit_top_mv = {chain_fit.span[1] * 1e3:.4g}")
     print(f"quad_conversion = {quad_conversion:.5f}")
     print(f"load_ohm = {load_ohm:.3f}")
     print(f"if_pole_ghz = {pole_hz / 1e9:.4f}")
     print(f"if_corner_ghz = {corner_hz / 1e9:.4f}")
+
+    # The model's whole chain against transistor two-tone runs, at the
+    # corner where its row is judged
+    if settings["CORNER"] == TWO_TONE_CORNER:
+        compared = []
+        for tone_dbm, slope, transistor_iip3 in im3_slopes(transistor_two_tone(settings)):
+            level = f"m{-tone_dbm:g}dbm"
+            print(f"transistor_iip3_{level} = {transistor_iip3:.4f}")
+            print(f"im3_slope_{level} = {slope:.3f}")
+            if SLOPE_LIMITS[0] <= slope <= SLOPE_LIMITS[1]:
+                compared.append(transistor_iip3)
+        if compared:
+            transistor_iip3 = sum(compared) / len(compared)
+            print(f"chain_iip3_transistor_dbm = {transistor_iip3:.4f}")
+            print(f"chain_iip3_error_db = {abs(iip3['chain'][0] - transistor_iip3):.4f}")
+        else:
+            print("chain_iip3_error_db = nan")
+            print("model bench: no transistor two-tone level has its IM3 slope within "
+                  f"{SLOPE_LIMITS[0]} to {SLOPE_LIMITS[1]}", file=sys.stderr)
     return 0
 
 

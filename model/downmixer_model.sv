@@ -22,20 +22,25 @@ endmodule
 // ----------------------------------------------------------------------------
 // An ideal LO sign converts a tone with a factor of 2/pi. The measured
 // conversion already holds that factor, so the sign is scaled by its inverse.
+// The quad, loads and followers compress as well. Their odd term is referred
+// to the pair current that drives the quad: i + chain_cubic i^3.
 module switching_quad_model (
     input  real lo_v,
     input  real pair_a,
     input  real quad_conversion,
+    input  real chain_cubic_per_a2,
     output real load_a
 );
 
     localparam real PI = 3.14159265358979;
 
     real lo_sign;
+    real drive_a;
 
     always @* begin
         lo_sign = (lo_v > 0.0) ? 1.0 : ((lo_v < 0.0) ? -1.0 : 0.0);
-        load_a  = quad_conversion * PI / 2.0 * lo_sign * pair_a;
+        drive_a = pair_a + chain_cubic_per_a2 * pair_a ** 3;
+        load_a  = quad_conversion * PI / 2.0 * lo_sign * drive_a;
     end
 
 endmodule
@@ -85,8 +90,10 @@ module downmixer_model (
     input  real        alpha1_a_per_v,
     input  real        alpha3_a_per_v3,
 
-    // quad: IF current into the loads per unit of 60 GHz pair current
+    // quad: IF current into the loads per unit of 60 GHz pair current, and
+    // the odd term of the quad, loads and followers on that current
     input  real        quad_conversion,
+    input  real        chain_cubic_per_a2,
 
     // loads and followers: transimpedance to the IF port and its pole
     input  real        load_ohm,
@@ -116,10 +123,11 @@ module downmixer_model (
     );
 
     switching_quad_model quad (
-        .lo_v            (lo_v),
-        .pair_a          (pair_a),
-        .quad_conversion (quad_conversion),
-        .load_a          (load_a)
+        .lo_v               (lo_v),
+        .pair_a             (pair_a),
+        .quad_conversion    (quad_conversion),
+        .chain_cubic_per_a2 (chain_cubic_per_a2),
+        .load_a             (load_a)
     );
 
     load_follower_model load (

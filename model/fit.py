@@ -150,6 +150,14 @@ def available_dbm(emf):
     return 20 * math.log10(value) + SOURCE_DB
 
 
+def emf_of_dbm(dbm):
+    """Peak EMF in volts behind 100 ohm of an available power in dBm."""
+    value = float(dbm)
+    if not math.isfinite(value):
+        raise ValueError(f"power {dbm!r} dBm is not finite")
+    return 10 ** ((value - SOURCE_DB) / 20)
+
+
 def iip3_emf(alpha1, alpha3):
     """Input intercept as a peak EMF in volts."""
     alpha1, alpha3 = float(alpha1), float(alpha3)

@@ -29,6 +29,7 @@ module model_tb;
     real alpha1_a_per_v  = 0.0;
     real alpha3_a_per_v3 = 0.0;
     real quad_conversion = 0.0;
+    real chain_cubic     = 0.0;
     real load_ohm        = 0.0;
     real if_pole_hz      = 0.0;
     real offset_mid_mv   = 0.0;
@@ -37,30 +38,31 @@ module model_tb;
     real step_mv [6]     = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
 
     downmixer_model dut (
-        .tick            (tick),
-        .step_s          (step_s),
-        .rf_emf_v        (rf_emf_v),
-        .lo_v            (lo_v),
-        .trim            (trim),
-        .done            (done),
-        .strobe          (strobe),
-        .cal_rst_n       (cal_rst_n),
-        .alpha1_a_per_v  (alpha1_a_per_v),
-        .alpha3_a_per_v3 (alpha3_a_per_v3),
-        .quad_conversion (quad_conversion),
-        .load_ohm        (load_ohm),
-        .if_pole_hz      (if_pole_hz),
-        .offset_mid_mv   (offset_mid_mv),
-        .step0_mv        (step_mv[0]),
-        .step1_mv        (step_mv[1]),
-        .step2_mv        (step_mv[2]),
-        .step3_mv        (step_mv[3]),
-        .step4_mv        (step_mv[4]),
-        .step5_mv        (step_mv[5]),
-        .half_step_mv    (half_step_mv),
-        .trip_mv         (trip_mv),
-        .if_v            (if_v),
-        .cmp             (cmp)
+        .tick               (tick),
+        .step_s             (step_s),
+        .rf_emf_v           (rf_emf_v),
+        .lo_v               (lo_v),
+        .trim               (trim),
+        .done               (done),
+        .strobe             (strobe),
+        .cal_rst_n          (cal_rst_n),
+        .alpha1_a_per_v     (alpha1_a_per_v),
+        .alpha3_a_per_v3    (alpha3_a_per_v3),
+        .quad_conversion    (quad_conversion),
+        .chain_cubic_per_a2 (chain_cubic),
+        .load_ohm           (load_ohm),
+        .if_pole_hz         (if_pole_hz),
+        .offset_mid_mv      (offset_mid_mv),
+        .step0_mv           (step_mv[0]),
+        .step1_mv           (step_mv[1]),
+        .step2_mv           (step_mv[2]),
+        .step3_mv           (step_mv[3]),
+        .step4_mv           (step_mv[4]),
+        .step5_mv           (step_mv[5]),
+        .half_step_mv       (half_step_mv),
+        .trip_mv            (trip_mv),
+        .if_v               (if_v),
+        .cmp                (cmp)
     );
 
     sar_calibration search (
@@ -94,6 +96,7 @@ module model_tb;
         need_real("alpha1",          alpha1_a_per_v);
         need_real("alpha3",          alpha3_a_per_v3);
         need_real("quad_conversion", quad_conversion);
+        need_real("chain_cubic",     chain_cubic);
         need_real("load_ohm",        load_ohm);
         need_real("if_pole_hz",      if_pole_hz);
     endtask

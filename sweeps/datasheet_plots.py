@@ -96,12 +96,15 @@ def if_response(model):
     save(figure, "if_response")
 
 
-def two_tone(model):
-    data = table("two_tone")
+def two_tone(model, points_path):
+    if not points_path.is_file():
+        raise PlotError(f"{points_path} is missing: the model bench writes it at tt")
+    data = np.loadtxt(points_path, delimiter=",", skiprows=1, ndmin=2)
     tone_dbm = np.linspace(-45, 0, 100)
     emf = 10 ** ((tone_dbm - 10 * math.log10(1000 / 800)) / 20)
     alpha1 = model["alpha1_ma_per_v"] * 1e-3
     alpha3 = model["alpha3_ma_per_v3"] * 1e-3
+    chain_alpha3 = alpha3 + model["chain_cubic_per_a2"] * alpha1 ** 3
 
     # IF transimpedance at 0.4 GHz (fundamental) and 0.3 GHz (product)
     def load(frequency):
@@ -109,16 +112,18 @@ def two_tone(model):
             1 + (frequency / (model["if_pole_ghz"] * 1e9)) ** 2)
 
     fundamental = 20 * np.log10(alpha1 * emf * load(0.4e9))
-    third = 20 * np.log10(0.75 * abs(alpha3) * emf ** 3 * load(0.3e9))
     figure, axis = plot.subplots(figsize=SIZE)
-    axis.plot(tone_dbm, fundamental, label="model, 0.4 GHz")
-    axis.plot(tone_dbm, third, label="model, 0.3 GHz product")
-    axis.plot(data[:, 0], 20 * np.log10(data[:, 2]), "o", color="tab:blue", label="transistors")
+    axis.plot(tone_dbm, fundamental, color="tab:blue", label="model, 0.4 GHz")
+    for name, cubic, style in (("pair", alpha3, ":"), ("whole chain", chain_alpha3, "-")):
+        third = 20 * np.log10(0.75 * abs(cubic) * emf ** 3 * load(0.3e9))
+        axis.plot(tone_dbm, third, style, color="tab:orange", label=f"model, 0.3 GHz product, {name}")
+    axis.plot(data[:, 0], 20 * np.log10(data[:, 2]), "o", color="tab:blue", label="drawn core, transistors")
     axis.plot(data[:, 0], 20 * np.log10(data[:, 3]), "s", color="tab:orange")
-    axis.axvline(model["iip3_dbm"], color="grey", linestyle="--", linewidth=0.8)
+    axis.axvline(model["iip3_dbm"], color="grey", linestyle=":", linewidth=0.8)
+    axis.axvline(model["chain_iip3_dbm"], color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("input power per tone (dBm)")
     axis.set_ylabel("IF amplitude (dBV)")
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=6)
     axis.set_title("Two tones at 60.0 and 59.9 GHz, LO 59.5 GHz, tt", fontsize=9)
     save(figure, "two_tone")
 
@@ -151,7 +156,8 @@ def main(argv=None):
     parser.add_argument("--trim", default=str(ROOT / "build/signoff/downmixer.sim.trim"))
     options = parser.parse_args(argv)
 
-    model = figures(Path(options.model) / "spec/model/tt/command.log")
+    model_folder = Path(options.model) / "spec/model/tt"
+    model = figures(model_folder / "command.log")
     trim_folders = sorted((Path(options.trim) / "spec/trim").glob("tt_sample_*"),
                           key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if len(trim_folders) != 30:
@@ -160,7 +166,7 @@ def main(argv=None):
     calibration()
     reflection()
     if_response(model)
-    two_tone(model)
+    two_tone(model, model_folder / "two_tone_core.csv")
     offsets(trim_folders)
     return 0
 

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import tones  # noqa: E402
 from bench_runs import (BenchError, deck_head, environment, read_columns,  # noqa: E402
-                        run_ngspice, two_tone_iip3)
+                        run_ngspice)
 
 OUTPUT = ROOT / "build" / "datasheet"
 STEP_S = 0.4e-12
@@ -88,25 +88,6 @@ def if_response(settings):
     np.savetxt(OUTPUT / "if_response.csv", rows, delimiter=",", header="if_hz,gain_db", comments="")
 
 
-def two_tone(settings):
-    """Fundamental and third-order product against input power, tt."""
-    rows = []
-    for tone_dbm in (-35.0, -30.0, -25.0, -20.0):
-        emf = 10 ** ((tone_dbm - 10 * math.log10(1000 / 800)) / 20)
-        name = f"two_tone_{-tone_dbm:g}dbm"
-        text = whole_circuit(settings, "two tones",
-                             rf_sources([(60.0e9, emf), (59.9e9, emf)]) + "\n" + lo_sources(59.5e9),
-                             if_control(SETTLE + 10e-9) + f"\nwrdata {name}.txt diff")
-        samples = if_record(settings, name, text, 10e-9)
-        (first, second, lower, upper), iip3_lower, iip3_upper = two_tone_iip3(
-            samples, STEP_S, tone_dbm, (60.0e9, 59.9e9), 59.5e9)
-        iip3 = min(iip3_lower, iip3_upper)
-        rows.append((tone_dbm, first, second, lower, upper, iip3))
-        print(f"iip3_{-tone_dbm:g}dbm = {iip3:.3f}")
-    np.savetxt(OUTPUT / "two_tone.csv", rows, delimiter=",",
-               header="tone_dbm,if_0p5ghz_v,if_0p4ghz_v,im3_0p3ghz_v,im3_0p6ghz_v,iip3_dbm", comments="")
-
-
 def calibration(settings):
     """The whole circuit with its logic: code and IF offset against time."""
     # signoff fills in $ROOT only in its own decks
@@ -151,7 +132,7 @@ def reflection(settings):
     print(f"s11_worst_db = {data[:, 1].max():.3f}")
 
 
-CURVES = {"if_response": if_response, "two_tone": two_tone,
+CURVES = {"if_response": if_response,
           "calibration": calibration, "reflection": reflection}
 
 

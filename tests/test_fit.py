@@ -54,6 +54,13 @@ def test_available_power():
     assert fit.available_dbm(math.sqrt(0.8) / 10) == pytest.approx(-20.0, abs=1e-12)
 
 
+def test_emf_of_power():
+    assert fit.emf_of_dbm(0.0) == pytest.approx(math.sqrt(0.8), rel=1e-12)
+    assert fit.emf_of_dbm(-20.0) == pytest.approx(math.sqrt(0.8) / 10, rel=1e-12)
+    assert fit.emf_of_dbm(CUBIC_DBM) == pytest.approx(2.0, rel=1e-12)
+    assert fit.available_dbm(fit.emf_of_dbm(-16.0)) == pytest.approx(-16.0, abs=1e-12)
+
+
 def test_closed_form_intercept():
     assert fit.iip3_emf(1.0, -1 / 3) == pytest.approx(2.0, rel=1e-12)
     assert fit.iip3_emf(0.02, 0.02 / 3) == pytest.approx(2.0, rel=1e-12)
@@ -70,6 +77,8 @@ def test_two_tone_extrapolation():
     lambda: fit.available_dbm(0.0),
     lambda: fit.available_dbm(-1.0),
     lambda: fit.available_dbm(math.nan),
+    lambda: fit.emf_of_dbm(math.nan),
+    lambda: fit.emf_of_dbm(math.inf),
     lambda: fit.iip3_emf(1.0, 0.0),
     lambda: fit.iip3_emf(math.nan, 1.0),
     lambda: fit.two_tone_iip3_dbm(-20.0, 1.0, 0.0),
