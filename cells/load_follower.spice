@@ -17,11 +17,12 @@ xqf_n col_n c_n if_n vss npn13G2 Nx=2
 
 * follower collector resistors
 * They hold the follower VCE near 0.8 V, so the followers stay under 1.5 V on
-* slow resistors at 2.75 V and 85 C.
+* slow resistors at 2.75 V and 85 C. The capacitors must hold the collector
+* still at the 1 GHz IF, because its swing adds to the emitter's.
 xrc_p vcc col_p vss rsil w=3u l=71.8u           $ 170 ohm, 0.51 V at 3 mA
 xrc_n vcc col_n vss rsil w=3u l=71.8u
-xcc_p col_p vss cap_cmim w=26u l=26u            $ 1 pF, holds the collector at IF
-xcc_n col_n vss cap_cmim w=26u l=26u
+xcc_p col_p vss cap_cmim w=33u l=40.3u          $ 2 pF, corner at 0.47 GHz with the 170 ohm
+xcc_n col_n vss cap_cmim w=33u l=40.3u
 
 * sinks
 * Six 50 um fingers, as drawn. Few long fingers keep the extracted core's

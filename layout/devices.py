@@ -13,7 +13,7 @@ DEVICES = [
     ("npn_nx2",       "npn13G2", {"Nx": 2, "le": "0.9u", "we": "0.07u"}),
     ("cmim_18",       "cmim",    {"w": "18u",  "l": "18u"}),
     ("cmim_14",       "cmim",    {"w": "14u",  "l": "14u"}),
-    ("cmim_26",       "cmim",    {"w": "26u",  "l": "26u"}),
+    ("cmim_hold",     "cmim",    {"w": "33u",  "l": "40.3u"}),
     ("cmim_1p6",      "cmim",    {"w": "1.6u", "l": "1.6u"}),
     ("rppd_bias",     "rppd",    {"w": "1u",   "l": "3.6u"}),
     ("rsil_ballast",  "rsil",    {"w": "2u",   "l": "4.5u"}),

@@ -11,7 +11,7 @@
 # Magic's npn generator writes shapes that the DRC deck refuses.
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
-foreach device {npn_nx2 cmim_18 cmim_14 cmim_26 cmim_1p6 rppd_bias
+foreach device {npn_nx2 cmim_18 cmim_14 cmim_hold cmim_1p6 rppd_bias
                 rsil_ballast rsil_term rsil_load rsil_coll nmos_sink} {
     gds read $device.gds
 }
@@ -108,16 +108,16 @@ set quad_y1  56.0
 # ----------------------------------------------------------------------------
 # A ring and full-width strips keep every N+ area within LU.b's 20 um.
 ptap -50.0 -1.0 50.0 0.0
-ptap -50.0 195.0 50.0 196.0
-ptap -50.0 -1.0 -49.0 196.0
-ptap 49.0 -1.0 50.0 196.0
+ptap -50.0 209.5 50.0 210.5
+ptap -50.0 -1.0 -49.0 210.5
+ptap 49.0 -1.0 50.0 210.5
 foreach y {38.6 60.6 85.0} {
     ptap -49.0 $y 49.0 [expr {$y + 0.8}]
 }
-ptap -36.0 120.0 36.0 121.0
-mstack 1 2 -35.7 120.5
-mhwire metal2 120.5 -35.7 -49.5
-mstack 1 2 -49.5 120.5
+ptap -36.0 134.5 36.0 135.5
+mstack 1 2 -35.7 135.0
+mhwire metal2 135.0 -35.7 -49.5
+mstack 1 2 -49.5 135.0
 
 # ----------------------------------------------------------------------------
 # RF inputs: DC blocks, bias resistors, ballast resistors
@@ -281,8 +281,8 @@ mhwire metal4 $row1 -14.0 -0.3
 stack 4 5 0.6 $row0_c_n
 stack 4 5 -0.6 $row0_c_p
 mstack 4 5 -0.6 $row1
-vwire metal5 -0.6 $row0_c_p 136.3
-vwire metal5 0.6 $row0_c_n 136.3
+vwire metal5 -0.6 $row0_c_p 150.8
+vwire metal5 0.6 $row0_c_n 150.8
 
 # ----------------------------------------------------------------------------
 # LO coupling and terminations
@@ -326,43 +326,43 @@ place rsil_coll xrc_p -46.0 88.0
 place rsil_coll xrc_n 43.0 88.0
 place rsil_load xrl_p -41.0 88.0
 place rsil_load xrl_n 38.0 88.0
-place cmim_26 xcc_p -34.0 92.0
-place cmim_26 xcc_n 8.0 92.0
-place cmim_14 xcf_p -34.0 124.0
-place cmim_14 xcf_n 20.0 124.0
-place npn_nx2 xqf_p -12.925 131.0
-place npn_nx2 xqf_n 11.075 131.0
+place cmim_hold xcc_p -36.0 92.0
+place cmim_hold xcc_n 3.0 92.0
+place cmim_14 xcf_p -34.0 138.5
+place cmim_14 xcf_n 20.0 138.5
+place npn_nx2 xqf_p -12.925 145.5
+place npn_nx2 xqf_n 11.075 145.5
 
 # c_p to the load, the follower base and the filter cap top plate
 mstack 4 5 -0.6 86.0
 mhwire metal4 86.0 -0.9 -39.8
 mstack 1 4 -39.5 87.8
 mvwire metal4 -39.5 86.0 87.8
-mhwire metal1 129.86 -12.0 -5.0 0.24
-mstack 1 5 -5.0 129.86
-mhwire metal5 129.86 -5.0 -0.6
-mhwire metal5 136.0 -0.9 -18.0
-mstack 5 6 -18.0 136.0
-mrect metal6 -20.3 135.1 -17.1 136.9
+mhwire metal1 144.36 -12.0 -5.0 0.24
+mstack 1 5 -5.0 144.36
+mhwire metal5 144.36 -5.0 -0.6
+mhwire metal5 150.5 -0.9 -18.0
+mstack 5 6 -18.0 150.5
+mrect metal6 -20.3 149.6 -17.1 151.4
 tag c_p metal5 -0.6 110.0
 tag c_n metal5 0.6 110.0
 
 # col_p: follower collector, collector resistor, hold cap top plate
-mhwire metal1 132.24 -12.0 -16.5 0.44
-mstack 1 6 -16.5 132.24
-mrect metal6 -17.4 133.1 -15.6 117.0
+mhwire metal1 146.74 -12.0 -16.5 0.44
+mstack 1 6 -16.5 146.74
+mrect metal6 -17.4 147.6 -15.6 131.0
 mstack 1 6 -44.5 87.8
 mrect metal6 -45.4 86.9 -25.0 88.7
 mrect metal6 -27.0 86.9 -25.0 93.0
-tag xld_col_p metal6 -16.5 125.0 1.8
-tag xld_col_n metal6 16.5 125.0 1.8
+tag xld_col_p metal6 -16.5 139.0 1.8
+tag xld_col_n metal6 16.5 139.0 1.8
 
 # hold cap bottom plate to the tie strip
-mrect metal5 -30.3 118.0 -29.7 120.8
-mstack 1 5 -30.0 120.5
+mrect metal5 -30.3 132.4 -29.7 135.3
+mstack 1 5 -30.0 135.0
 
 # if_p: follower emitter up to the sink drains
-mvwire metal2 -12.0 130.5 137.85 1.0
+mvwire metal2 -12.0 145.0 152.35 1.0
 
 # ----------------------------------------------------------------------------
 # Sinks
@@ -376,7 +376,7 @@ set sink_pitch   1.38
 set sink_length  50.0
 set sink_width   [expr {$sink_fingers * $sink_pitch + 0.3}]
 set sink_x       [expr {-2.3 - $sink_width}]
-set sink_y       138.0
+set sink_y       152.5
 set sink_top     [expr {$sink_y + $sink_length}]
 place nmos_sink xms_p $sink_x $sink_y
 place nmos_sink xms_n [expr {-$sink_x - $sink_width}] $sink_y
@@ -397,7 +397,7 @@ tag nbias metal1 0.0 [expr {$sink_top + 1.25}] 0.5
 for {set stripe 0} {$stripe <= $sink_fingers} {incr stripe} {
     set x [expr {$sink_x + 0.15 + $sink_pitch * $stripe}]
     if {$stripe % 2 == 0} {
-        mrect metal1 [expr {$x - 0.25}] $sink_y [expr {$x + 0.25}] 195.5
+        mrect metal1 [expr {$x - 0.25}] $sink_y [expr {$x + 0.25}] 210.0
     } else {
         mrect metal1 [expr {$x - 0.25}] [expr {$sink_y - 1.0}] [expr {$x + 0.25}] $sink_top
         mrect via1 [expr {$x - 0.16}] [expr {$sink_y - 0.85}] [expr {$x + 0.16}] [expr {$sink_y - 0.45}]
@@ -409,27 +409,27 @@ tag if_n metal2 8.0 [expr {$sink_y - 0.65}]
 
 # ties beside the sinks, joined to the ring and the outer strips
 set tie_x [expr {$sink_x - 2.8}]
-ptap [expr {$tie_x - 1.0}] [expr {$sink_y - 1.0}] $tie_x 195.5
-ptap [expr {-$tie_x}] [expr {$sink_y - 1.0}] [expr {-$tie_x + 1.0}] 195.5
-ptap -49.0 164.0 $tie_x 165.2
-ptap [expr {-$tie_x}] 164.0 49.0 165.2
+ptap [expr {$tie_x - 1.0}] [expr {$sink_y - 1.0}] $tie_x 210.0
+ptap [expr {-$tie_x}] [expr {$sink_y - 1.0}] [expr {-$tie_x + 1.0}] 210.0
+ptap -49.0 178.5 $tie_x 179.7
+ptap [expr {-$tie_x}] 178.5 49.0 179.7
 
 # ----------------------------------------------------------------------------
 # Supplies on the top metals
 # ----------------------------------------------------------------------------
-hwire metal7 186.8 -49.0 49.0 2.4
+hwire metal7 201.3 -49.0 49.0 2.4
 mstack 1 7 -39.5 147.2
-mvwire metal7 -39.5 146.1 188.0 2.2
+mvwire metal7 -39.5 146.1 202.5 2.2
 mstack 1 7 -44.5 160.0
-mvwire metal7 -44.5 158.9 188.0 2.2
-mrect metal5 -33.0 138.0 -31.0 142.6
-mstack 5 7 -32.0 141.5
-mvwire metal7 -32.0 140.4 188.0 2.2
-tag vcc metal7 0.0 186.8 2.2
+mvwire metal7 -44.5 158.9 202.5 2.2
+mrect metal5 -33.0 152.5 -31.0 157.1
+mstack 5 7 -32.0 156.0
+mvwire metal7 -32.0 154.9 202.5 2.2
+tag vcc metal7 0.0 201.3 2.2
 
-hwire metal7 195.5 -49.0 49.0 2.4
-foreach x {-45.0 0.0 45.0} { stack 1 7 $x 195.5 }
-tag vss metal7 0.0 195.5 2.2
+hwire metal7 210.0 -49.0 49.0 2.4
+foreach x {-45.0 0.0 45.0} { stack 1 7 $x 210.0 }
+tag vss metal7 0.0 210.0 2.2
 
 # ----------------------------------------------------------------------------
 # Output
