@@ -8,8 +8,8 @@
 * input's real part to about 50 ohm differential.
 .param lb=235p      $ with the port shunt, centres the match on 60 GHz at every corner
 .param le=30p       $ real part near 50 ohm, 7.5 dB of gain on ss with fast passives
-.param q=15         $ off-core coil
-.param f0=60g       $ Q is set at the band centre
+.param q=15         $ quality of the off-core coils
+.param f0=60g       $ band centre, where Q is taken
 
 * port shunts
 * The shunt sits at the port, ahead of Lb. At the core's inputs it adds to
