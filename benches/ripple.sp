@@ -13,9 +13,10 @@ fogfree-downmixer supply ripple rejection
 .include ../cells/downmixer.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supply with ripple
+* supply with ripple of either sign
 .param ripple=10m
-vcc    vcc    0 sin({vdd} {ripple} 100meg)
+.param polarity=1
+vcc    vcc    0 sin({vdd} {polarity*ripple} 100meg)
 
 .include fixture.spice
 
@@ -35,13 +36,37 @@ bif_i if_i 0 v=v(if_p,if_n)*cos(6.283185307e8*time)
 bif_q if_q 0 v=v(if_p,if_n)*sin(6.283185307e8*time)
 
 * The 100 MHz ripple needs no finer step than the LO's own 17 ps period
-* allows, so this 12 ns run takes 0.8 ps steps at a relative tolerance of 1e-3.
+* allows, so each 12 ns run takes 0.8 ps steps at a relative tolerance of 1e-3.
 .option method=gear reltol=1e-3
-.tran 0.8p 12n 0 0.8p
-.save v(if_i) v(if_q)
 
-.meas tran if_i_integ integ v(if_i) from=2n to=12n
-.meas tran if_q_integ integ v(if_q) from=2n to=12n
-.meas tran if_ripple_mv param='2/10n*sqrt(if_i_integ^2+if_q_integ^2)*1e3'
-.meas tran ripple_rejection_db param='20*log10(ripple*1e3/if_ripple_mv)'
+* The IF offset still settles inside the window after the LO starts. Both
+* runs keep the same mismatch draw, so half the difference of their 100 MHz
+* phasors holds only what follows the ripple's sign.
+.control
+save v(if_i) v(if_q)
+
+* positive ripple
+alterparam polarity=1
+reset
+tran 0.8p 12n 0 0.8p
+meas tran if_i_integ integ v(if_i) from=2n to=12n
+meas tran if_q_integ integ v(if_q) from=2n to=12n
+let sine = @vcc[sin]
+let ripple_v = abs(sine[1])
+
+* negative ripple
+alterparam polarity=-1
+reset
+tran 0.8p 12n 0 0.8p
+meas tran if_i_integ integ v(if_i) from=2n to=12n
+meas tran if_q_integ integ v(if_q) from=2n to=12n
+
+* figures
+let if_i_half = (tran1.if_i_integ - tran2.if_i_integ)/2
+let if_q_half = (tran1.if_q_integ - tran2.if_q_integ)/2
+let if_ripple_mv = 2/10n*sqrt(if_i_half^2 + if_q_half^2)*1e3
+print if_ripple_mv
+let ripple_rejection_db = 20*log10(tran1.ripple_v*1e3/if_ripple_mv)
+print ripple_rejection_db
+.endc
 .end
