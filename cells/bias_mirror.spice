@@ -8,7 +8,10 @@
 * reference diode
 xmn0 iref iref vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=1.35p as=2.7p pd=11.4u ps=22.8u      $ 100 uA, the unit of every MOS sink
 xrn iref nbias vss rppd w=0.5u l=19u            $ 10 kohm, carries no DC
-xcn nbias vss cap_cmim w=26u l=26u              $ 1 pF, filters the sinks' gates
+* The IF sinks' gate-drain capacitance carries the IF's common-mode supply
+* ripple into nbias, and follower mismatch turns the sinks' current ripple
+* into differential IF. 8 pF here holds nbias to a third of that at 1 pF.
+xcn nbias vss cap_cmim w=73u l=73u              $ 8 pF, filters the sinks' gates
 
 * copy to the PMOS mirror
 xmn1 pgate nbias vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=1.35p as=2.7p pd=11.4u ps=22.8u    $ 100 uA
