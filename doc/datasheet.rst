@@ -272,8 +272,9 @@ The analog top (cells/downmixer.spice) and the logic
      - 2.25 to 2.75 V analog, 1.08 to 1.32 V logic, ground
 
 rst_n must be held low until vcc, iref and the LO have been stable for at
-least 100 ns, because the search trims the offset that it sees at release
-and holds it. To calibrate again, rst_n must be low for at least 10 ns (two
+least 1 us, because the search trims the offset that it sees at release
+and holds it, and the sinks' bias filter settles with an 80 ns time
+constant. To calibrate again, rst_n must be low for at least 10 ns (two
 clk periods).
 
 5. Calibration timing

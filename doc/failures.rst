@@ -380,3 +380,75 @@ run. ngspice wrote the echoed name on standard output and a gmin-stepping
 note on standard error between the name and its value, and both went to one
 log. The bench runs now keep standard error in a file of their own, which is
 still searched for errors, and the draw gives its figures.
+
+33. Whole-chain fit against the pair current
+--------------------------------------------
+
+The first fit of the third-order term of the quad, loads and followers took
+the 1 GHz IF of the model bench's single-tone sweep against the pair's own
+60 GHz current at tt. The fit refused every range: alpha3 moved by 10 % as
+the top was halved at 4.8 mA, and by more below, because the pair current
+carries a small level-dependent error at its lowest points (its cubic
+term read 37 % larger from the five lowest points than up to 160 mV), and
+that error entered the abscissa. Against the source EMF the same IF
+record held its terms within 2.6 % up to 320 mV. The whole chain is now
+fitted against the EMF, and the pair's term is taken from it, which leaves
+the term that the quad, loads and followers add (model bench, tt, -2279 per
+square ampere of pair current).
+
+34. Transistor two-tone levels in compression
+---------------------------------------------
+
+The first transistor two-tone runs of the drawn core at tt used -24, -20
+and -16 dBm a tone. Between -20 and -16 dBm the products rose by only
+2.47 dB a dB, so the -16 dBm point lay on the fifth-order term and could
+not be compared. Hand runs of the same deck at -30, -27, -24, -22 and -18 dBm
+gave 3.11 dB a dB from -30 to -27 dBm, 2.99 from -27 to -24 and 2.82 from
+-24 to -20, so at a 0.2 ps step the numerical floor lies below -30 dBm and
+the third-order range ends near -22 dBm. The runs now use -30, -27 and
+-24 dBm, and the two upper points are compared.
+
+35. Follower collector-emitter voltage after the two-element match
+-------------------------------------------------------------------
+
+With the 46 fF shunt at the RF port and the coils at Lb 235 pH and Le 30 pH,
+the gain on ff transistors with slow passives at 2.75 V and 85 C rose by
+1.47 dB to 13.74 dB, and with the 1 pF collector capacitors the followers
+then peaked at 1.583 V (hand run of a copy of core_headroom on the extracted
+core). The collector's swing at 1 GHz adds to the emitter's. The collector
+capacitors went to 2 pF, which gives 1.418 V there.
+
+36. Hold capacitor too wide for its place
+-----------------------------------------
+
+A 2 pF collector capacitor drawn as a 36.5 um square needs a 37.7 um wide
+cell, where 35.9 um was free between the load resistors and the c_p and c_n
+risers. It is drawn 33 by 40.3 um instead, and everything from the tie
+strip up (followers, filter capacitors, sinks, rails and the top ring) moved
+up by 14.5 um. The core is now 100.0 by 212.4 um.
+
+37. A settling tail read as supply ripple
+-----------------------------------------
+
+The ripple bench started from the LO-off operating point and correlated a
+window in which the IF offset was still settling after the LO started.
+With no ripple at all, draw 17 at tt read 0.105 mV of 100 MHz IF (39.6 dB
+against 10 mV, hand run of signoff's deck of that draw with the vcc
+amplitude at zero), and 36.9 dB with the ripple on. The figure is now half
+the difference of runs at +10 mV and -10 mV of the same draw, which keeps
+its mismatch across the reset between them. With no ripple that draw now
+reads exactly zero, and the worst of the 20 draws read 47.4 dB (draw 11).
+
+38. Supply ripple through the IF sinks' gates
+---------------------------------------------
+
+In draw 11 at tt the load resistors' supply carried most of the remaining
+ripple (48.6 dB alone, hand runs with each block on its own vcc source).
+The IF common mode follows the supply, and the sinks' gate-drain
+capacitance put 0.48 mV per 10 mV on nbias, which had 1 pF of filtering.
+The followers, whose area draws differed by 29 % in that draw, turned the
+common current ripple of the sinks into 0.041 mV of differential IF. The
+nbias filter capacitor went from 1 pF to 8 pF, and the worst of the 20
+draws rose from 47.4 to 49.7 dB (draw 17). The nbias filter's time
+constant is now 80 ns, so the reset rule after power-up was lengthened to
+1 us.

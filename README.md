@@ -132,8 +132,9 @@ comparator's offset storage.
 | vcc, vlogic, vss | supply | 2.25 to 2.75 V analog, 1.08 to 1.32 V logic, ground |
 
 rst_n must be held low until vcc, iref and the LO have been stable for at
-least 100 ns, because the search trims the offset that it sees at release and
-holds it. Without LO the offset is several times larger than with it. To
+least 1 us, because the search trims the offset that it sees at release and
+holds it, and the sinks' bias filter settles with an 80 ns time constant.
+Without LO the offset is several times larger than with it. To
 calibrate again with everything settled, rst_n must be low for at least
 10 ns (two clk periods). The synchronised reset then stays low for at least
 15 ns, in which the comparator's stored offset settles to within 0.13 mV
