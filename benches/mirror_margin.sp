@@ -27,11 +27,11 @@ let vds_margin_mv   = mirror_vds_mv - mirror_vdsat_mv
 let reference_ma    = 1000*abs(@n.xbias.xmp1.nsg13_hv_pmos[ids])
 
 * bias nets
-let vbp_v   = v(vbp)
-let nbias_v = v(nbias)
-let lo_cm_v = v(lo_cm)
+let vbp_v           = v(vbp)
+let nbias_v         = v(nbias)
+let lo_cm_v         = v(lo_cm)
 let reference_vce_v = v(xbias.col_r) - v(xbias.emit_r)
-let pair_side_ma = 500*(l.xcoil.le_p#branch + l.xcoil.le_n#branch)
+let pair_side_ma    = 500*(l.xcoil.le_p#branch + l.xcoil.le_n#branch)
 
 print mirror_vds_mv mirror_vdsat_mv vds_margin_mv reference_ma
 print vbp_v nbias_v lo_cm_v reference_vce_v pair_side_ma
