@@ -41,7 +41,7 @@ bvce_quad quad_vce 0 v=max(max(v(c_p,xcore.tail_p),v(c_n,xcore.tail_p)),
 +                          max(v(c_p,xcore.tail_n),v(c_n,xcore.tail_n)))
 bvce_foll follower_vce 0 v=max(v(xcore.xld.col_p,if_p),v(xcore.xld.col_n,if_n))
 bvce_bias bias_vce 0 v=max(max(v(xbias.col_r,xbias.emit_r),v(xbias.helper_col,helper)),
-+                          v(xbias.lo_ref,xbias.lo_mid))
++                          max(v(xbias.col,xbias.col_r),v(xbias.lo_ref,xbias.lo_mid)))
 
 .option method=gear
 .tran 0.4p 3n 0 0.4p

@@ -43,7 +43,7 @@ bvce_quad quad_vce 0 v=max(max(v(xdut.c_p,xdut.xcore.tail_p),v(xdut.c_n,xdut.xco
 bvce_foll follower_vce 0 v=max(v(xdut.xcore.xld_col_p,if_p),v(xdut.xcore.xld_col_n,if_n))
 bcol_min collector_min 0 v=min(v(xdut.xcore.xld_col_p),v(xdut.xcore.xld_col_n))
 bvce_bias bias_vce 0 v=max(max(v(xdut.xbias.col_r,xdut.xbias.emit_r),v(xdut.xbias.helper_col,xdut.helper)),
-+                          v(xdut.xbias.lo_ref,xdut.xbias.lo_mid))
++                          max(v(xdut.xbias.col,xdut.xbias.col_r),v(xdut.xbias.lo_ref,xdut.xbias.lo_mid)))
 bvce_comp comparator_vce 0 v=max(v(xdut.xcmp.coll_p,xdut.xcmp.tail),v(xdut.xcmp.coll_n,xdut.xcmp.tail))
 
 .option method=gear

@@ -12,14 +12,15 @@ xcn nbias vss cap_cmim w=26u l=26u              $ 1 pF, filters the sinks' gates
 
 * copy to the PMOS mirror
 xmn1 pgate nbias vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=1.35p as=2.7p pd=11.4u ps=22.8u    $ 100 uA
-xmp0 pgate pgate vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=5.4p as=8.1p pd=44u ps=66u         $ low VSG leaves room under vcc
-xmp1 col pgate vcc vcc sg13_hv_pmos w=260u l=1u ng=26 ad=35.1p as=37.8p pd=286u ps=304u    $ 0.75 mA into the HBT reference, short of 7.5 times for its lower VDS
-xmp2 lo_ref pgate vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=5.4p as=8.1p pd=44u ps=66u        $ 100 uA into the lo_cm diode
+xmp0 pgate pgate vcc vcc sg13_hv_pmos w=120u l=3u ng=12 ad=16.2p as=18.9p pd=132u ps=154u     $ low VSG leaves room under vcc
+xmp1 col pgate vcc vcc sg13_hv_pmos w=780u l=3u ng=78 ad=105.3p as=108p pd=858u ps=880u     $ 6.5 times, 0.67 mA into the reference at tt
+xmp2 lo_ref pgate vcc vcc sg13_hv_pmos w=80u l=3u ng=8 ad=10.8p as=13.5p pd=88u ps=110u         $ 67 uA into the lo_cm diode
+xmp3 cascode_base pgate vcc vcc sg13_hv_pmos w=40u l=3u ng=4 ad=5.4p as=8.1p pd=44u ps=66u    $ 33 uA into the cascode's diode, 100 uA into lo_mid with xmp2
 
-* HBT reference
+* HBT reference and its cascode
 * One Nx=1 device at 0.75 mA matches the pair's 0.75 mA per emitter unit.
+xqc col cascode_base col_r vss npn13G2 Nx=1     $ base one VBE over lo_mid, as lo_cm, so the reference sees the pair's VCE
 xqr col_r base_r emit_r vss npn13G2 Nx=1
-xrcr col col_r vss rppd w=2u l=2.82u            $ 400 ohm, 0.3 V off the reference's VCE at 85 C
 xrer emit_r vss vss rsil w=1u l=5.05u           $ 44 ohm, twice the pair instance's emitter path with its internal re
 xrbr ref_base base_r vss rppd w=1u l=22.9u      $ 6 kohm, four times the pair's base path
 xccol col vss cap_cmim w=52u l=52u              $ 4 pF, dominant pole of the helper loop
@@ -39,4 +40,11 @@ xrd1 vcc lo_mid vss rppd w=1u l=35.7u           $ 9.3 kohm
 xrd2 lo_mid vss vss rppd w=1u l=17.7u           $ 4.65 kohm, one third of vcc
 xcl lo_ref vss cap_cmim w=52u l=52u             $ 4 pF, LO common-mode ground
 xrl lo_ref lo_cm vss rsil w=2u l=4u             $ isolates the bypass from the LO termination node
+
+* cascode base
+* The cascode's base has a diode of its own on lo_mid and is not taken from
+* lo_cm. On lo_cm, which the quad's bases load, gmin and source stepping
+* failed in every deck that holds the trim DAC, though the circuit has one
+* operating point.
+xqb cascode_base cascode_base lo_mid vss npn13G2 Nx=1   $ 30 mV under lo_ref at a third of its current
 .ends bias_mirror
