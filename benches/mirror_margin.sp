@@ -31,9 +31,10 @@ let vbp_v           = v(vbp)
 let nbias_v         = v(nbias)
 let lo_cm_v         = v(lo_cm)
 let reference_vce_v = v(xbias.col_r) - v(xbias.emit_r)
+let cascode_vce_v   = v(xbias.col) - v(xbias.col_r)
 let pair_side_ma    = 500*(l.xcoil.le_p#branch + l.xcoil.le_n#branch)
 
 print mirror_vds_mv mirror_vdsat_mv vds_margin_mv reference_ma
-print vbp_v nbias_v lo_cm_v reference_vce_v pair_side_ma
+print vbp_v nbias_v lo_cm_v reference_vce_v cascode_vce_v pair_side_ma
 .endc
 .end
