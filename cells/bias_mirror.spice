@@ -14,8 +14,8 @@ xcn nbias vss cap_cmim w=26u l=26u              $ 1 pF, filters the sinks' gates
 xmn1 pgate nbias vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=1.35p as=2.7p pd=11.4u ps=22.8u    $ 100 uA
 xmp0 pgate pgate vcc vcc sg13_hv_pmos w=120u l=3u ng=12 ad=16.2p as=18.9p pd=132u ps=154u     $ low VSG leaves room under vcc
 xmp1 col pgate vcc vcc sg13_hv_pmos w=780u l=3u ng=78 ad=105.3p as=108p pd=858u ps=880u     $ 6.5 times, 0.67 mA into the reference at tt
-xmp2 lo_ref pgate vcc vcc sg13_hv_pmos w=80u l=3u ng=8 ad=10.8p as=13.5p pd=88u ps=110u         $ 67 uA into the lo_cm diode
-xmp3 cascode_base pgate vcc vcc sg13_hv_pmos w=40u l=3u ng=4 ad=5.4p as=8.1p pd=44u ps=66u    $ 33 uA into the cascode's diode, 100 uA into lo_mid with xmp2
+xmp2 lo_ref pgate vcc vcc sg13_hv_pmos w=60u l=3u ng=6 ad=8.1p as=10.8p pd=66u ps=88u           $ 50 uA into the lo_cm diode
+xmp3 cascode_base pgate vcc vcc sg13_hv_pmos w=60u l=3u ng=6 ad=8.1p as=10.8p pd=66u ps=88u     $ 50 uA into the cascode's diode, 100 uA into lo_mid with xmp2
 
 * HBT reference and its cascode
 * One Nx=1 device at 0.75 mA matches the pair's 0.75 mA per emitter unit.
@@ -43,8 +43,8 @@ xrl lo_ref lo_cm vss rsil w=2u l=4u             $ isolates the bypass from the L
 
 * cascode base
 * The cascode's base has a diode of its own on lo_mid and is not taken from
-* lo_cm. On lo_cm, which the quad's bases load, gmin and source stepping
-* failed in every deck that holds the trim DAC, though the circuit has one
-* operating point.
-xqb cascode_base cascode_base lo_mid vss npn13G2 Nx=1   $ 30 mV under lo_ref at a third of its current
+* lo_cm. On lo_cm, which the quad's bases load, the operating point of the
+* whole analog top failed in gmin and source stepping, though the circuit
+* has one operating point.
+xqb cascode_base cascode_base lo_mid vss npn13G2 Nx=1   $ copy of xql at its current, so the base sits at lo_ref
 .ends bias_mirror
