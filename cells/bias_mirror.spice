@@ -47,4 +47,5 @@ xrl lo_ref lo_cm vss rsil w=2u l=4u             $ isolates the bypass from the L
 * whole analog top failed in gmin and source stepping, though the circuit
 * has one operating point.
 xqb cascode_base cascode_base lo_mid vss npn13G2 Nx=1   $ copy of xql at its current, so the base sits at lo_ref
+xcb cascode_base vss cap_cmim w=26u l=26u       $ 1 pF, the cascode's base is an AC ground as lo_ref is
 .ends bias_mirror
