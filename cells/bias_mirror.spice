@@ -17,12 +17,18 @@ xcn nbias vss cap_cmim w=73u l=73u              $ 8 pF, filters the sinks' gates
 xmn1 pgate nbias vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=1.35p as=2.7p pd=11.4u ps=22.8u    $ 100 uA
 xmp0 pgate pgate vcc vcc sg13_hv_pmos w=120u l=3u ng=12 ad=16.2p as=18.9p pd=132u ps=154u     $ low VSG leaves room under vcc
 xmp1 col pgate vcc vcc sg13_hv_pmos w=780u l=3u ng=78 ad=105.3p as=108p pd=858u ps=880u     $ 6.5 times, 0.67 mA into the reference at tt
-xmp2 lo_ref pgate vcc vcc sg13_hv_pmos w=60u l=3u ng=6 ad=8.1p as=10.8p pd=66u ps=88u           $ 50 uA into the lo_cm diode
-xmp3 cascode_base pgate vcc vcc sg13_hv_pmos w=60u l=3u ng=6 ad=8.1p as=10.8p pd=66u ps=88u     $ 50 uA into the cascode's diode, 100 uA into lo_mid with xmp2
+xmp2 lo_ref pgate vcc vcc sg13_hv_pmos w=120u l=3u ng=12 ad=16.2p as=18.9p pd=132u ps=154u       $ 100 uA into the lo_cm diode, whose VBE sets the quad's VCE
+xmp3 cascode_base pgate vcc vcc sg13_hv_pmos w=60u l=3u ng=6 ad=8.1p as=10.8p pd=66u ps=88u     $ 50 uA into the cascode's diode, 150 uA into lo_mid with xmp2
 
 * HBT reference and its cascode
 * One Nx=1 device at 0.75 mA matches the pair's 0.75 mA per emitter unit.
 xqc col cascode_base col_r vss npn13G2 Nx=1     $ base one VBE over lo_mid, as lo_cm, so the reference sees the pair's VCE
+* The shunt gives col_r a DC path while the cascode is off. Without it the
+* operating point of the analog top was lost at 85 C and 2.75 V (gmin and
+* source stepping failed), though the circuit has one operating point. Its
+* current lands in col_r as the cascode's does, so the reference still takes
+* the whole mirror current; it only lowers the cascode's output resistance.
+xrsh col col_r vss rppd w=1u l=19u              $ 5 kohm, 90 to 160 uA against 0.67 mA
 xqr col_r base_r emit_r vss npn13G2 Nx=1
 xrer emit_r vss vss rsil w=1u l=5.05u           $ 44 ohm, twice the pair instance's emitter path with its internal re
 xrbr ref_base base_r vss rppd w=1u l=22.9u      $ 6 kohm, four times the pair's base path
@@ -37,10 +43,10 @@ xmh helper_out nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.35p as=1.35p pd=5.
 xrf helper_out vbp vss rppd w=2u l=1.66u        $ 250 ohm
 xcf vbp vss cap_cmim w=36u l=36u                $ 2 pF, corner near 300 MHz
 
-* LO common mode, vcc/3 + VBE + 0.31 V
+* LO common mode, vcc/3 + VBE + 0.31 V (150 uA into the divider's 2.07 kohm)
 xql lo_ref lo_ref lo_mid vss npn13G2 Nx=1       $ adds one VBE that tracks the quad's
-xrd1 vcc lo_mid vss rppd w=1u l=35.7u           $ 9.3 kohm
-xrd2 lo_mid vss vss rppd w=1u l=17.7u           $ 4.65 kohm, one third of vcc
+xrd1 vcc lo_mid vss rppd w=1u l=23.8u           $ 6.2 kohm
+xrd2 lo_mid vss vss rppd w=1u l=11.8u           $ 3.1 kohm, one third of vcc
 xcl lo_ref vss cap_cmim w=52u l=52u             $ 4 pF, LO common-mode ground
 xrl lo_ref lo_cm vss rsil w=2u l=4u             $ isolates the bypass from the LO termination node
 
@@ -49,6 +55,6 @@ xrl lo_ref lo_cm vss rsil w=2u l=4u             $ isolates the bypass from the L
 * lo_cm. On lo_cm, which the quad's bases load, the operating point of the
 * whole analog top failed in gmin and source stepping, though the circuit
 * has one operating point.
-xqb cascode_base cascode_base lo_mid vss npn13G2 Nx=1   $ copy of xql at its current, so the base sits at lo_ref
+xqb cascode_base cascode_base lo_mid vss npn13G2 Nx=1   $ copy of xql at half its current, base about 20 mV under lo_ref
 xcb cascode_base vss cap_cmim w=26u l=26u       $ 1 pF, the cascode's base is an AC ground as lo_ref is
 .ends bias_mirror

@@ -452,3 +452,52 @@ nbias filter capacitor went from 1 pF to 8 pF, and the worst of the 20
 draws rose from 47.4 to 49.7 dB (draw 17). The nbias filter's time
 constant is now 80 ns, so the reset rule after power-up was lengthened to
 1 us.
+
+39. Cascode base on the LO common mode
+--------------------------------------
+
+The first cascode of the HBT reference took its base from lo_cm, as the
+plan gave it. The operating point of the whole analog top then failed in
+gmin and source stepping at tt (system deck), though the circuit has one
+operating point: the quad's bases and the LO terminations load lo_cm, and
+the reference's collector became one more path through that node's 4 pF
+bypass and its isolating resistor. The cascode's base now has a diode of
+its own (xqb) on lo_mid, fed by a copy of the lo_cm diode's PMOS source, so
+it sits one VBE over lo_mid as lo_cm does, and 1 pF holds it at AC ground.
+
+40. Operating point lost at 85 C and 2.75 V
+-------------------------------------------
+
+With the cascode's own diode, the headroom bench (85 C, 2.75 V) still lost
+its operating point at tt and in mismatch sample 5: with the cascode off
+during gmin and source stepping, col_r had no DC path but the reference's
+collector. A 20 kohm rppd shunt from col to col_r gave it one, and the
+bench then ran at tt and in its ten samples, but sample 7 failed again
+after the change of entry 41. Copies of signoff's headroom deck with the
+transient replaced by an operating point, run over seeds 1 to 40 (hand
+runs, 85 C, 2.75 V), failed 5 of 40 at tt with 20 kohm and 0 of 40 with
+5 kohm; with 5 kohm fast_hot failed 1 of 40 (seed 21), and the mirror
+before the cascode failed 4 of 40 at tt and 0 of 40 at fast_hot. In each
+failure the first Newton steps drive the beta helper, the reference and
+the pair far past their current density, and gmin stepping, source
+stepping and ngspice's transient operating point all stop. The shunt is
+now 5 kohm. Its current lands in the reference's collector as the
+cascode's does, so the reference still takes the whole mirror current:
+the mirror_margin bench moved by under 0.1 % at all five corners and the
+bias loop's phase margin by under 0.1 degree. A remaining failure of one
+draw in about 40 is a property of the simulation, not of the circuit,
+and is not hidden: a draw whose operating point fails leaves its row
+unmeasured, which fails the run.
+
+41. Quad collector-emitter voltage after the cascode
+----------------------------------------------------
+
+To feed the cascode's diode, the lo_cm diode's source was halved from
+100 uA to 50 uA, so that lo_mid kept its 100 uA. The lo_cm diode's VBE fell
+by about VT ln 2, lo_cm with it, and the quad's peak collector-emitter
+voltage on ss transistors with fast passives at 85 C and 2.75 V rose from
+1.474 V to 1.509 V, over the 1.5 V limit (core_headroom on the extracted
+core). The lo_cm diode has its 100 uA again, the cascode's diode keeps
+50 uA, and the divider went from 9.3 and 4.65 kohm to 6.2 and 3.1 kohm so
+that the 150 uA into lo_mid still lifts it by 0.31 V. The quad now peaks
+at 1.452 V there, and the cold crossing's gain is 7.63 dB.
