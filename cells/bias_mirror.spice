@@ -22,7 +22,7 @@ xmp3 cascode_base pgate vcc vcc sg13_hv_pmos w=60u l=3u ng=6 ad=8.1p as=10.8p pd
 
 * HBT reference and its cascode
 * One Nx=1 device at 0.75 mA matches the pair's 0.75 mA per emitter unit.
-xqc col cascode_base col_r vss npn13G2 Nx=1     $ base one VBE over lo_mid, as lo_cm, so the reference sees the pair's VCE
+xqc col cascode_base col_r vss npn13G2 Nx=1     $ base one VBE over the tap, so the reference sees about the pair's VCE less 0.2 V
 * The shunt gives col_r a DC path while the cascode is off. Without it the
 * operating point of the analog top was lost at 85 C and 2.75 V (gmin and
 * source stepping failed), though the circuit has one operating point. Its
@@ -46,15 +46,19 @@ xcf vbp vss cap_cmim w=36u l=36u                $ 2 pF, corner near 300 MHz
 * LO common mode, vcc/3 + VBE + 0.31 V (150 uA into the divider's 2.07 kohm)
 xql lo_ref lo_ref lo_mid vss npn13G2 Nx=1       $ adds one VBE that tracks the quad's
 xrd1 vcc lo_mid vss rppd w=1u l=23.8u           $ 6.2 kohm
-xrd2 lo_mid vss vss rppd w=1u l=11.8u           $ 3.1 kohm, one third of vcc
+xrd2 lo_mid lo_tap vss rppd w=1u l=1.62u        $ 470 ohm, 150 mV at tt over the tap for the cascode's diode
+xrd3 lo_tap vss vss rppd w=1u l=10.22u          $ 2.69 kohm, with xrd2 one third of vcc at lo_mid as 3.1 kohm gave
 xcl lo_ref vss cap_cmim w=52u l=52u             $ 4 pF, LO common-mode ground
 xrl lo_ref lo_cm vss rsil w=2u l=4u             $ isolates the bypass from the LO termination node
 
 * cascode base
-* The cascode's base has a diode of its own on lo_mid and is not taken from
-* lo_cm. On lo_cm, which the quad's bases load, the operating point of the
-* whole analog top failed in gmin and source stepping, though the circuit
-* has one operating point.
-xqb cascode_base cascode_base lo_mid vss npn13G2 Nx=1   $ copy of xql at half its current, base about 20 mV under lo_ref
+* The cascode's base has a diode of its own and is not taken from lo_cm. On
+* lo_cm, which the quad's bases load, the operating point of the whole
+* analog top failed in gmin and source stepping, though the circuit has one
+* operating point. The diode sits on the divider's tap, 140 to 160 mV under
+* lo_mid: on lo_mid the cascode had only 0.38 to 0.43 V across it at 85 C
+* and 2.75 V, its base-collector junction forward by 0.37 V, and the
+* whole-circuit transient failed there with too small a time step.
+xqb cascode_base cascode_base lo_tap vss npn13G2 Nx=1   $ half xql's current, on the tap, so the cascode keeps 0.55 V or more
 xcb cascode_base vss cap_cmim w=26u l=26u       $ 1 pF, the cascode's base is an AC ground as lo_ref is
 .ends bias_mirror

@@ -501,3 +501,26 @@ core). The lo_cm diode has its 100 uA again, the cascode's diode keeps
 50 uA, and the divider went from 9.3 and 4.65 kohm to 6.2 and 3.1 kohm so
 that the 150 uA into lo_mid still lifts it by 0.31 V. The quad now peaks
 at 1.452 V there, and the cold crossing's gain is 7.63 dB.
+
+42. Cascode at the edge of saturation, hot corners
+--------------------------------------------------
+
+The whole-circuit calibration runs at fast_hot (system bench, all three
+draws) stopped at 22.49 ns, the first clock edge that changes the trial
+code, with the time step too small and the reference's cascode (xqc)
+named. With its diode on lo_mid, the cascode's base sat 0.36 V over its
+collector: the cascode had 0.43 V across it at fast_hot and 0.38 V at the
+hot crossing (mirror_margin), its base-collector junction forward biased.
+Hand copies of signoff's fast_hot deck of the first draw, one thread
+each, tried four changes: 100 fF on col_r, 200 ohm into the cascode's
+base, the 1 pF on its base removed, and a cascode of twice the emitter
+area. All four stopped at the same edge. The fifth, the cascode's diode
+moved onto a tap of the divider 150 mV under lo_mid, ran to the end
+(offset after calibration 0.006 mV, gain 11.88 dB). The divider's
+3.1 kohm is now 470 ohm over 2.69 kohm, which keeps lo_mid within 1.3 mV
+of its old value from 2.25 to 2.75 V, and the cascode has 0.54 to 0.97 V
+across it at the five corners. The reference now sees about 0.2 V less
+than the pair's collector-emitter voltage, which moves its current by a
+fraction of a percent through the Early effect. The failure was missed
+because the change of entry 39 was judged at tt only, where the cascode
+had 0.61 V.
