@@ -22,7 +22,7 @@ xmp3 cascode_base pgate vcc vcc sg13_hv_pmos w=60u l=3u ng=6 ad=8.1p as=10.8p pd
 
 * HBT reference and its cascode
 * One Nx=1 device at 0.75 mA matches the pair's 0.75 mA per emitter unit.
-xqc col cascode_base col_r vss npn13G2 Nx=1     $ base one VBE over the tap, so the reference sees about the pair's VCE less 0.2 V
+xqc col cascode_base col_r vss npn13G2 Nx=1     $ base one VBE over the tap, so the reference sees the pair's VCE less 0.16 V at tt
 * The shunt gives col_r a DC path while the cascode is off. Without it the
 * operating point of the analog top was lost at 85 C and 2.75 V (gmin and
 * source stepping failed), though the circuit has one operating point. Its

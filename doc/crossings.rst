@@ -386,62 +386,99 @@ tuned for, meets the row at this crossing (section 4). The stretch row
 4. Extracted core
 -----------------
 
-The sign-off simulates the drawn core's extracted netlist, and the crossings
-were run again on it for the rows that the schematic missed or nearly
-missed. The two crossing corners are kept in signoff/mixer_core.toml, so
-CI holds the core's gain, match and headroom there. The figures below come
-from ``signoff sim signoff/mixer_core.toml BENCH --corner CORNER --samples 0``
-(core_gain, core_match, core_headroom: the extracted core with its coils and
-the bias mirror's schematic, and in core_headroom the DAC at mid-scale) and, for isolation and the whole-circuit match,
-from the same command on a copy of signoff/downmixer.toml with both
-crossing corners added. The whole-circuit match gave the same figure as
-core_match to 0.01 dB.
+The sign-off simulates the drawn core's extracted netlist, and both
+crossings of process and passives are corners of signoff/mixer_core.toml,
+so CI holds every core row at all five corners. The figures below come from
+``signoff sim signoff/mixer_core.toml BENCH --corner CORNER`` (core_gain,
+core_match, core_headroom and mirror_margin: the extracted core with its
+coils and the bias mirror's schematic, and in core_headroom the DAC at
+mid-scale), run on the design as it stands, with the 46 fF shunt at the RF
+port, Lb 235 pH, Le 30 pH, 2 pF follower collector capacitors and the
+cascoded bias mirror. The margin is the distance to the specification's
+limit at the worst corner; the project rows' own bars are given beside it.
+
+The table below gives each core row at every corner: tt (2.5 V, 27 C),
+slow_cold (ss, 2.25 V, -40 C, slow passives), fast_hot (ff, 2.75 V, 85 C,
+fast passives), and the two crossings, ss at 2.25 V and -40 C with fast
+passives and ff at 2.75 V and 85 C with slow passives.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 16 18 18 18
+   :widths: 24 14 9 9 9 9 9 17
 
-   * - Figure (extracted core)
+   * - Row (extracted core)
      - Limit
-     - ss, 2.25 V, -40 C, fast passives
-     - ff, 2.75 V, 85 C, slow passives
-     - Result
-   * - conversion gain (core_gain)
-     - at least 6 dB
-     - 6.30 dB
-     - 12.27 dB
-     - met
-   * - worst S11, 57 to 64 GHz (match)
-     - at most -8 dB
-     - -9.66 dB
-     - -8.09 dB
-     - met
-   * - peak VCE at 2.75 V and 85 C (core_headroom, DAC at mid-scale)
-     - at most 1.5 V
-     - 1.459 V (quad)
-     - 1.461 V (followers)
-     - met
-   * - LO-to-RF isolation (isolation)
-     - at least 38 dB
-     - 112.4 dB
-     - 112.7 dB
-     - met
+     - tt
+     - slow_cold
+     - fast_hot
+     - ss, fast passives
+     - ff, slow passives
+     - Margin at the worst corner
+   * - core_conversion_gain, dB (core_gain)
+     - at least 6; project row core_gain_margin at least 7
+     - 11.19
+     - 9.93
+     - 11.90
+     - 7.66
+     - 13.80
+     - 1.66 dB (0.66 dB to the project row)
+   * - core_input_reflection, worst S11 from 57 to 64 GHz, dB (core_match)
+     - at most -8; project row core_reflection_margin at most -9; stretch -12 at tt
+     - -14.09
+     - -13.01
+     - -12.53
+     - -12.84
+     - -11.49
+     - 3.49 dB (2.49 dB to the project row); stretch met at tt
+   * - core_vce_limit, peak VCE at 2.75 V and 85 C, V (core_headroom)
+     - at most 1.5
+     - 1.348
+     - 1.327
+     - 1.409
+     - 1.444
+     - 1.425
+     - 56 mV (quad, ss with fast passives)
+   * - mirror_vds_margin, PMOS output device's VDS less its saturation voltage, mV (mirror_margin, project row)
+     - at least 150
+     - 535
+     - 192
+     - 882
+     - 198
+     - 874
+     - 42 mV (slow_cold)
+   * - core_area, bounding box, um2 (reported)
+     - none
+     - 21236
+     -
+     -
+     -
+     -
+     - 
 
-The cold crossing's gain was 5.1 dB on the first extracted core, and the
-changes that raised it are failure 22 of the design failures. Since the
-crossing configuration includes the sign-off configuration, ``make
-crossings`` now runs on the extracted core as well.
+The peak of core_vce_limit is the quad at tt (1.348 V), the pair at
+slow_cold (1.327 V), the quad at fast_hot and at ss with fast passives
+(1.409 and 1.444 V) and the followers on ff with slow passives (1.425 V,
+the pair 1.414 V). The first extracted core gave 6.30 dB and -8.09 dB at
+the two crossings, and the changes that raised them are design failures
+22, 35 and 41. The figures in the table come from the clean-clone CI run
+of the design as it stands (``signoff run signoff/mixer_core.toml``); the
+device that peaks at each corner was read from single-corner runs of
+core_headroom on the same design.
 
 5. Notes
 --------
 
-The collector node of the bias mirror's reference sits two VBE above
-ground, so the collector-emitter voltages in the bias mirror rise in the
-cold. The largest of them was 1.490 V at slow_cold and 1.535 V at ss,
-2.25 V, -40 C with fast passives, with RF at -10 dBm (hand runs of a copy of
-the headroom bench at the corner's own supply and temperature). Which of the
-three bias HBTs peaks was not measured apart. The specification bounds collector-emitter voltage
-at 2.75 V and 85 C only, so no row covers these figures.
+The bias mirror's reference is now cascoded, and its collector-emitter
+voltage no longer sits at two VBE: at each corner's own supply and
+temperature it is 0.88, 0.84, 0.92, 0.80 and 0.97 V, and the cascode's
+0.76, 0.93, 0.58, 0.97 and 0.54 V, at tt, slow_cold, fast_hot and the two
+crossings (mirror_margin). With the cascode's diode on lo_mid, before
+design failure 42, the cascode had only 0.43 and 0.38 V at fast_hot and
+on ff with slow passives. The figures of 1.490 and 1.535 V that an
+earlier mirror gave in the cold (collector at two VBE) no longer apply;
+the helper and the LO common-mode diode were not measured apart at the
+corners' own supply and temperature. The specification bounds
+collector-emitter voltage at 2.75 V and 85 C only.
 
 The trim range at -40 C on ss with fast passives is 61.11 mV, 1.1 mV above
 its row, and the DAC's read-back after a full-scale step (dac_repeat_mv,

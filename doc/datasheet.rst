@@ -22,12 +22,25 @@ search trims that offset with a 6-bit current DAC into the loads, sensing the
 IF with a latch comparator that stores its own offset during reset.
 
 The blocks are the transconductance pair, the switching quad, the loads and
-followers (drawn together as mixer_core), a cascoded bias mirror with
-RC-filtered bases that also sets the LO common mode, the trim DAC of
+followers (drawn together as mixer_core), the bias mirror, the trim DAC of
 binary-weighted sg13_hv sources with a half-weight source switched by done,
 and the comparator (sg13_hv_pmos level shift, npn preamplifier with offset
 storage on cmim, sg13_lv latch). The matching and degeneration coils, of
-Q 15, are off the core.
+Q 15, and a 46 fF cmim shunt at each RF pin ahead of the base coil, are
+off the core.
+
+The bias mirror copies iref through an NMOS diode to a PMOS mirror of
+3 um long sg13_hv_pmos devices. Its 6.5-fold output feeds an npn13G2
+reference at the pair's current density, cascoded by a second npn13G2
+whose base sits one VBE over a tap of the LO common-mode divider, 150 mV
+under the node that sets the quad's bases, so the reference sees 0.16 V
+less than the pair's collector-emitter voltage at tt and the cascode keeps
+at least 0.54 V across it at every corner. The cascode's base has its own
+diode, fed by a PMOS copy, and a 5 kohm rppd shunt across the cascode
+keeps the operating point defined while the cascode is off. A beta helper supplies the pair's base current through a
+250 ohm, 2 pF filter, and a diode-connected npn13G2 on the divider sets the
+LO common mode. Every current of the mirror comes from iref, so no part of
+it biases itself and it needs no start-up circuit.
 
 2. Electrical characteristics
 -----------------------------
@@ -53,140 +66,146 @@ parameters are block simulations of the same corner.
      - Unit
      - Run and source
    * - Conversion gain, RF 60 GHz at -30 dBm, LO 59 GHz, IF 1 GHz
-     - 8.43
-     - 9.71
-     - 10.44
+     - 9.90
+     - 11.16
+     - 11.86
      - dB
      - gain bench, extracted core
    * - Conversion gain after calibration, three draws a corner
-     - 8.22
+     - 9.77
      -
-     - 10.54
+     - 11.99
      - dB
      - system bench (whole circuit with its logic), extracted core
    * - Residual IF offset after calibration, three draws a corner
-     - 0.02
+     - 0.09
      -
-     - 1.01
+     - 1.81
      - mV
      - system bench, extracted core
    * - Residual IF offset after calibration, 30 draws at tt
-     - 0.04
+     - 0.02
      -
-     - 2.42
+     - 2.26
      - mV
      - trim bench, model with block figures of each draw
    * - IF offset before calibration, three draws a corner
-     - 10.2
+     - 8.1
      -
-     - 14.6
+     - 30.9
      - mV
      - system bench, extracted core
    * - IF offset before calibration, 30 draws at tt
-     - 0.06
+     - 0.09
      -
-     - 25.5
+     - 32.4
      - mV
      - trim bench, extracted core
    * - Comparator trip after storage, 30 draws at tt
-     - -1.23
+     - -0.98
      -
      - 1.28
      - mV
      - trim bench (0.25 mV staircase, LO off), schematic
    * - LO-to-RF isolation at 59 GHz
+     - 111.3
+     - 111.3
      - 111.5
-     - 111.5
-     - 112.1
      - dB
      - isolation bench, extracted core
    * - LO-to-RF isolation, 30 draws at tt
-     - 54.3
+     - 50.4
      -
-     - 88.0
+     - 96.1
      - dB
      - isolation bench, extracted core
    * - Input reflection, 57 to 64 GHz (worst in band)
-     - -9.23
-     - -8.97
-     - -8.68
+     - -14.08
+     - -14.08
+     - -12.53
      - dB
      - match bench, extracted core
    * - Supply ripple rejection at 100 MHz
-     - 66.8
-     - 66.8
-     - 68.1
+     - 66.4
+     - 66.7
+     - 67.6
      - dB
      - ripple bench, extracted core
    * - Supply ripple rejection, 20 draws at tt
-     - 36.9
+     - 45.6
      -
-     - 57.8
+     - 72.9
      - dB
      - ripple bench, extracted core
-   * - IIP3, tones 60.0 and 59.9 GHz, LO 59.5 GHz
-     - 1.62
-     - 2.18
-     - 2.51
+   * - IIP3 of the transconductance pair, tones 60.0 and 59.9 GHz, LO 59.5 GHz
+     - 0.75
+     - 0.92
+     - 1.20
      - dBm
      - model bench, model of the extracted pair
-   * - IIP3, same tones, whole circuit at tt, -20 dBm a tone
+   * - Whole-chain IIP3, same tones
+     - -2.63
+     - -2.31
+     - -2.19
+     - dBm
+     - model bench, model with the chain's fitted term
+   * - Whole-chain IIP3, same tones, -27 and -24 dBm a tone
      -
-     - -1.3
+     - -2.60
      -
      - dBm
-     - make two-tone, extracted core
+     - model bench, extracted core on transistors
    * - Model gain less transistor gain, magnitude
-     - 0.020
-     - 0.020
-     - 0.026
+     - 0.021
+     - 0.025
+     - 0.030
      - dB
      - model bench
    * - DSB noise figure, estimate
-     - 11.3
-     - 11.5
-     - 11.8
+     - 10.3
+     - 10.6
+     - 10.9
      - dB
      - noise bench, extracted core (section 3)
-   * - IF bandwidth, -3 dB of the load transimpedance (20 points a decade)
-     - 1.78
-     - 2.00
-     - 2.00
+   * - IF pole of the load transimpedance
+     - 1.87
+     - 1.96
+     - 2.13
      - GHz
      - model bench (AC on the whole circuit), extracted core
    * - Peak HBT collector-emitter voltage, 2.75 V, 85 C
-     - 1.30
+     - 1.33
      - 1.35
-     - 1.42
+     - 1.41
      - V
      - headroom bench, extracted core
    * - The same, ten draws at fast_hot
-     - 1.39
+     - 1.40
      -
-     - 1.42
+     - 1.43
      - V
      - headroom bench, extracted core
    * - Trim range at the IF port, from mid-scale, -40 and 85 C
-     - 64.3
+     - 63.9
      -
-     - 116.7
+     - 116.3
      - mV
      - dac bench, schematic
    * - Smallest trim step
-     - 2.06
+     - 2.05
      -
-     - 3.58
+     - 3.55
      - mV
      - dac bench, schematic
    * - Bias loop phase margin
-     - 58.1
-     - 62.1
-     - 66.1
+     - 59.5
+     - 63.8
+     - 67.7
      - deg
      - bias_loop bench, schematic
    * - Supply power at tt, LO on
      -
-     - 33.5
+     - 34.6
      -
      - mW
      - gain bench, extracted core
@@ -194,11 +213,67 @@ parameters are block simulations of the same corner.
 IIP3 as the specification defines it is that of the transconductance pair:
 alpha1 and alpha3 come from the pair's 60 GHz collector current in a
 single-tone sweep, and the model's two-tone run is read through the same
-tone extraction (section 6). The whole circuit on transistors shows about
-3.5 dB less at tt, because the quad and the followers add third-order
-terms of their own, which the model leaves out. Its products rise by only
-2.5 dB a dB between -25 and -20 dBm a tone, and by less below, so part of
-each is a floor of the run, and its IIP3 reads low.
+tone extraction (section 7). The model also holds a second odd-order term
+for the quad, the loads and the followers, fitted against the source EMF
+from a single-tone sweep of the extracted core's IF at each corner, and
+its two-tone run with that term gives the whole-chain IIP3. The model
+bench runs the drawn core on transistors in two-tone runs at tt at -30,
+-27 and -24 dBm a tone. The lowest level only gives the next its
+third-order slope: the products rise by 3.20 and 3.01 dB a dB at -27 and
+-24 dBm, and their IIP3, -2.59 and -2.61 dBm, average to the -2.60 dBm
+above, 0.29 dB from the model's whole-chain figure.
+
+The drawn core's own rows come from signoff/mixer_core.toml, which
+simulates the extracted core with its coils and the bias mirror's
+schematic at the three corners above and at the two crossings of process
+and passives. The table gives each at every corner, with its margin to
+the specification's limit at the worst one (one clean-clone `signoff run
+signoff/mixer_core.toml`; doc/crossings.rst, section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 8 8 8 9 9 20
+
+   * - Row (extracted core)
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - ss, 2.25 V, -40 C, fast passives
+     - ff, 2.75 V, 85 C, slow passives
+     - Margin
+   * - Conversion gain (dB)
+     - at least 6
+     - 11.19
+     - 9.93
+     - 11.90
+     - 7.66
+     - 13.80
+     - 1.66 dB
+   * - Input reflection, 57 to 64 GHz (dB)
+     - at most -8
+     - -14.09
+     - -13.01
+     - -12.53
+     - -12.84
+     - -11.49
+     - 3.49 dB
+   * - Peak HBT collector-emitter voltage at 2.75 V and 85 C (V)
+     - at most 1.5
+     - 1.348
+     - 1.327
+     - 1.409
+     - 1.444
+     - 1.425
+     - 56 mV
+   * - PMOS mirror output VDS less its saturation voltage (mV, project row)
+     - at least 150
+     - 535
+     - 192
+     - 882
+     - 198
+     - 874
+     - 42 mV
 
 3. Definitions
 --------------
@@ -211,7 +286,7 @@ therefore shows as lost gain.
 LO-to-RF isolation is the available LO power (0 dBm from 100 ohm) over the
 59 GHz power delivered differentially into the 100 ohm RF source. The
 common-mode part, which a balun or the LNA turns away, is reported apart by
-the isolation bench (39.9 dB at worst over 30 draws).
+the isolation bench (40.2 dB at worst over 30 draws).
 
 IIP3 is given in available power of the 100 ohm source. With A the
 differential EMF amplitude, the pair's fundamental current is
@@ -336,8 +411,11 @@ the line is the model with the load pole of its bench:
 .. image:: datasheet_if_response.png
 
 Fundamental and third-order product against input power at tt. The lines
-are the model, the points whole-circuit two-tone runs on transistors (make
-two-tone). The dashed line is the model's IIP3:
+are the model: the dotted product line holds the pair's third-order term
+alone, the solid one the whole chain's. The points are the model bench's
+two-tone runs of the drawn core on transistors at -30, -27 and -24 dBm a
+tone (make two-tone prints them). The dotted vertical line is the pair's
+IIP3, the dashed one the model's whole-chain IIP3:
 
 .. image:: datasheet_two_tone.png
 
@@ -345,10 +423,11 @@ two-tone). The dashed line is the model's IIP3:
 --------
 
 The real-number model (model/downmixer_model.sv) holds the pair's a1 and
-a3, the quad's conversion, the load transimpedance with one IF pole, the
-offset at mid-scale, each DAC bit's step, the half step and the
-comparator's trip. The model bench fills the signal figures at each corner
-from the extracted core, as below (one `signoff run`).
+a3, the chain's second odd-order term, the quad's conversion, the load
+transimpedance with one IF pole, the offset at mid-scale, each DAC bit's
+step with its sign, the half step and the comparator's trip. The model
+bench fills the signal figures at each corner from the extracted core, as
+below (one clean-clone `signoff run signoff/downmixer.toml`).
 
 .. list-table::
    :header-rows: 1
@@ -359,15 +438,19 @@ from the extracted core, as below (one `signoff run`).
      - tt
      - fast_hot
    * - a1 (mA/V of EMF)
-     - 21.71
-     - 21.96
-     - 22.78
+     - 25.83
+     - 26.05
+     - 26.96
    * - a3 (mA/V^3 of EMF)
-     - -24.66
-     - -21.95
-     - -21.09
+     - -35.82
+     - -34.75
+     - -33.76
+   * - chain's cubic term, per pair current squared (1/A^2)
+     - -2460
+     - -2183
+     - -2056
    * - quad conversion, IF current per pair current
-     - 0.567
+     - 0.566
      - 0.576
      - 0.581
    * - load transimpedance at 100 MHz (ohm)
@@ -375,17 +458,25 @@ from the extracted core, as below (one `signoff run`).
      - 135.7
      - 138.8
    * - IF pole (GHz)
-     - 1.89
-     - 1.98
-     - 2.16
-   * - IIP3, two-tone run of the model (dBm)
-     - 1.62
-     - 2.18
-     - 2.51
-   * - IIP3, closed form (dBm)
-     - 1.67
-     - 2.22
-     - 2.55
+     - 1.87
+     - 1.96
+     - 2.13
+   * - IIP3 of the pair, two-tone run of the model (dBm)
+     - 0.75
+     - 0.92
+     - 1.20
+   * - IIP3 of the pair, closed form (dBm)
+     - 0.80
+     - 0.97
+     - 1.24
+   * - whole-chain IIP3, two-tone run of the model (dBm)
+     - -2.63
+     - -2.31
+     - -2.19
+   * - whole-chain IIP3, closed form (dBm)
+     - -2.59
+     - -2.28
+     - -2.17
 
 8. Calibration logic
 --------------------
@@ -421,7 +512,7 @@ The search is synthesised and routed with the kit's stock OpenROAD flow
 -----------------
 
 The drawn core (pair, quad, loads and followers) measures 100.0 by
-197.7 um, 19785 um2. The whole circuit takes 33.5 mW from 2.5 V at tt with
+212.4 um, 21236 um2. The whole circuit takes 34.6 mW from 2.5 V at tt with
 the LO on (gain bench).
 
 .. image:: mixer_core.png

@@ -112,7 +112,8 @@ from the schematic and name their run, where "signoff sim BENCH" stands for
      - Not met. Eight slips in the pair's bias and degeneration, and a
        pair starved thirty times, were run through the model bench, and
        none brought IIP3 from 2.2 to -12 dBm with a fit that held (design
-       failure 31). The fault stands in signoff/pending.
+       failure 31). The DAC's MSB fault of M6 (section 4) fails a model
+       row in its place.
    * - R8
      - trim at 1.08 V on sg13_hv steering gates leaves the unit sources near
        0.1 V at -40 C.
@@ -277,7 +278,7 @@ means the core's extracted netlist.
      - After the coil retune the match at ff, 2.75 V, 85 C with slow
        passives has 0.09 dB of margin (failure 27).
      - minor
-     - None yet. A shunt MIM at the RF port is the next step.
+     - The two-element match of M2 and U3 (section 4).
      - Row core_input_reflection at all five corners.
    * - L4
      - LO headers on fixed tracks loaded lo_p and lo_n unequally, and the
@@ -298,3 +299,158 @@ means the core's extracted netlist.
      - Extracted names in the decks, and a probe that finds no net fails
        its row.
      - Headroom bench (follower_collector_min_v) and noise_lo_phases.
+
+4. Review of the margins, the cascode and the last fault
+--------------------------------------------------------
+
+A reading of the first drawn design's sign-off run against the
+specification gave M1 to M6. One more reading of the specification, the
+plan and the landed design, with an operating-point and AC deck of the
+schematic core and the bias mirror at ss, 2.25 V, -40 C and a hand model of
+the match, gave U1 to U5. Core figures come from the clean-clone CI
+run's ``signoff run signoff/mixer_core.toml``, on the extracted core with
+its coils and the schematic bias mirror, at tt, slow_cold, fast_hot and
+the two crossings in that order (doc/crossings.rst, section 4).
+Whole-circuit figures come from the same run's ``signoff run
+signoff/downmixer.toml``, on the extracted core with the other blocks'
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - M1
+     - Conversion gain of the extracted core was 6.30 dB on ss transistors
+       with fast passives at 2.25 V and -40 C, 0.3 dB inside the 6 dB
+       limit.
+     - major
+     - A kit cap_cmim shunt of 46 fF a side at the RF port ahead of Lb, in
+       the coil cell so that its corners are simulated, with Lb 235 pH and
+       Le 30 pH (U3).
+     - Project row core_gain_margin, at least 7 dB at all five corners:
+       11.19, 9.93, 11.90, 7.66 and 13.80 dB (core_gain).
+   * - M2
+     - Input reflection of the extracted core was -8.09 dB on ff
+       transistors with slow passives at 2.75 V and 85 C, 0.09 dB inside
+       the -8 dB limit.
+     - major
+     - The same match.
+     - Project row core_reflection_margin, -9 dB or better at all five
+       corners: -14.09, -13.01, -12.53, -12.84 and -11.49 dB (core_match).
+       The stretch row's -12 dB is met at tt.
+   * - M3
+     - The bias mirror is specified as cascoded, but its cell held a plain
+       PMOS mirror, and the datasheet called it cascoded.
+     - major
+     - The HBT reference is cascoded by an npn13G2 (U1), and the PMOS
+       mirror devices are 3 um long at the same W/L.
+     - The netlist, cells/bias_mirror.spice. Row bias_stability at the
+       three corners of signoff/downmixer.toml: 63.8, 67.7 and 59.5 deg
+       (bias_loop). Project row mirror_vds_margin at all five corners.
+   * - M4
+     - Ripple rejection over mismatch was 36.9 dB in the worst of 20 draws,
+       1.9 dB inside the 35 dB limit.
+     - major
+     - Measured free of settling (U5). In the worst draw the IF sinks'
+       gate-drain capacitance put the IF common mode's ripple on nbias,
+       and the followers' mismatch turned it into differential IF; the
+       nbias filter went from 1 pF to 8 pF (design failure 38).
+     - Project row ripple_rejection_margin, at least 45 dB over the 20
+       draws at tt: 45.65 dB at worst, in draw 11 (ripple); 66.4 to
+       67.6 dB without mismatch at the three corners.
+   * - M5
+     - The model's IIP3 was the pair's, 1.6 to 2.5 dBm, while the whole
+       circuit's two-tone run gave -1.3 dBm at tt, and the lowest
+       transistor points of the datasheet's curve lay on the transient's
+       numerical floor with a slope of about 2.4.
+     - minor
+     - A second odd-order term for the quad, loads and followers, fitted
+       by model/fit.py against the source EMF from a single-tone sweep of
+       the extracted core's IF at each corner. The transistor two-tone
+       points are taken at -27 and -24 dBm a tone, where the printed IM3
+       slopes are 3.20 and 3.01 (design failure 34).
+     - Project row model_chain_iip3 at tt: the model's whole-chain IIP3,
+       -2.31 dBm, is 0.29 dB from the transistors' -2.60 dBm (model
+       bench). The row iip3 keeps the pair's figure, 0.92 dBm at tt.
+   * - M6
+     - The planned model fault (a pair slip failing iip3 by 2 dB at every
+       corner) needs IIP3 to fall by about 14 dB; nine slips moved it by
+       7 dB at most (design failure 31).
+     - major
+     - The DAC's MSB steering pair wired to the opposite loads, a patch to
+       a copy (tests/faults/dac_msb_pair_swapped.patch). The trim bench
+       measures each bit's step with its sign, and the model sums the
+       steps with their signs.
+     - Fault entry failing offset_after_calibration_model, run by CI:
+       34.9 mV in the worst of the 30 draws, 13 of them over 6 mV. Its
+       30 trim runs took 20.7 CPU-minutes of the clean-clone CI run.
+   * - U1
+     - A PMOS cascode does not fit: at ss, 2.25 V, -40 C the reference's
+       collector node is at 1.80 V and the PMOS output device has 0.455 V
+       across it against 0.254 V of saturation voltage.
+     - blocker
+     - The reference is cascoded on the npn side. The cascode's base is
+       one VBE over a tap of the LO common-mode divider, 150 mV under
+       lo_mid, from a diode of its own fed by a copy of the lo_cm diode's
+       source: with the base on lo_cm itself the analog top's operating
+       point failed (design failure 39), and with the diode on lo_mid the
+       cascode neared saturation at 85 C and the whole-circuit runs at
+       fast_hot stopped (design failure 42). A 5 kohm shunt across the
+       cascode keeps the operating point found at 85 C and 2.75 V (design
+       failure 40), and the lo_cm diode keeps its 100 uA so that the
+       quad's headroom is unchanged (design failure 41).
+       The cascode's base takes its current from the PMOS mirror that iref
+       sets, so no part of the mirror biases itself and no start-up
+       circuit is needed.
+     - Project row mirror_vds_margin, at least 150 mV: 535, 192, 882,
+       198 and 874 mV at the five corners (mirror_margin); the cascode
+       has 0.54 V or more across it at all five; bias_stability as in M3.
+       The system bench at fast_hot, where the cascode failed first.
+   * - U2
+     - At ff with slow passives, 2.75 V, 85 C the followers peaked at
+       1.461 V and rise about 60 mV a dB of gain, so the new match's gain
+       would put them over 1.5 V.
+     - major
+     - The follower collector capacitors went from 1 pF to 2 pF in the same
+       change (design failure 35).
+     - Row core_vce_limit at 2.75 V and 85 C on all five corners: at most
+       1.444 V (quad, ss with fast passives); the followers peak at
+       1.425 V on ff with slow passives (core_headroom).
+   * - U3
+     - The plan first placed the shunt after Lb, at the core's inputs,
+       where more capacitance detunes the match.
+     - major
+     - The shunt is at the RF port ahead of Lb, a kit cap_cmim in
+       cells/coils.spice.
+     - Rows core_input_reflection and core_conversion_gain at all five
+       corners, as in M1 and M2.
+   * - U4
+     - Each extracted MOS slows a whole-circuit run by about 1.1 %, so a
+       unit-finger DAC would take CI far over its CPU budget, and a DAC
+       patch that touches only the schematic would miss a drawn DAC.
+     - major
+     - Open while the DAC is a schematic: when it is drawn, each bit is a
+       few long fingers, one extracted system run is timed before the
+       next block is drawn, and the MSB fault's patch swaps the drains in
+       the layout too.
+     - The CI CPU time, recorded in the README: 194 CPU-minutes for the
+       whole clean-clone run. The fault entry patches the DAC's
+       schematic, which every whole-circuit run simulates today. The
+       drawn DAC and its timed system run are not built yet, so this row
+       stays open.
+   * - U5
+     - The ripple bench started from the LO-off operating point and read a
+       window in which the offset still settled, so a decaying tail read
+       as ripple: draw 17 read 0.105 mV with no ripple at all.
+     - major
+     - The figure is half the difference of runs at +10 mV and -10 mV on
+       vcc of the same draw, in one deck that keeps the draw (design
+       failure 37).
+     - Ripple rows over the 20 draws. With no ripple, draw 17 of the
+       ripple deck read exactly zero (hand run of signoff's deck with the
+       amplitude at zero).

@@ -519,8 +519,9 @@ moved onto a tap of the divider 150 mV under lo_mid, ran to the end
 (offset after calibration 0.006 mV, gain 11.88 dB). The divider's
 3.1 kohm is now 470 ohm over 2.69 kohm, which keeps lo_mid within 1.3 mV
 of its old value from 2.25 to 2.75 V, and the cascode has 0.54 to 0.97 V
-across it at the five corners. The reference now sees about 0.2 V less
-than the pair's collector-emitter voltage, which moves its current by a
-fraction of a percent through the Early effect. The failure was missed
+across it at the five corners. The reference now has 0.16 V less across
+it than the pair at tt (0.88 V against 1.04 V, an operating point of the
+mirror_margin deck), which by the kit's forward Early voltage of 189 V
+moves the pair's current against the reference's by under 0.1 %. The failure was missed
 because the change of entry 39 was judged at tt only, where the cascode
 had 0.61 V.

@@ -9,6 +9,17 @@ isolation. The core is strictly symmetric, so most LO leakage cancels, and
 the LO that still leaks self-mixes into a DC offset that a 6-bit current DAC
 removes at start-up under a successive-approximation search.
 
+The bias mirror copies iref to a PMOS mirror of 3 um long sg13_hv_pmos
+devices, whose 6.5-fold output feeds an npn13G2 reference at the pair's
+current density. A second npn13G2 cascodes the reference, its base one VBE
+over a tap of the LO common-mode divider, so that the reference's
+collector-emitter voltage is 0.16 V under the pair's at tt, and a 5 kohm shunt across the
+cascode keeps the operating point defined while it is off. A beta helper
+supplies the pair's base current through a 250 ohm, 2 pF filter. Every
+current of the mirror comes from iref, so nothing in it biases itself and
+it needs no start-up circuit. A 46 fF cmim shunt at each RF pin, ahead of
+the base coil, is part of the match.
+
 ```
  rf_p,rf_n -> [coils, Q 15] -> [gm_pair] -> [switching_quad] <- lo_p,lo_n
                                                  |
@@ -28,88 +39,123 @@ load_follower) is simulated from its extracted layout, with capacitance
 only. The bias mirror, the DAC, the comparator, the coils and the logic's
 drivers are simulated from their schematics, so signoff labels the rows
 "on the schematic". The figures come from one `signoff run
-signoff/downmixer.toml`, the same run that CI makes, and the draws are its
-fixed-seed mismatch samples. After a run they are in
-build/signoff/downmixer/spec/table.md.
+signoff/downmixer.toml`, the one that .ci/run made on a clean clone of the
+design as it stands, and the draws are its fixed-seed mismatch samples.
+After a run they are in build/signoff/downmixer/spec/table.md. The margin
+is the distance of the worst figure to the specification's limit, or to a
+project row's own bar where one is named.
 
 LO-to-RF isolation is the differential 59 GHz power delivered into the
 100 ohm source. The common-mode part, which a balun or the LNA turns away,
 is reported apart.
 
-| row | limit | worst | where | best |
-|---|---|---|---|---|
-| conversion gain, whole circuit after calibration, three draws (system bench) | at least 6 dB | 8.22 dB | slow_cold | 10.54 dB at fast_hot |
-| conversion gain (gain bench) | at least 6 dB | 8.43 dB | slow_cold | 10.44 dB at fast_hot |
-| residual IF offset after calibration, three draws (system bench) | at most 6 mV | 1.01 mV | fast_hot | 0.02 mV |
-| IF offset before calibration, reported (system bench) | none | 14.6 mV | | 10.2 mV |
-| LO-to-RF isolation, differential (isolation bench) | at least 38 dB | 111.5 dB | tt | 112.1 dB |
-| the same, 30 draws at tt | at least 38 dB | 54.3 dB | draw 27 | 88.1 dB |
-| common-mode LO at the RF port, 30 draws at tt, reported | none | 39.9 dB | | |
-| input reflection, 57 to 64 GHz (match bench) | at most -8 dB, stretch -12 dB | -8.68 dB | slow_cold | -9.23 dB at fast_hot |
-| ripple rejection, 100 MHz (ripple bench) | at least 35 dB | 66.8 dB | tt | 68.1 dB |
-| the same, 20 draws at tt | at least 35 dB | 36.9 dB | draw 17 | 57.8 dB |
-| peak HBT collector-emitter voltage at 2.75 V and 85 C (headroom bench) | at most 1.5 V | 1.419 V | fast_hot | 1.302 V at slow_cold |
-| the same, ten draws at fast_hot (project row) | at most 1.5 V | 1.424 V | draw 7 | 1.393 V |
-| supply power at tt (gain bench) | at most 45 mW | 33.48 mW | tt | |
-| bias loop phase margin (bias_loop bench) | at least 45 deg | 58.1 deg | fast_hot | 66.1 deg |
-| DSB noise figure, estimate from .noise (noise bench, method in its deck) | stretch, at most 14 dB | 11.84 dB | slow_cold | 11.25 dB at fast_hot |
-| trim range at the IF port, -40 and 85 C (dac bench, project row) | at least 60 mV | 64.3 mV | fast_hot, -40 C | 116.7 mV |
-| smallest trim step (dac bench, project row) | above 0 mV | 2.06 mV | fast_hot, -40 C | |
-| DAC source headroom above vdsat (dac bench, project row) | above 0 mV | 258 mV | slow_cold, 85 C | 992 mV |
-| LO phases of the noise estimate (noise bench, project row) | at most 2 % error | 0.07 % | tt | |
+| row | limit | worst | where | margin | best |
+|---|---|---|---|---|---|
+| conversion gain, whole circuit after calibration, three draws a corner (system bench) | at least 6 dB | 9.77 dB | slow_cold, draw 3 | 3.77 dB | 11.99 dB at fast_hot |
+| conversion gain (gain bench) | at least 6 dB | 9.90 dB | slow_cold | 3.90 dB | 11.86 dB at fast_hot |
+| residual IF offset after calibration, three draws a corner (system bench) | at most 6 mV | 1.81 mV | fast_hot, draw 3 | 4.19 mV | 0.09 mV |
+| IF offset before calibration, reported (system bench) | none | 30.9 mV | slow_cold, draw 3 | | 8.1 mV |
+| LO-to-RF isolation, differential (isolation bench) | at least 38 dB | 111.3 dB | tt | 73.3 dB | 111.5 dB |
+| the same, 30 draws at tt | at least 38 dB | 50.4 dB | draw 28 | 12.4 dB | 96.1 dB |
+| common-mode LO at the RF port, 30 draws at tt, reported | none | 40.2 dB | draw 24 | | |
+| input reflection, 57 to 64 GHz (match bench) | at most -8 dB, stretch -12 dB | -12.53 dB | fast_hot | 4.53 dB, stretch 0.53 dB | -14.08 dB at tt |
+| ripple rejection, 100 MHz (ripple bench) | at least 35 dB | 66.4 dB | slow_cold | 31.4 dB | 67.6 dB at fast_hot |
+| the same, 20 draws at tt; project row ripple_rejection_margin at 45 dB | at least 35 dB | 45.65 dB | draw 11 | 10.65 dB, 0.65 dB to the project row | 72.9 dB |
+| peak HBT collector-emitter voltage at 2.75 V and 85 C (headroom bench) | at most 1.5 V | 1.409 V | fast_hot | 91 mV | 1.327 V at slow_cold |
+| the same, ten draws at fast_hot (project row vce_limit_mismatch) | at most 1.5 V | 1.432 V | draw 5 | 68 mV | 1.397 V |
+| supply power at tt (gain bench) | at most 45 mW | 34.57 mW | tt | 10.43 mW | |
+| bias loop phase margin (bias_loop bench) | at least 45 deg | 59.5 deg | fast_hot | 14.5 deg | 67.7 deg at slow_cold |
+| DSB noise figure, estimate from .noise (noise bench, method in its deck) | stretch, at most 14 dB | 10.88 dB | slow_cold | 3.12 dB | 10.34 dB at fast_hot |
+| trim range at the IF port, -40 and 85 C (dac bench, project row) | at least 60 mV | 63.9 mV | fast_hot, -40 C | 3.9 mV | 116.3 mV |
+| smallest trim step (dac bench, project row) | above 0 mV | 2.05 mV | fast_hot, -40 C | 2.05 mV | |
+| DAC source headroom above vdsat (dac bench, project row) | above 0 mV | 257 mV | slow_cold, 85 C | 257 mV | 991 mV |
+| LO phases of the noise estimate (noise bench, project row) | at most 2 % error | 0.08 % | tt | 1.92 % | |
 
 The drawn core has a configuration of its own, signoff/mixer_core.toml,
 which judges its DRC and LVS and holds the core with its coils and the
-bias mirror at the three corners and at two crossings of process and
-passives (doc/crossings.rst). Its figures below come from one `signoff run
-signoff/mixer_core.toml`, on the extracted core.
+bias mirror at five corners: the three above and the two crossings of
+process and passives, ss at 2.25 V and -40 C with fast passives and ff at
+2.75 V and 85 C with slow passives (doc/crossings.rst gives every row at
+every corner). Its figures below come from the same clean-clone run's
+`signoff run signoff/mixer_core.toml`, on the extracted core with the
+bias mirror's schematic.
 
-| row | limit | worst | where | best |
-|---|---|---|---|---|
-| DRC (kit deck), LVS | no error, match | met | | |
-| conversion gain (core_gain bench) | at least 6 dB | 6.30 dB | ss, 2.25 V, -40 C, fast passives | 12.27 dB on ff, slow passives |
-| input reflection, 57 to 64 GHz (core_match bench) | at most -8 dB | -8.09 dB | ff, 2.75 V, 85 C, slow passives | |
-| peak HBT collector-emitter voltage at 2.75 V and 85 C (core_headroom bench) | at most 1.5 V | 1.461 V | ff, slow passives | |
-| core area, reported | none | 19785 um2 | 100.0 by 197.7 um | |
+| row | limit | worst | where | margin | best |
+|---|---|---|---|---|---|
+| DRC (kit deck), LVS | no error, match | met | | | |
+| conversion gain (core_gain bench); project row core_gain_margin at 7 dB | at least 6 dB | 7.66 dB | ss, fast passives | 1.66 dB, 0.66 dB to the project row | 13.80 dB on ff, slow passives |
+| input reflection, 57 to 64 GHz (core_match bench); project row core_reflection_margin at -9 dB | at most -8 dB | -11.49 dB | ff, slow passives | 3.49 dB, 2.49 dB to the project row | -14.09 dB at tt |
+| the same at tt, stretch row core_reflection_stretch | at most -12 dB | -14.09 dB | tt | 2.09 dB | |
+| peak HBT collector-emitter voltage at 2.75 V and 85 C (core_headroom bench) | at most 1.5 V | 1.444 V | ss, fast passives (quad) | 56 mV | 1.327 V at slow_cold |
+| PMOS mirror output device's VDS less its saturation voltage (mirror_margin bench, project row) | at least 150 mV | 192 mV | slow_cold | 42 mV | 882 mV at fast_hot |
+| core area, reported | none | 21236 um2 | 100.0 by 212.4 um | | |
+
+The RF match that gives these margins is a 46 fF cmim shunt at each RF
+pin ahead of the base coil, with Lb 235 pH and Le 30 pH. It changed three
+figures that it was not aimed at; before it, in the sign-off run of the
+first drawn core, and after it, in the run above: LO-to-RF isolation in
+the worst of the 30 draws went from 54.3 dB (draw 27) to 50.4 dB (draw
+28), the pair's IIP3 at tt from 2.18 to 0.92 dBm (1.62 to 2.51 dBm over
+the corners before, 0.75 to 1.20 dBm after), and the noise estimate at tt
+from 11.5 to 10.6 dB (11.25 to 11.84 dB before, 10.34 to 10.88 dB after).
 
 The model rows, the logic's benches and the flow come from the same run.
 The model's signal figures are block simulations of the extracted core at
 each corner (model bench), and its DC figures those of each mismatch draw
 (trim bench, section 3).
 
-| row | limit | worst | where | best |
-|---|---|---|---|---|
-| IIP3, tones 60.0 and 59.9 GHz, LO 59.5 GHz (model bench, model) | at least -10 dBm | 1.62 dBm | slow_cold | 2.51 dBm at fast_hot |
-| model gain less transistor gain, magnitude (model bench) | at most 1 dB | 0.026 dB | slow_cold | 0.020 dB at tt |
-| residual IF offset after calibration, 30 draws at tt (trim bench, model) | at most 6 mV | 2.42 mV | draw 23 | 0.04 mV |
-| logic bench failures, 320 searches (logic bench) | 0 | 0 | | |
-| unknown outputs in the Icarus reset test (logic bench) | 0 | 0 | | |
-| worst setup slack, slow and fast corners, 5 % derate (flow) | at least 0 ns | 0.361 ns | | |
-| worst hold slack (flow) | at least 0 ns | 0.107 ns | | |
-| detailed-route violations (flow) | 0 | 0 | | |
+| row | limit | worst | where | margin | best |
+|---|---|---|---|---|---|
+| IIP3, tones 60.0 and 59.9 GHz, LO 59.5 GHz (model bench, model) | at least -10 dBm | 0.75 dBm | slow_cold | 10.75 dB | 1.20 dBm at fast_hot |
+| model gain less transistor gain, magnitude (model bench) | at most 1 dB | 0.030 dB | slow_cold | 0.97 dB | 0.021 dB at fast_hot |
+| model's whole-chain IIP3 less the drawn core's two-tone IIP3 on transistors, magnitude (model bench, project row model_chain_iip3) | at most 1.5 dB | 0.29 dB | tt | 1.21 dB | |
+| residual IF offset after calibration, 30 draws at tt (trim bench, model) | at most 6 mV | 2.26 mV | draw 19 | 3.74 mV | 0.02 mV |
+| logic bench failures, 320 searches (logic bench) | 0 | 0 | | | |
+| unknown outputs in the Icarus reset test (logic bench) | 0 | 0 | | | |
+| worst setup slack, slow and fast corners, 5 % derate (flow) | at least 0 ns | 0.361 ns | | 0.361 ns | |
+| worst hold slack (flow) | at least 0 ns | 0.107 ns | | 0.107 ns | |
+| detailed-route violations (flow) | 0 | 0 | | | |
 
 IIP3 is that of the transconductance pair, as the specification defines
-it. The whole circuit on transistors, in a two-tone run at tt with
--20 dBm a tone (make two-tone), gives -1.3 dBm, because the quad and the
-followers add third-order terms of their own. No planted fault that moves
-a model figure is in place yet: no slip in the pair's bias or degeneration
-was found that brings IIP3 under -12 dBm (design failure 31), so it stands
-in signoff/pending. The datasheet (doc/datasheet.rst) gives every figure
-with its minimum, typical and maximum, and the main curves.
+it. The model also holds a second odd-order term for the quad, the loads
+and the followers, fitted by model/fit.py against the source EMF from a
+single-tone sweep of the extracted core's IF at each corner. Its two-tone
+run gives a whole-chain IIP3 of -2.63, -2.31 and -2.19 dBm at slow_cold,
+tt and fast_hot. The model bench also runs the drawn core on transistors
+in two-tone runs at tt at -27 and -24 dBm a tone, whose third-order
+products rise 3.20 and 3.01 dB a dB, and takes -2.60 dBm from them,
+0.29 dB from the model. The datasheet (doc/datasheet.rst) gives every
+figure with its minimum, typical and maximum, and the main curves.
+
+Four planted faults run in CI, each a patch that signoff applies to a
+copy (tests/faults/): the LO wires of the quad's second pair swapped in
+the schematic and the layout alike, caught by the conversion gain
+(-46.7 dB at worst); an LO route in the layout with a spur beside an RF
+base bus, caught by the isolation (34.9 dB at fast_hot); a
+search bit kept on the wrong decision, caught by the logic bench (155
+failures); and the trim DAC's MSB steering pair wired to the opposite
+loads, caught by the model's residual offset (34.9 mV in the worst of the
+30 draws, 13 of them over 6 mV).
 
 The system bench steps its 57 ns run by the trapezoidal rule at 0.6 ps,
 which gave the same codes, offsets within 0.05 mV and 0.05 dB more gain
 than Gear's rule at 0.4 ps on all nine draws in half the CPU time, and it
 lets ngspice keep its time-step tolerance with the d_cosim devices in place
 (set xtrtol=7). The isolation bench records one nanosecond after one of
-settling. The whole .ci/run on a clean clone, builds and both sign-off
-configurations included, took 128 CPU-minutes (19 minutes on eight cores),
-under the 200 CPU-minute budget; by ngspice's own times the system
-bench's nine runs took 49 of them, the ripple bench's 23 runs 20 and the
-isolation bench's 33 runs 12. The drawn core is shown below (make
-layout-png),
-with the RF axis up the middle, the pair at the bottom, the quad above it,
-and the loads, followers and sinks at the top.
+settling. The ripple bench takes half the difference of two runs of the
+same draw with the ripple's sign reversed, so the offset's settling
+cancels. The whole .ci/run on a clean clone, builds and both sign-off
+configurations included, took 194 CPU-minutes (33 minutes on eight cores),
+6 CPU-minutes under the 200 CPU-minute budget. By the start and end times
+of each one-thread ngspice run, the system bench's nine runs took 51 of
+them, the ripple bench's 23 runs 49, the trim bench's 30 runs 19, the MSB
+fault's 30 trim runs 21, the model bench 13, the isolation bench's 33
+runs 13 and the headroom bench's 13 runs 9. An earlier clean-clone run,
+made while other simulations shared the machine's cores and with the
+three fast_hot system runs stopped early (design failure 42), took 209
+CPU-minutes. The drawn core is shown below (make
+layout-png), with the RF axis up the middle, the pair at the bottom, the
+quad above it, and the loads, followers and sinks at the top.
 
 ![mixer_core layout](doc/mixer_core.png)
 
@@ -124,7 +170,7 @@ comparator's offset storage.
 |---|---|---|
 | rf_p, rf_n | in | RF, 57 to 64 GHz from 100 ohm differential, through the off-core coils |
 | lo_p, lo_n | in | LO, 59 GHz, 0 dBm available from 100 ohm, AC coupled |
-| if_p, if_n | out | IF up to 1 GHz, DC coupled, into 2 kohm and 1 pF across the pair, common mode 0.93, 1.18 and 1.47 V at slow_cold, tt and fast_hot (gain bench) |
+| if_p, if_n | out | IF up to 1 GHz, DC coupled, into 2 kohm and 1 pF across the pair, common mode 0.91, 1.16 and 1.45 V at slow_cold, tt and fast_hot (gain bench) |
 | iref | in | 100 uA reference current, sunk by the block |
 | trim0 to trim5, done | in | DAC code and the half-step, vlogic levels |
 | strobe, rst_n | in | latch clock, and offset storage while rst_n is low (driven by cal_rst_n) |
@@ -164,15 +210,16 @@ step and the half step from operating points, and the comparator's trip
 point after offset storage from a strobed 0.25 mV staircase. The search
 (rtl/sar_calibration.sv) then runs in Icarus against the model with those
 figures. `make trim-compare` sets its codes beside those of the whole
-circuit on the same draws. On the sign-off run the offsets before
-calibration agree within 0.22 mV, so the trim bench holds the same die, and
-the codes agree in two draws of three and differ by one step in the third.
+circuit on the same draws. On the clean-clone CI run the offsets before
+calibration agree within 0.18 mV, so the trim bench holds the same die, and
+the codes agree in one draw of three and differ by one step in the other
+two.
 
 | draw at tt | code, whole circuit | code, model | offset after, whole circuit | offset after, model |
 |---|---|---|---|---|
-| 1 | 27 | 27 | 0.34 mV | 1.13 mV |
-| 2 | 35 | 35 | 0.44 mV | 0.82 mV |
-| 3 | 36 | 37 | 0.62 mV | 1.25 mV |
+| 1 | 34 | 34 | 0.98 mV | 1.39 mV |
+| 2 | 27 | 26 | 1.52 mV | 0.69 mV |
+| 3 | 41 | 42 | 1.41 mV | 0.13 mV |
 
 ## 4 Use
 
