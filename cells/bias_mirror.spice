@@ -18,7 +18,7 @@ xmn1 pgate nbias vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=1.35p as=2.7p pd=11.4u 
 xmp0 pgate pgate vcc vcc sg13_hv_pmos w=120u l=3u ng=12 ad=16.2p as=18.9p pd=132u ps=154u     $ low VSG leaves room under vcc
 xmp1 col pgate vcc vcc sg13_hv_pmos w=780u l=3u ng=78 ad=105.3p as=108p pd=858u ps=880u     $ 6.5 times, 0.67 mA into the reference at tt
 xmp2 lo_ref pgate vcc vcc sg13_hv_pmos w=120u l=3u ng=12 ad=16.2p as=18.9p pd=132u ps=154u       $ 100 uA into the lo_cm diode, whose VBE sets the quad's VCE
-xmp3 cascode_base pgate vcc vcc sg13_hv_pmos w=60u l=3u ng=6 ad=8.1p as=10.8p pd=66u ps=88u     $ 50 uA into the cascode's diode, 150 uA into lo_mid with xmp2
+xmp3 cascode_base pgate vcc vcc sg13_hv_pmos w=60u l=3u ng=6 ad=8.1p as=10.8p pd=66u ps=88u     $ 50 uA into the cascode's diode and on into the divider's tap
 
 * HBT reference and its cascode
 * One Nx=1 device at 0.75 mA matches the pair's 0.75 mA per emitter unit.
@@ -43,7 +43,7 @@ xmh helper_out nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.35p as=1.35p pd=5.
 xrf helper_out vbp vss rppd w=2u l=1.66u        $ 250 ohm
 xcf vbp vss cap_cmim w=36u l=36u                $ 2 pF, corner near 300 MHz
 
-* LO common mode, vcc/3 + VBE + 0.31 V (150 uA into the divider's 2.07 kohm)
+* LO common mode, vcc/3 + VBE + 0.31 V (100 uA into lo_mid and 50 uA into the tap)
 xql lo_ref lo_ref lo_mid vss npn13G2 Nx=1       $ adds one VBE that tracks the quad's
 xrd1 vcc lo_mid vss rppd w=1u l=23.8u           $ 6.2 kohm
 xrd2 lo_mid lo_tap vss rppd w=1u l=1.62u        $ 470 ohm, 150 mV at tt over the tap for the cascode's diode
@@ -59,6 +59,6 @@ xrl lo_ref lo_cm vss rsil w=2u l=4u             $ isolates the bypass from the L
 * lo_mid: on lo_mid the cascode had only 0.38 to 0.43 V across it at 85 C
 * and 2.75 V, its base-collector junction forward by 0.37 V, and the
 * whole-circuit transient failed there with too small a time step.
-xqb cascode_base cascode_base lo_tap vss npn13G2 Nx=1   $ half xql's current, on the tap, so the cascode keeps 0.55 V or more
+xqb cascode_base cascode_base lo_tap vss npn13G2 Nx=1   $ half xql's current, on the tap, so the cascode keeps 0.54 V or more
 xcb cascode_base vss cap_cmim w=26u l=26u       $ 1 pF, the cascode's base is an AC ground as lo_ref is
 .ends bias_mirror
