@@ -36,8 +36,14 @@ bif_i if_i 0 v=v(if_p,if_n)*cos(6.283185307e8*time)
 bif_q if_q 0 v=v(if_p,if_n)*sin(6.283185307e8*time)
 
 * The 100 MHz ripple needs no finer step than the LO's own 17 ps period
-* allows, so each 12 ns run takes 0.8 ps steps at a relative tolerance of 1e-3.
-.option method=gear reltol=1e-3
+* allows, so each 12 ns run takes 1 ps steps by the trapezoidal rule at a
+* relative tolerance of 1e-3. Against Gear's rule at 0.8 ps on the same 20
+* draws and tt, it read within 0.15 dB in every draw under 55 dB, the
+* worst 0.05 dB lower, in two thirds of the CPU time. Above 59 dB the two
+* differ by up to 0.52 dB, and in one draw by 8.5 dB (69.3 and 60.8 dB),
+* where the IF ripple of a few microvolts meets the run's numerical floor;
+* Gear's rule at 1 ps also read 60.8 dB there.
+.option method=trap reltol=1e-3
 
 * The IF offset still settles inside the window after the LO starts. Both
 * runs keep the same mismatch draw, so half the difference of their 100 MHz
@@ -48,7 +54,7 @@ save v(if_i) v(if_q)
 * positive ripple
 alterparam polarity=1
 reset
-tran 0.8p 12n 0 0.8p
+tran 1p 12n 0 1p
 meas tran if_i_integ integ v(if_i) from=2n to=12n
 meas tran if_q_integ integ v(if_q) from=2n to=12n
 let sine = @vcc[sin]
@@ -57,7 +63,7 @@ let ripple_v = abs(sine[1])
 * negative ripple
 alterparam polarity=-1
 reset
-tran 0.8p 12n 0 0.8p
+tran 1p 12n 0 1p
 meas tran if_i_integ integ v(if_i) from=2n to=12n
 meas tran if_q_integ integ v(if_q) from=2n to=12n
 
