@@ -126,9 +126,9 @@ parameters are block simulations of the same corner.
      - dB
      - match bench, extracted core
    * - Supply ripple rejection at 100 MHz
-     - 66.4
+     - 65.9
      - 66.7
-     - 67.6
+     - 67.7
      - dB
      - ripple bench, extracted core
    * - Supply ripple rejection, 20 draws at tt

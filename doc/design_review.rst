@@ -361,8 +361,8 @@ schematics.
        and the followers' mismatch turned it into differential IF; the
        nbias filter went from 1 pF to 8 pF (design failure 38).
      - Project row ripple_rejection_margin, at least 45 dB over the 20
-       draws at tt: 45.65 dB at worst, in draw 11 (ripple); 66.4 to
-       67.6 dB without mismatch at the three corners.
+       draws at tt: 45.60 dB at worst, in draw 11 (ripple); 65.9 to
+       67.7 dB without mismatch at the three corners.
    * - M5
      - The model's IIP3 was the pair's, 1.6 to 2.5 dBm, while the whole
        circuit's two-tone run gave -1.3 dBm at tt, and the lowest
@@ -388,7 +388,7 @@ schematics.
        steps with their signs.
      - Fault entry failing offset_after_calibration_model, run by CI:
        34.9 mV in the worst of the 30 draws, 13 of them over 6 mV. Its
-       30 trim runs took 20.7 CPU-minutes of the clean-clone CI run.
+       30 trim runs took 18 CPU-minutes of the clean-clone CI run.
    * - U1
      - A PMOS cascode does not fit: at ss, 2.25 V, -40 C the reference's
        collector node is at 1.80 V and the PMOS output device has 0.455 V
@@ -438,7 +438,7 @@ schematics.
        few long fingers, one extracted system run is timed before the
        next block is drawn, and the MSB fault's patch swaps the drains in
        the layout too.
-     - The CI CPU time, recorded in the README: 194 CPU-minutes for the
+     - The CI CPU time, recorded in the README: 179 CPU-minutes for the
        whole clean-clone run. The fault entry patches the DAC's
        schematic, which every whole-circuit run simulates today. The
        drawn DAC and its timed system run are not built yet, so this row

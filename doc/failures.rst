@@ -525,3 +525,20 @@ mirror_margin deck), which by the kit's forward Early voltage of 189 V
 moves the pair's current against the reference's by under 0.1 %. The failure was missed
 because the change of entry 39 was judged at tt only, where the cascode
 had 0.61 V.
+
+43. CI over its CPU budget
+--------------------------
+
+With the ripple bench's two runs a draw, the MSB fault's 30 trim runs and
+the cascoded mirror in place, two clean-clone runs of .ci/run took 194
+and 202 CPU-minutes on eight cores, against a budget of 200. By the start
+and end times of each ngspice run, the ripple bench took 49 to 52 of them,
+two runs of 12 ns at 0.8 ps by Gear's rule for each of its 23 draws and
+corners. Hand copies of the trim deck showed that its transients are
+limited by their step and not by the tolerance: a relative tolerance of
+1e-3 in place of 1e-4 saved 2 %. The ripple bench now steps by the
+trapezoidal rule at 1 ps. On the same 20 draws and tt it read within
+0.15 dB of Gear's rule at 0.8 ps in every draw under 55 dB, and the worst
+draw 0.05 dB lower (45.60 against 45.65 dB); the ripple bench took 32
+CPU-minutes and the whole run 179. Gear's rule at 1 ps saved little time
+and moved draws under 55 dB by up to 0.8 dB, so it was not taken.

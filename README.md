@@ -59,8 +59,8 @@ is reported apart.
 | the same, 30 draws at tt | at least 38 dB | 50.4 dB | draw 28 | 12.4 dB | 96.1 dB |
 | common-mode LO at the RF port, 30 draws at tt, reported | none | 40.2 dB | draw 24 | | |
 | input reflection, 57 to 64 GHz (match bench) | at most -8 dB, stretch -12 dB | -12.53 dB | fast_hot | 4.53 dB, stretch 0.53 dB | -14.08 dB at tt |
-| ripple rejection, 100 MHz (ripple bench) | at least 35 dB | 66.4 dB | slow_cold | 31.4 dB | 67.6 dB at fast_hot |
-| the same, 20 draws at tt; project row ripple_rejection_margin at 45 dB | at least 35 dB | 45.65 dB | draw 11 | 10.65 dB, 0.65 dB to the project row | 72.9 dB |
+| ripple rejection, 100 MHz (ripple bench) | at least 35 dB | 65.9 dB | slow_cold | 30.9 dB | 67.7 dB at fast_hot |
+| the same, 20 draws at tt; project row ripple_rejection_margin at 45 dB | at least 35 dB | 45.60 dB | draw 11 | 10.60 dB, 0.60 dB to the project row | 72.9 dB |
 | peak HBT collector-emitter voltage at 2.75 V and 85 C (headroom bench) | at most 1.5 V | 1.409 V | fast_hot | 91 mV | 1.327 V at slow_cold |
 | the same, ten draws at fast_hot (project row vce_limit_mismatch) | at most 1.5 V | 1.432 V | draw 5 | 68 mV | 1.397 V |
 | supply power at tt (gain bench) | at most 45 mW | 34.57 mW | tt | 10.43 mW | |
@@ -144,16 +144,17 @@ lets ngspice keep its time-step tolerance with the d_cosim devices in place
 (set xtrtol=7). The isolation bench records one nanosecond after one of
 settling. The ripple bench takes half the difference of two runs of the
 same draw with the ripple's sign reversed, so the offset's settling
-cancels. The whole .ci/run on a clean clone, builds and both sign-off
-configurations included, took 194 CPU-minutes (33 minutes on eight cores),
-6 CPU-minutes under the 200 CPU-minute budget. By the start and end times
-of each one-thread ngspice run, the system bench's nine runs took 51 of
-them, the ripple bench's 23 runs 49, the trim bench's 30 runs 19, the MSB
-fault's 30 trim runs 21, the model bench 13, the isolation bench's 33
-runs 13 and the headroom bench's 13 runs 9. An earlier clean-clone run,
-made while other simulations shared the machine's cores and with the
-three fast_hot system runs stopped early (design failure 42), took 209
-CPU-minutes. The drawn core is shown below (make
+cancels, and steps each by the trapezoidal rule at 1 ps (its deck gives
+the comparison with Gear's rule at 0.8 ps). The whole .ci/run on a clean
+clone, builds and both sign-off configurations included, took 179
+CPU-minutes (30 minutes on eight cores), 21 CPU-minutes under the 200
+CPU-minute budget. By the start and end times of each one-thread ngspice
+run, the system bench's nine runs took 57 of them, the ripple bench's 23
+runs 32, the trim bench's 30 runs 18, the MSB fault's 30 trim runs 18,
+the model bench 13, the isolation bench's 33 runs 12 and the headroom
+bench's 13 runs 9. Two clean-clone runs of the same design with the
+ripple bench on Gear's rule at 0.8 ps took 194 and 202 CPU-minutes
+(design failure 43). The drawn core is shown below (make
 layout-png), with the RF axis up the middle, the pair at the bottom, the
 quad above it, and the loads, followers and sinks at the top.
 
