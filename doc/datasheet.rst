@@ -321,8 +321,8 @@ The analog top (cells/downmixer.spice) and the logic
      - LO, 59 GHz, 0 dBm available from 100 ohm, AC coupled
    * - if_p, if_n
      - out
-     - IF up to 1 GHz into 2 kohm and 1 pF, DC coupled, common mode 0.93,
-       1.18 and 1.47 V at slow_cold, tt and fast_hot
+     - IF up to 1 GHz into 2 kohm and 1 pF, DC coupled, common mode 0.91,
+       1.16 and 1.45 V at slow_cold, tt and fast_hot (gain bench)
    * - iref
      - in
      - 100 uA reference current, sunk by the block

@@ -184,8 +184,11 @@ holds it, and the sinks' bias filter settles with an 80 ns time constant.
 Without LO the offset is several times larger than with it. To
 calibrate again with everything settled, rst_n must be low for at least
 10 ns (two clk periods). The synchronised reset then stays low for at least
-15 ns, in which the comparator's stored offset settles to within 0.13 mV
-from an 11 mV imbalance (make recalibration).
+15 ns. In make recalibration at tt (schematic blocks, extracted core), a
+reset pulse of that width after the first search left cal_rst_n low for
+15.1 ns, the comparator's stored offset came within 0.09 mV of the first
+storage, and the second search ended on the same code, 31, with 0.67 mV
+of residual offset.
 
 Conversion gain is a voltage gain: the differential IF amplitude at 1 GHz
 into 2 kohm and 1 pF over the differential RF port voltage of a matched
