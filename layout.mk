@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------------
-# layout.mk  drawn core: PCells, Magic layout and its picture
+# layout.mk  drawn blocks: PCells, Magic layouts and their pictures
 # ----------------------------------------------------------------------------
-PDK_ROOT     ?= /opt/pdk
-MAGIC        ?= magic
-KLAYOUT      ?= klayout
-LAYOUT_BUILD := build/layout
-LAYOUT_GDS   := $(LAYOUT_BUILD)/mixer_core.gds
-LAYOUT_PNG   := doc/mixer_core.png
-KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PDK_ROOT      ?= /opt/pdk
+MAGIC         ?= magic
+KLAYOUT       ?= klayout
+LAYOUT_BUILD  := build/layout
+LAYOUT_CELLS  := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUT_GDS    := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
+LAYOUT_PNG    := $(LAYOUT_CELLS:%=doc/%.png)
+KLAYOUT_TECH  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+MAGIC_RC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export PDK_ROOT
 
@@ -27,19 +28,21 @@ $(LAYOUT_BUILD)/devices.done: layout/devices.py layout.mk
 	touch $@
 
 # ----------------------------------------------------------------------------
-# Core layout in Magic
+# Block layouts in Magic
 # ----------------------------------------------------------------------------
 # Magic goes on after a Tcl error and leaves no GDS, so the file is the
-# verdict. Stale .mag files would be loaded in place of a fresh cell.
-$(LAYOUT_GDS): $(LAYOUT_BUILD)/devices.done layout/mixer_core.tcl
+# verdict. Stale .mag files would be loaded in place of a fresh cell, so the
+# blocks are drawn one at a time.
+.NOTPARALLEL: $(LAYOUT_GDS)
+$(LAYOUT_BUILD)/%.gds: $(LAYOUT_BUILD)/devices.done layout/%.tcl
 	rm -f $@ $(LAYOUT_BUILD)/*.mag
 	cd $(LAYOUT_BUILD) && $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) \
-	    $(abspath layout/mixer_core.tcl) < /dev/null > magic.log 2>&1
-	@test -f $@ || { cat $(LAYOUT_BUILD)/magic.log; echo "layout: no $@" >&2; exit 1; }
+	    $(abspath layout/$*.tcl) < /dev/null > $*.magic.log 2>&1
+	@test -f $@ || { cat $(LAYOUT_BUILD)/$*.magic.log; echo "layout: no $@" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
-# Picture for the docs
+# Pictures for the docs
 # ----------------------------------------------------------------------------
-$(LAYOUT_PNG): $(LAYOUT_GDS) layout/render.py
-	KLAYOUT_PATH=$(KLAYOUT_TECH) LAYOUT_GDS=$(LAYOUT_GDS) LAYOUT_PNG=$@ \
+doc/%.png: $(LAYOUT_BUILD)/%.gds layout/render.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) LAYOUT_GDS=$< LAYOUT_PNG=$@ \
 	    $(KLAYOUT) -zz -r layout/render.py

@@ -5,18 +5,22 @@
 #   $(PYTHON_EXE) -m pip install pytest
 
 PYTHON_EXE ?= /opt/eda/bin/python3
-RULES_GDS  := build/layout/mixer_core.gds
-RULES_TOP  := mixer_core
-RULES_LOG  := build/kit_rules/mixer_core.txt
+RULES_LOGS := build/kit_rules
 
 .PHONY: rules rules-test
 
 rules-test:
 	$(PYTHON_EXE) -m pytest -p no:cacheprovider -q tests/test_kit_rules.py
 
-# The figures are kept in build/kit_rules, and the script's status is the target's.
-rules:
-	@test -f $(RULES_GDS) || { echo "rules: $(RULES_GDS) is missing" >&2; exit 1; }
-	mkdir -p $(dir $(RULES_LOG))
-	$(PYTHON_EXE) layout/kit_rules.py $(RULES_GDS) $(RULES_TOP) > $(RULES_LOG); \
-	    status=$$?; cat $(RULES_LOG); exit $$status
+# Every drawn block is measured, the figures are kept in build/kit_rules, and
+# the target fails if any block fails or has no GDS.
+rules: layout
+	@mkdir -p $(RULES_LOGS); status=0; for cell in $(LAYOUT_CELLS); do \
+	    echo "== kit rules: $$cell"; \
+	    if [ ! -f $(LAYOUT_BUILD)/$$cell.gds ]; then \
+	        echo "rules: $(LAYOUT_BUILD)/$$cell.gds is missing" >&2; status=1; continue; \
+	    fi; \
+	    $(PYTHON_EXE) layout/kit_rules.py $(LAYOUT_BUILD)/$$cell.gds $$cell > $(RULES_LOGS)/$$cell.txt \
+	        || status=1; \
+	    cat $(RULES_LOGS)/$$cell.txt; \
+	done; exit $$status

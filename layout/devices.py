@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# devices.py  kit PCells of the mixer core, one GDS each
+# devices.py  kit PCells of the drawn blocks, one GDS each
 # ----------------------------------------------------------------------------
 import os
 import pya
@@ -7,9 +7,11 @@ import pya
 OUT = os.environ.get("LAYOUT_BUILD", "build/layout")
 
 # ----------------------------------------------------------------------------
-# Devices: cell name, PCell, parameters
+# Devices of each block: cell name, PCell, parameters
 # ----------------------------------------------------------------------------
-DEVICES = [
+# Cell names are shared by every block's Magic script, so a device of one
+# block has a name of its own.
+MIXER_CORE = [
     ("npn_nx2",       "npn13G2", {"Nx": 2, "le": "0.9u", "we": "0.07u"}),
     ("cmim_18",       "cmim",    {"w": "18u",  "l": "18u"}),
     ("cmim_14",       "cmim",    {"w": "14u",  "l": "14u"}),
@@ -22,6 +24,17 @@ DEVICES = [
     ("rsil_coll",     "rsil",    {"w": "3u",   "l": "71.8u"}),
     ("nmos_sink",     "nmosHV",  {"w": "300u", "l": "1u", "ng": "6"}),
 ]
+
+BIAS_MIRROR = [
+]
+
+TRIM_DAC = [
+]
+
+COMPARATOR = [
+]
+
+DEVICES = MIXER_CORE + BIAS_MIRROR + TRIM_DAC + COMPARATOR
 
 # ----------------------------------------------------------------------------
 # Generate
@@ -39,4 +52,4 @@ for name, pcell, params in DEVICES:
     top.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
     top.flatten(True)
     layout.write(os.path.join(OUT, name + ".gds"))
-    print(f"{name:14s} {pcell:8s} {top.bbox().to_dtype(layout.dbu)}")
+    print(f"{name:18s} {pcell:8s} {top.bbox().to_dtype(layout.dbu)}")
