@@ -61,21 +61,45 @@ xbuf_d   done     done_in  vlogic  0  sg13g2_buf_2
 xdac trim0 trim1 trim2 trim3 trim4 trim5 done out_p out_n nbias vcc vlogic 0 trim_dac
 
 * ----------------------------------------------------------------------------
+* Source replicas
+* ----------------------------------------------------------------------------
+* Extraction renumbers the DAC's devices, so their operating points cannot
+* be probed. Each replica copies one bit's finger at its own gate and drain
+* voltages, read through buffers that load neither net, so its current and
+* saturation voltage are those of the source that it copies.
+egate    rep_gate   0  xdac.unit_bias  0  1
+edrain0  rep_d0     0  xdac.tail0      0  1
+edrain1  rep_d1     0  xdac.tail1      0  1
+edrain2  rep_d2     0  xdac.tail2      0  1
+edrain3  rep_d3     0  xdac.tail3      0  1
+edrain4  rep_d4     0  xdac.tail4      0  1
+edrain5  rep_d5     0  xdac.tail5      0  1
+edrainh  rep_dh     0  xdac.tail_half  0  1
+
+xrep0    rep_d0  rep_gate  0  0  sg13_hv_nmos  w=4.4u    l=4u  ng=1  ad=1.496p  as=1.496p  pd=9.48u   ps=9.48u
+xrep1    rep_d1  rep_gate  0  0  sg13_hv_nmos  w=8.8u    l=4u  ng=1  ad=2.992p  as=2.992p  pd=18.28u  ps=18.28u
+xrep2    rep_d2  rep_gate  0  0  sg13_hv_nmos  w=17.6u   l=4u  ng=1  ad=5.984p  as=5.984p  pd=35.88u  ps=35.88u
+xrep3    rep_d3  rep_gate  0  0  sg13_hv_nmos  w=35.2u   l=4u  ng=1  ad=11.97p  as=11.97p  pd=71.08u  ps=71.08u
+xrep4    rep_d4  rep_gate  0  0  sg13_hv_nmos  w=70.4u   l=4u  ng=1  ad=23.94p  as=23.94p  pd=141.5u  ps=141.5u
+xrep5    rep_d5  rep_gate  0  0  sg13_hv_nmos  w=140.8u  l=4u  ng=2  ad=47.87p  as=47.87p  pd=283u    ps=283u
+xreph    rep_dh  rep_gate  0  0  sg13_hv_nmos  w=2.2u    l=4u  ng=1  ad=0.748p  as=0.748p  pd=5.08u   ps=5.08u
+
+* ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
 .control
 save if_p if_n xdac.tail0 xdac.tail1 xdac.tail2 xdac.tail3 xdac.tail4 xdac.tail5 xdac.tail_half
 
-* unit current and the largest source vdsat
+* unit current and the largest source vdsat, from the replicas
 op
-let unit = @n.xdac.xsource0.nsg13_hv_nmos[ids]
-let vdsat = @n.xdac.xsource0.nsg13_hv_nmos[vdss]
-let vdsat = (vdsat + @n.xdac.xsource1.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xdac.xsource1.nsg13_hv_nmos[vdss])) / 2
-let vdsat = (vdsat + @n.xdac.xsource2.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xdac.xsource2.nsg13_hv_nmos[vdss])) / 2
-let vdsat = (vdsat + @n.xdac.xsource3.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xdac.xsource3.nsg13_hv_nmos[vdss])) / 2
-let vdsat = (vdsat + @n.xdac.xsource4.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xdac.xsource4.nsg13_hv_nmos[vdss])) / 2
-let vdsat = (vdsat + @n.xdac.xsource5.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xdac.xsource5.nsg13_hv_nmos[vdss])) / 2
-let vdsat = (vdsat + @n.xdac.xsource_half.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xdac.xsource_half.nsg13_hv_nmos[vdss])) / 2
+let unit = @n.xrep0.nsg13_hv_nmos[ids]
+let vdsat = @n.xrep0.nsg13_hv_nmos[vdss]
+let vdsat = (vdsat + @n.xrep1.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xrep1.nsg13_hv_nmos[vdss])) / 2
+let vdsat = (vdsat + @n.xrep2.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xrep2.nsg13_hv_nmos[vdss])) / 2
+let vdsat = (vdsat + @n.xrep3.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xrep3.nsg13_hv_nmos[vdss])) / 2
+let vdsat = (vdsat + @n.xrep4.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xrep4.nsg13_hv_nmos[vdss])) / 2
+let vdsat = (vdsat + @n.xrep5.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xrep5.nsg13_hv_nmos[vdss])) / 2
+let vdsat = (vdsat + @n.xreph.nsg13_hv_nmos[vdss] + abs(vdsat - @n.xreph.nsg13_hv_nmos[vdss])) / 2
 
 * sweep on a 20 ps grid
 tran 20p 268n 0 100p

@@ -14,39 +14,43 @@
 * The copy is therefore turned round in a PMOS mirror into a diode built
 * from the same fingers as the sources.
 xcopy         pbias      nbias        vss       vss  sg13_hv_nmos  w=5.6u    l=1u     ng=1   ad=1.904p  as=1.904p  pd=11.88u  ps=11.88u  $ one finger near the nbias diode's 5 um, 56 uA
-xpdiode       pbias      pbias        vcc       vcc  sg13_hv_pmos  w=10u     l=1u     ng=2   ad=1.9p    as=3.4p    pd=10.76u  ps=21.36u  $ low overdrive for 2.25 V
-xpcopy        unit_bias  pbias        vcc       vcc  sg13_hv_pmos  w=10u     l=1u     ng=2   ad=1.9p    as=3.4p    pd=10.76u  ps=21.36u  $ 1:1 with xpdiode
-xunit_ref     unit_bias  unit_bias    vss       vss  sg13_hv_nmos  w=22u     l=4u     ng=5   ad=4.84p   as=4.84p   pd=28.6u   ps=28.6u   $ five source fingers, 11.2 uA each
+xpdiode       pbias      pbias        vcc       vcc  sg13_hv_pmos  w=10u     l=1u     ng=1   ad=3.4p    as=3.4p    pd=20.68u  ps=20.68u  $ low overdrive for 2.25 V
+xpcopy        unit_bias  pbias        vcc       vcc  sg13_hv_pmos  w=10u     l=1u     ng=1   ad=3.4p    as=3.4p    pd=20.68u  ps=20.68u  $ 1:1 with xpdiode
+xunit_ref     unit_bias  unit_bias    vss       vss  sg13_hv_nmos  w=22u     l=4u     ng=1   ad=7.48p   as=7.48p   pd=44.68u  ps=44.68u  $ one 22 um finger, 3.3 % denser than 4.4 um
 
 * ----------------------------------------------------------------------------
 * Binary-weighted sources
 * ----------------------------------------------------------------------------
-* Fingers of 4.4 um by 4 um keep the MSB step error near 0.07 LSB sigma.
+* Each bit is one finger of 4 um length and binary width, and bit 5 is two
+* fingers of 70.4 um drawn apart about the centre line. Current per width
+* rises with finger width, by 1.8 % at 8.8 um and 3.0 to 3.7 % from 17.6 um
+* up against a 4.4 um finger, so the upper bits match xunit_ref and the
+* lowest bits run a few percent light. The MSB step is then near 1.05 LSB.
 xsource0      tail0      unit_bias    vss       vss  sg13_hv_nmos  w=4.4u    l=4u     ng=1   ad=1.496p  as=1.496p  pd=9.48u   ps=9.48u   $ 1 unit
-xsource1      tail1      unit_bias    vss       vss  sg13_hv_nmos  w=8.8u    l=4u     ng=2   ad=1.672p  as=2.992p  pd=9.56u   ps=18.96u  $ 2 units
-xsource2      tail2      unit_bias    vss       vss  sg13_hv_nmos  w=17.6u   l=4u     ng=4   ad=3.344p  as=4.664p  pd=19.12u  ps=28.52u  $ 4 units
-xsource3      tail3      unit_bias    vss       vss  sg13_hv_nmos  w=35.2u   l=4u     ng=8   ad=6.688p  as=8.008p  pd=38.24u  ps=47.64u  $ 8 units
-xsource4      tail4      unit_bias    vss       vss  sg13_hv_nmos  w=70.4u   l=4u     ng=16  ad=13.38p  as=14.7p   pd=76.48u  ps=85.88u  $ 16 units
-xsource5      tail5      unit_bias    vss       vss  sg13_hv_nmos  w=140.8u  l=4u     ng=32  ad=26.75p  as=28.07p  pd=153u    ps=162.4u  $ 32 units
-xsource_half  tail_half  unit_bias    vss       vss  sg13_hv_nmos  w=2.2u    l=4u     ng=1   ad=0.748p  as=0.748p  pd=5.08u   ps=5.08u   $ half unit, half-width finger
+xsource1      tail1      unit_bias    vss       vss  sg13_hv_nmos  w=8.8u    l=4u     ng=1   ad=2.992p  as=2.992p  pd=18.28u  ps=18.28u  $ 2 units
+xsource2      tail2      unit_bias    vss       vss  sg13_hv_nmos  w=17.6u   l=4u     ng=1   ad=5.984p  as=5.984p  pd=35.88u  ps=35.88u  $ 4 units
+xsource3      tail3      unit_bias    vss       vss  sg13_hv_nmos  w=35.2u   l=4u     ng=1   ad=11.97p  as=11.97p  pd=71.08u  ps=71.08u  $ 8 units
+xsource4      tail4      unit_bias    vss       vss  sg13_hv_nmos  w=70.4u   l=4u     ng=1   ad=23.94p  as=23.94p  pd=141.5u  ps=141.5u  $ 16 units
+xsource5      tail5      unit_bias    vss       vss  sg13_hv_nmos  w=140.8u  l=4u     ng=2   ad=47.87p  as=47.87p  pd=283u    ps=283u    $ 32 units, two fingers apart
+xsource_half  tail_half  unit_bias    vss       vss  sg13_hv_nmos  w=2.2u    l=4u     ng=1   ad=0.748p  as=0.748p  pd=5.08u   ps=5.08u   $ half unit, 2.4 % light
 
 * ----------------------------------------------------------------------------
 * Steering pairs
 * ----------------------------------------------------------------------------
-* Equal finger density in every bit holds all tails at one voltage, so the
-* sources' output conductance adds no DNL.
-xsteer_p0     out_p      steer_p0     tail0     vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ 1 x 0.3 um finger
+* Steering width in proportion to each bit's current holds all tails at one
+* voltage, so the sources' output conductance adds no DNL.
+xsteer_p0     out_p      steer_p0     tail0     vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ 0.3 um a unit, one finger
 xsteer_n0     out_n      steer_n0     tail0     vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xsteer_p0
-xsteer_p1     out_p      steer_p1     tail1     vss  sg13_hv_nmos  w=0.6u    l=0.45u  ng=2   ad=0.114p  as=0.204p  pd=1.36u   ps=2.56u   $ 2 x 0.3 um fingers
-xsteer_n1     out_n      steer_n1     tail1     vss  sg13_hv_nmos  w=0.6u    l=0.45u  ng=2   ad=0.114p  as=0.204p  pd=1.36u   ps=2.56u   $ as xsteer_p1
-xsteer_p2     out_p      steer_p2     tail2     vss  sg13_hv_nmos  w=1.2u    l=0.45u  ng=4   ad=0.228p  as=0.318p  pd=2.72u   ps=3.92u   $ 4 x 0.3 um fingers
-xsteer_n2     out_n      steer_n2     tail2     vss  sg13_hv_nmos  w=1.2u    l=0.45u  ng=4   ad=0.228p  as=0.318p  pd=2.72u   ps=3.92u   $ as xsteer_p2
-xsteer_p3     out_p      steer_p3     tail3     vss  sg13_hv_nmos  w=2.4u    l=0.45u  ng=8   ad=0.456p  as=0.546p  pd=5.44u   ps=6.64u   $ 8 x 0.3 um fingers
-xsteer_n3     out_n      steer_n3     tail3     vss  sg13_hv_nmos  w=2.4u    l=0.45u  ng=8   ad=0.456p  as=0.546p  pd=5.44u   ps=6.64u   $ as xsteer_p3
-xsteer_p4     out_p      steer_p4     tail4     vss  sg13_hv_nmos  w=4.8u    l=0.45u  ng=16  ad=0.912p  as=1.002p  pd=10.88u  ps=12.08u  $ 16 x 0.3 um fingers
-xsteer_n4     out_n      steer_n4     tail4     vss  sg13_hv_nmos  w=4.8u    l=0.45u  ng=16  ad=0.912p  as=1.002p  pd=10.88u  ps=12.08u  $ as xsteer_p4
-xsteer_p5     out_p      steer_p5     tail5     vss  sg13_hv_nmos  w=9.6u    l=0.45u  ng=32  ad=1.824p  as=1.914p  pd=21.76u  ps=22.96u  $ 32 x 0.3 um fingers
-xsteer_n5     out_n      steer_n5     tail5     vss  sg13_hv_nmos  w=9.6u    l=0.45u  ng=32  ad=1.824p  as=1.914p  pd=21.76u  ps=22.96u  $ as xsteer_p5
+xsteer_p1     out_p      steer_p1     tail1     vss  sg13_hv_nmos  w=0.6u    l=0.45u  ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ 0.3 um a unit, one finger
+xsteer_n1     out_n      steer_n1     tail1     vss  sg13_hv_nmos  w=0.6u    l=0.45u  ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ as xsteer_p1
+xsteer_p2     out_p      steer_p2     tail2     vss  sg13_hv_nmos  w=1.2u    l=0.45u  ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ 0.3 um a unit, one finger
+xsteer_n2     out_n      steer_n2     tail2     vss  sg13_hv_nmos  w=1.2u    l=0.45u  ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ as xsteer_p2
+xsteer_p3     out_p      steer_p3     tail3     vss  sg13_hv_nmos  w=2.4u    l=0.45u  ng=1   ad=0.816p  as=0.816p  pd=5.48u   ps=5.48u   $ 0.3 um a unit, one finger
+xsteer_n3     out_n      steer_n3     tail3     vss  sg13_hv_nmos  w=2.4u    l=0.45u  ng=1   ad=0.816p  as=0.816p  pd=5.48u   ps=5.48u   $ as xsteer_p3
+xsteer_p4     out_p      steer_p4     tail4     vss  sg13_hv_nmos  w=4.8u    l=0.45u  ng=1   ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u  $ 0.3 um a unit, one finger
+xsteer_n4     out_n      steer_n4     tail4     vss  sg13_hv_nmos  w=4.8u    l=0.45u  ng=1   ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u  $ as xsteer_p4
+xsteer_p5     out_p      steer_p5     tail5     vss  sg13_hv_nmos  w=9.6u    l=0.45u  ng=1   ad=3.264p  as=3.264p  pd=19.88u  ps=19.88u  $ 0.3 um a unit, one finger
+xsteer_n5     out_n      steer_n5     tail5     vss  sg13_hv_nmos  w=9.6u    l=0.45u  ng=1   ad=3.264p  as=3.264p  pd=19.88u  ps=19.88u  $ as xsteer_p5
 xsteer_p_half out_p      steer_p_half tail_half vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
 xsteer_n_half out_n      steer_n_half tail_half vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
 
@@ -98,23 +102,23 @@ xfall_p3      steer_p3   shift_n3     vss       vss  sg13_hv_nmos  w=0.3u    l=0
 xrise_n3      steer_n3   shift3       vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ as xrise_p3
 xfall_n3      steer_n3   shift3       vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xfall_p3
 
-xpull_n4      shift_n4   trim4        vss       vss  sg13_hv_nmos  w=4u      l=0.45u  ng=2   ad=0.76p   as=1.36p   pd=4.76u   ps=9.36u   $ drives the larger driver gates
-xpull_p4      shift4     vlogic       trim4     vss  sg13_hv_nmos  w=4u      l=0.45u  ng=2   ad=0.76p   as=1.36p   pd=4.76u   ps=9.36u   $ as xpull_n4
+xpull_n4      shift_n4   trim4        vss       vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ drives the larger driver gates
+xpull_p4      shift4     vlogic       trim4     vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ as xpull_n4
 xhold_n4      shift_n4   shift4       vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ ratio to xpull as in bit 0
 xhold_p4      shift4     shift_n4     vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ as xhold_n4
-xrise_p4      steer_p4   shift_n4     vcc       vcc  sg13_hv_pmos  w=1.2u    l=0.4u   ng=2   ad=0.228p  as=0.408p  pd=1.96u   ps=3.76u   $ scaled with the steering gate
+xrise_p4      steer_p4   shift_n4     vcc       vcc  sg13_hv_pmos  w=1.2u    l=0.4u   ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ scaled with the steering gate
 xfall_p4      steer_p4   shift_n4     vss       vss  sg13_hv_nmos  w=0.6u    l=0.45u  ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ half of xrise
-xrise_n4      steer_n4   shift4       vcc       vcc  sg13_hv_pmos  w=1.2u    l=0.4u   ng=2   ad=0.228p  as=0.408p  pd=1.96u   ps=3.76u   $ as xrise_p4
+xrise_n4      steer_n4   shift4       vcc       vcc  sg13_hv_pmos  w=1.2u    l=0.4u   ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ as xrise_p4
 xfall_n4      steer_n4   shift4       vss       vss  sg13_hv_nmos  w=0.6u    l=0.45u  ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ as xfall_p4
 
-xpull_n5      shift_n5   trim5        vss       vss  sg13_hv_nmos  w=4u      l=0.45u  ng=2   ad=0.76p   as=1.36p   pd=4.76u   ps=9.36u   $ drives the larger driver gates
-xpull_p5      shift5     vlogic       trim5     vss  sg13_hv_nmos  w=4u      l=0.45u  ng=2   ad=0.76p   as=1.36p   pd=4.76u   ps=9.36u   $ as xpull_n5
+xpull_n5      shift_n5   trim5        vss       vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ drives the larger driver gates
+xpull_p5      shift5     vlogic       trim5     vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ as xpull_n5
 xhold_n5      shift_n5   shift5       vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ ratio to xpull as in bit 0
 xhold_p5      shift5     shift_n5     vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ as xhold_n5
-xrise_p5      steer_p5   shift_n5     vcc       vcc  sg13_hv_pmos  w=2.4u    l=0.4u   ng=4   ad=0.456p  as=0.636p  pd=3.92u   ps=5.72u   $ scaled with the steering gate
-xfall_p5      steer_p5   shift_n5     vss       vss  sg13_hv_nmos  w=1.2u    l=0.45u  ng=2   ad=0.228p  as=0.408p  pd=1.96u   ps=3.76u   $ half of xrise
-xrise_n5      steer_n5   shift5       vcc       vcc  sg13_hv_pmos  w=2.4u    l=0.4u   ng=4   ad=0.456p  as=0.636p  pd=3.92u   ps=5.72u   $ as xrise_p5
-xfall_n5      steer_n5   shift5       vss       vss  sg13_hv_nmos  w=1.2u    l=0.45u  ng=2   ad=0.228p  as=0.408p  pd=1.96u   ps=3.76u   $ as xfall_p5
+xrise_p5      steer_p5   shift_n5     vcc       vcc  sg13_hv_pmos  w=2.4u    l=0.4u   ng=1   ad=0.816p  as=0.816p  pd=5.48u   ps=5.48u   $ scaled with the steering gate
+xfall_p5      steer_p5   shift_n5     vss       vss  sg13_hv_nmos  w=1.2u    l=0.45u  ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ half of xrise
+xrise_n5      steer_n5   shift5       vcc       vcc  sg13_hv_pmos  w=2.4u    l=0.4u   ng=1   ad=0.816p  as=0.816p  pd=5.48u   ps=5.48u   $ as xrise_p5
+xfall_n5      steer_n5   shift5       vss       vss  sg13_hv_nmos  w=1.2u    l=0.45u  ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ as xfall_p5
 
 xpull_n_half  shift_n_half done         vss       vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ beats xhold at 1.08 V, -40 C
 xpull_p_half  shift_half vlogic       done      vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ as xpull_n_half

@@ -5,8 +5,11 @@
 # Junction areas and perimeters follow the kit's own formulas for sg13_hv
 # fingers. Run: python3 cells/trim_dac_gen.py > cells/trim_dac.spice
 
-def geometry(w, ng, z1=0.34e-6, z2=0.38e-6):
+def geometry(w, ng, z1=0.34e-6, z2=0.38e-6, apart=False):
     wf = w/ng
+    if apart:
+        a = ng*wf*z1; p = ng*2*(wf+z1)
+        return a, a, p, p
     if ng % 2:
         a = wf*(z1+(ng-1)/2*z2); p = 2*(wf*((ng-1)/2+1)+z1+(ng-1)/2*z2)
         return a, a, p, p
@@ -18,8 +21,8 @@ def geometry(w, ng, z1=0.34e-6, z2=0.38e-6):
 def num(x):
     return f"{x:.4g}"
 
-def dev(name, d, gate, s, b, model, w, l, ng, note):
-    ad, as_, pd, ps = geometry(w * 1e-6, ng)
+def dev(name, d, gate, s, b, model, w, l, ng, note, apart=False):
+    ad, as_, pd, ps = geometry(w * 1e-6, ng, apart=apart)
     cols = [f"{name:<13}", f"{d:<10}", f"{gate:<12}", f"{s:<9}", f"{b:<4}", f"{model:<13}",
             f"w={num(w)}u".ljust(9), f"l={num(l)}u".ljust(8), f"ng={ng}".ljust(6),
             f"ad={num(ad*1e12)}p".ljust(10), f"as={num(as_*1e12)}p".ljust(10),
@@ -45,32 +48,38 @@ out += [
 "* The copy is therefore turned round in a PMOS mirror into a diode built",
 "* from the same fingers as the sources.",
 dev("xcopy", "pbias", "nbias", "vss", "vss", "sg13_hv_nmos", 5.6, 1, 1, "one finger near the nbias diode's 5 um, 56 uA"),
-dev("xpdiode", "pbias", "pbias", "vcc", "vcc", "sg13_hv_pmos", 10, 1, 2, "low overdrive for 2.25 V"),
-dev("xpcopy", "unit_bias", "pbias", "vcc", "vcc", "sg13_hv_pmos", 10, 1, 2, "1:1 with xpdiode"),
-dev("xunit_ref", "unit_bias", "unit_bias", "vss", "vss", "sg13_hv_nmos", 22, 4, 5, "five source fingers, 11.2 uA each"),
+dev("xpdiode", "pbias", "pbias", "vcc", "vcc", "sg13_hv_pmos", 10, 1, 1, "low overdrive for 2.25 V"),
+dev("xpcopy", "unit_bias", "pbias", "vcc", "vcc", "sg13_hv_pmos", 10, 1, 1, "1:1 with xpdiode"),
+dev("xunit_ref", "unit_bias", "unit_bias", "vss", "vss", "sg13_hv_nmos", 22, 4, 1, "one 22 um finger, 3.3 % denser than 4.4 um"),
 ""]
 
 sect("Binary-weighted sources")
 out += [
-"* Fingers of 4.4 um by 4 um keep the MSB step error near 0.07 LSB sigma.",
+"* Each bit is one finger of 4 um length and binary width, and bit 5 is two",
+"* fingers of 70.4 um drawn apart about the centre line. Current per width",
+"* rises with finger width, by 1.8 % at 8.8 um and 3.0 to 3.7 % from 17.6 um",
+"* up against a 4.4 um finger, so the upper bits match xunit_ref and the",
+"* lowest bits run a few percent light. The MSB step is then near 1.05 LSB.",
 ]
 for i in range(6):
     n = 2 ** i
-    out.append(dev(f"xsource{i}", f"tail{i}", "unit_bias", "vss", "vss", "sg13_hv_nmos", 4.4 * n, 4, n,
-                   f"{n} unit" + ("s" if n > 1 else "")))
-out.append(dev("xsource_half", "tail_half", "unit_bias", "vss", "vss", "sg13_hv_nmos", 2.2, 4, 1, "half unit, half-width finger"))
+    ng = 2 if i == 5 else 1
+    note = f"{n} unit" + ("s" if n > 1 else "") + (", two fingers apart" if ng == 2 else "")
+    out.append(dev(f"xsource{i}", f"tail{i}", "unit_bias", "vss", "vss", "sg13_hv_nmos", 4.4 * n, 4, ng,
+                   note, apart=ng > 1))
+out.append(dev("xsource_half", "tail_half", "unit_bias", "vss", "vss", "sg13_hv_nmos", 2.2, 4, 1, "half unit, 2.4 % light"))
 out.append("")
 
 sect("Steering pairs")
 out += [
-"* Equal finger density in every bit holds all tails at one voltage, so the",
-"* sources' output conductance adds no DNL.",
+"* Steering width in proportion to each bit's current holds all tails at one",
+"* voltage, so the sources' output conductance adds no DNL.",
 ]
 for i in range(6):
     n = 2 ** i
     for side in "pn":
-        note = f"{n} x 0.3 um finger" + ("s" if n > 1 else "") if side == "p" else f"as xsteer_p{i}"
-        out.append(dev(f"xsteer_{side}{i}", f"out_{side}", f"steer_{side}{i}", f"tail{i}", "vss", "sg13_hv_nmos", 0.3 * n, 0.45, n, note))
+        note = f"0.3 um a unit, one finger" if side == "p" else f"as xsteer_p{i}"
+        out.append(dev(f"xsteer_{side}{i}", f"out_{side}", f"steer_{side}{i}", f"tail{i}", "vss", "sg13_hv_nmos", 0.3 * n, 0.45, 1, note))
 out.append(dev("xsteer_p_half", "out_p", "steer_p_half", "tail_half", "vss", "sg13_hv_nmos", 0.3, 0.45, 1, "minimum"))
 out.append(dev("xsteer_n_half", "out_n", "steer_n_half", "tail_half", "vss", "sg13_hv_nmos", 0.3, 0.45, 1, "minimum"))
 out.append("")
@@ -88,8 +97,8 @@ out += [
 "* through the source overlap, and unit_bias takes tens of ns to recover.",
 ]
 bits = ["0", "1", "2", "3", "4", "5", "_half"]
-shift = {"4": (4, 2, 0.6, 1), "5": (4, 2, 0.6, 1)}
-drive = {"3": (0.6, 1, 0.3, 1), "4": (1.2, 2, 0.6, 1), "5": (2.4, 4, 1.2, 2)}
+shift = {"4": (4, 1, 0.6, 1), "5": (4, 1, 0.6, 1)}
+drive = {"3": (0.6, 1, 0.3, 1), "4": (1.2, 1, 0.6, 1), "5": (2.4, 1, 1.2, 1)}
 for b in bits:
     inp = "done" if b == "_half" else "trim" + b
     nw, nng, pw, png = shift.get(b, (2, 1, 0.3, 1))

@@ -29,6 +29,27 @@ BIAS_MIRROR = [
 ]
 
 TRIM_DAC = [
+    ("dac_src_2u2",   "nmosHV",  {"w": "2.2u",  "l": "4u",    "ng": "1"}),
+    ("dac_src_4u4",   "nmosHV",  {"w": "4.4u",  "l": "4u",    "ng": "1"}),
+    ("dac_src_8u8",   "nmosHV",  {"w": "8.8u",  "l": "4u",    "ng": "1"}),
+    ("dac_src_17u6",  "nmosHV",  {"w": "17.6u", "l": "4u",    "ng": "1"}),
+    ("dac_src_22u",   "nmosHV",  {"w": "22u",   "l": "4u",    "ng": "1"}),
+    ("dac_src_35u2",  "nmosHV",  {"w": "35.2u", "l": "4u",    "ng": "1"}),
+    ("dac_src_70u4",  "nmosHV",  {"w": "70.4u", "l": "4u",    "ng": "1"}),
+    ("dac_copy",      "nmosHV",  {"w": "5.6u",  "l": "1u",    "ng": "1"}),
+    ("dac_n_0u3",     "nmosHV",  {"w": "0.3u",  "l": "0.45u", "ng": "1"}),
+    ("dac_n_0u6",     "nmosHV",  {"w": "0.6u",  "l": "0.45u", "ng": "1"}),
+    ("dac_n_1u2",     "nmosHV",  {"w": "1.2u",  "l": "0.45u", "ng": "1"}),
+    ("dac_n_2u",      "nmosHV",  {"w": "2u",    "l": "0.45u", "ng": "1"}),
+    ("dac_n_2u4",     "nmosHV",  {"w": "2.4u",  "l": "0.45u", "ng": "1"}),
+    ("dac_n_4u",      "nmosHV",  {"w": "4u",    "l": "0.45u", "ng": "1"}),
+    ("dac_n_4u8",     "nmosHV",  {"w": "4.8u",  "l": "0.45u", "ng": "1"}),
+    ("dac_n_9u6",     "nmosHV",  {"w": "9.6u",  "l": "0.45u", "ng": "1"}),
+    ("dac_p_0u3",     "pmosHV",  {"w": "0.3u",  "l": "0.4u",  "ng": "1"}),
+    ("dac_p_0u6",     "pmosHV",  {"w": "0.6u",  "l": "0.4u",  "ng": "1"}),
+    ("dac_p_1u2",     "pmosHV",  {"w": "1.2u",  "l": "0.4u",  "ng": "1"}),
+    ("dac_p_2u4",     "pmosHV",  {"w": "2.4u",  "l": "0.4u",  "ng": "1"}),
+    ("dac_p_10u",     "pmosHV",  {"w": "10u",   "l": "1u",    "ng": "1"}),
 ]
 
 COMPARATOR = [
