@@ -2,10 +2,10 @@
 # trim_dac.tcl  drawn trim DAC: sources, steering and shifters
 # ----------------------------------------------------------------------------
 # Coordinates are in um. The array's centre line is x = 0. The source row
-# sits at the bottom with its bus channel above it, and the steering,
-# driver and shifter row sits over that with its own channel on top.
-# Devices stand with their width along y, gates joined at the bottom and
-# source and drain stripes carried up to horizontal Metal3 buses.
+# sits at the bottom with its tracks above it, then the bias row and one row
+# a bit, each with its own tracks on top. Devices stand with their width
+# along y, gates joined at the bottom and source and drain stripes carried
+# up to horizontal Metal3 tracks.
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -163,10 +163,6 @@ set source_slots {
     { 4 dac_src_70u4 xsource5b    tail5}
     { 5 dac_src_70u4 xdummy_r     vss}
 }
-array set source_width {
-    dac_src_2u2 2.2 dac_src_4u4 4.4 dac_src_8u8 8.8 dac_src_17u6 17.6
-    dac_src_22u 22.0 dac_src_35u2 35.2 dac_src_70u4 70.4
-}
 
 # channel A tracks
 foreach net {tail_half tail0 tail1 tail2 tail3 tail4 tail5 unit_bias} y {72.5 73.5 74.5 75.5 76.5 77.5 78.5 79.5} {
@@ -177,7 +173,6 @@ foreach slot $source_slots {
     lassign $slot index cell name drain
     set centre [expr {$index * $source_pitch}]
     set x [expr {$centre - $source_active / 2.0}]
-    set width $source_width($cell)
     place $cell $name $x 0.0
 
     # The drain is the stripe nearer the centre line.
@@ -201,7 +196,7 @@ foreach slot $source_slots {
     rect poly $gate_x1 -0.18 $gate_x2 -1.0
 }
 
-# unit_bias line under the active fingers, reached from xunit_ref's drain
+# unit_bias line under the active fingers, up to its track on Metal2
 rect poly [expr {-4 * $source_pitch - 2.0}] -1.7 [expr {4 * $source_pitch + 2.0}] -0.9
 gate_contact -7.0 -1.3
 rect metal1 -7.35 -2.6 -6.65 -1.3
@@ -217,13 +212,12 @@ foreach sign {-1 1} {
     rect metal1 [expr {$outer - 0.3}] -1.65 [expr {$outer + 0.3}] 0.0
 }
 
-# ties in every gap and along the top of the row
+# ties in every gap, up to the strip along the top of the row
 for {set gap -6} {$gap <= 5} {incr gap} {
     set tie [expr {($gap + 0.5) * $source_pitch}]
     ptap [expr {$tie - 0.3}] 0.0 [expr {$tie + 0.3}] 70.4
     vwire metal1 $tie 0.0 $channel_a_vss
 }
-ptap -39.0 [expr {$channel_a_vss - 0.4}] 39.0 [expr {$channel_a_vss + 0.4}]
 
 # ----------------------------------------------------------------------------
 # Bias and bit rows
