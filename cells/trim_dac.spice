@@ -16,7 +16,7 @@
 xcopy         pbias      nbias        vss       vss  sg13_hv_nmos  w=5.6u    l=1u     ng=1   ad=1.904p  as=1.904p  pd=11.88u  ps=11.88u  $ one finger near the nbias diode's 5 um, 56 uA
 xpdiode       pbias      pbias        vcc       vcc  sg13_hv_pmos  w=10u     l=1u     ng=1   ad=3.4p    as=3.4p    pd=20.68u  ps=20.68u  $ low overdrive for 2.25 V
 xpcopy        unit_bias  pbias        vcc       vcc  sg13_hv_pmos  w=10u     l=1u     ng=1   ad=3.4p    as=3.4p    pd=20.68u  ps=20.68u  $ 1:1 with xpdiode
-xunit_ref     unit_bias  unit_bias    vss       vss  sg13_hv_nmos  w=22u     l=4u     ng=1   ad=7.48p   as=7.48p   pd=44.68u  ps=44.68u  $ one 22 um finger, 3.3 % denser than 4.4 um
+xunit_ref     unit_bias  unit_bias    vss       vss  sg13_hv_nmos  w=22u     l=4u     ng=1   ad=7.48p   as=7.48p   pd=44.68u  ps=44.68u  $ one 22 um finger, 3.3 % more current a um than 4.4 um
 
 * ----------------------------------------------------------------------------
 * Binary-weighted sources

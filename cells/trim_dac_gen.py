@@ -50,7 +50,7 @@ out += [
 dev("xcopy", "pbias", "nbias", "vss", "vss", "sg13_hv_nmos", 5.6, 1, 1, "one finger near the nbias diode's 5 um, 56 uA"),
 dev("xpdiode", "pbias", "pbias", "vcc", "vcc", "sg13_hv_pmos", 10, 1, 1, "low overdrive for 2.25 V"),
 dev("xpcopy", "unit_bias", "pbias", "vcc", "vcc", "sg13_hv_pmos", 10, 1, 1, "1:1 with xpdiode"),
-dev("xunit_ref", "unit_bias", "unit_bias", "vss", "vss", "sg13_hv_nmos", 22, 4, 1, "one 22 um finger, 3.3 % denser than 4.4 um"),
+dev("xunit_ref", "unit_bias", "unit_bias", "vss", "vss", "sg13_hv_nmos", 22, 4, 1, "one 22 um finger, 3.3 % more current a um than 4.4 um"),
 ""]
 
 sect("Binary-weighted sources")
