@@ -19,8 +19,8 @@ xshort    gate_p  short   gate_n  vss     sg13_hv_nmos w=2u  l=0.45u ng=1 ad=0.6
 * rst_n to vcc levels
 xrst_inv_n  rst_b  rst_n  vss     vss     sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u  ; standard-cell inverter
 xrst_inv_p  rst_b  rst_n  vlogic  vlogic  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u  ; standard-cell inverter
-xshift_a    store  rst_n  vss     vss     sg13_hv_nmos w=4u  l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; overpowers xload_a at 1.08 V gate drive
-xshift_b    run    rst_b  vss     vss     sg13_hv_nmos w=4u  l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; overpowers xload_b at 1.08 V gate drive
+xshift_a    store  rst_n  vss     vss     sg13_hv_nmos w=4u  l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; overpowers xload_a at 1.08 V gate drive
+xshift_b    run    rst_b  vss     vss     sg13_hv_nmos w=4u  l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; overpowers xload_b at 1.08 V gate drive
 xload_a     store  run    vcc     vcc     sg13_hv_pmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; weak cross-coupled load
 xload_b     run    store  vcc     vcc     sg13_hv_pmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; weak cross-coupled load
 
@@ -34,10 +34,10 @@ xdelay_p    short  run    vcc     vcc     sg13_hv_pmos w=1u  l=0.45u ng=1 ad=0.3
 * Source followers
 * ----------------------------------------------------------------------------
 
-xfollow_p   vss     gate_p  shift_p shift_p sg13_hv_pmos w=20u l=0.45u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u  ; 0.75 to 0.96 V lift at 50 uA
-xfollow_n   vss     gate_n  shift_n shift_n sg13_hv_pmos w=20u l=0.45u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u  ; 0.75 to 0.96 V lift at 50 uA
-xsource_p   shift_p pbias   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  ; 50 uA, twice xpdiode
-xsource_n   shift_n pbias   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  ; 50 uA, twice xpdiode
+xfollow_p   vss     gate_p  shift_p shift_p sg13_hv_pmos w=20u l=0.45u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u  ; 0.75 to 0.96 V lift at 50 uA
+xfollow_n   vss     gate_n  shift_n shift_n sg13_hv_pmos w=20u l=0.45u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u  ; 0.75 to 0.96 V lift at 50 uA
+xsource_p   shift_p pbias   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  ; 50 uA, twice xpdiode
+xsource_n   shift_n pbias   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  ; 50 uA, twice xpdiode
 xpdiode     pbias   pbias   vcc     vcc     sg13_hv_pmos w=5u  l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; 25 uA reference
 xpmirror    pbias   nbias   vss     vss     sg13_hv_nmos w=2.5u l=1u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  ; quarter of the 100 uA diode
 
@@ -47,7 +47,7 @@ xpmirror    pbias   nbias   vss     vss     sg13_hv_nmos w=2.5u l=1u ng=1 ad=0.8
 
 xpair_p   coll_p  shift_p tail    vss     npn13G2 Nx=1  ; 100 uA, far below peak fT current
 xpair_n   coll_n  shift_n tail    vss     npn13G2 Nx=1  ; 100 uA, far below peak fT current
-xtail     tail    nbias   vss     vss     sg13_hv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u  ; 200 uA, twice the nbias diode
+xtail     tail    nbias   vss     vss     sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u  ; 200 uA, twice the nbias diode
 xload_p   vcc     coll_p  vss     rsil    w=0.5u l=348u  ; 4.8 kohm, 0.54 V drop, gain near 16
 xload_n   vcc     coll_n  vss     rsil    w=0.5u l=348u  ; 4.8 kohm, 0.54 V drop, gain near 16
 
@@ -79,9 +79,9 @@ xclamp_cap   clamp   vss    cap_cmim w=10u l=10u  ; 150 fF
 * ----------------------------------------------------------------------------
 
 * hold_n rises when in_p is above in_n, so side a wins and out_a falls.
-xsa_tail    sa_tail   strobe  vss      vss     sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; fires within 1 ns at slow_cold
-xsa_in_a    drain_a   hold_n  sa_tail  vss     sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u  ; 2.8 mV sigma pair, a sixteenth at the input
-xsa_in_b    drain_b   hold_p  sa_tail  vss     sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u  ; 2.8 mV sigma pair, a sixteenth at the input
+xsa_tail    sa_tail   strobe  vss      vss     sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; fires within 1 ns at slow_cold
+xsa_in_a    drain_a   hold_n  sa_tail  vss     sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 2.8 mV sigma pair, a sixteenth at the input
+xsa_in_b    drain_b   hold_p  sa_tail  vss     sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 2.8 mV sigma pair, a sixteenth at the input
 xsa_nx_a    out_a     out_b   drain_a  vss     sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; regeneration
 xsa_nx_b    out_b     out_a   drain_b  vss     sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; regeneration
 xsa_px_a    out_a     out_b   vlogic   vlogic  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; regeneration

@@ -32,6 +32,33 @@ TRIM_DAC = [
 ]
 
 COMPARATOR = [
+    ("cmp_hvn_pass",    "nmosHV", {"w": "2u",    "l": "0.45u", "ng": "1"}),
+    ("cmp_hvn_shift",   "nmosHV", {"w": "4u",    "l": "0.45u", "ng": "1"}),
+    ("cmp_hvn_small",   "nmosHV", {"w": "1u",    "l": "0.45u", "ng": "1"}),
+    ("cmp_hvn_mirror",  "nmosHV", {"w": "2.5u",  "l": "1u",    "ng": "1"}),
+    ("cmp_hvn_tail",    "nmosHV", {"w": "20u",   "l": "1u",    "ng": "1"}),
+    ("cmp_hvp_load",    "pmosHV", {"w": "0.5u",  "l": "0.45u", "ng": "1"}),
+    ("cmp_hvp_delay",   "pmosHV", {"w": "1u",    "l": "0.45u", "ng": "1"}),
+    ("cmp_hvp_follow",  "pmosHV", {"w": "20u",   "l": "0.45u", "ng": "1"}),
+    ("cmp_hvp_source",  "pmosHV", {"w": "10u",   "l": "1u",    "ng": "1"}),
+    ("cmp_hvp_diode",   "pmosHV", {"w": "5u",    "l": "1u",    "ng": "1"}),
+    ("cmp_lvn_inv",     "nmos",   {"w": "0.74u", "l": "0.13u", "ng": "1"}),
+    ("cmp_lvn_tail",    "nmos",   {"w": "4u",    "l": "0.13u", "ng": "1"}),
+    ("cmp_lvn_input",   "nmos",   {"w": "8u",    "l": "0.5u",  "ng": "1"}),
+    ("cmp_lvn_cross",   "nmos",   {"w": "2u",    "l": "0.13u", "ng": "1"}),
+    ("cmp_lvn_buffer",  "nmos",   {"w": "0.5u",  "l": "0.13u", "ng": "1"}),
+    ("cmp_lvn_nor",     "nmos",   {"w": "0.75u", "l": "0.13u", "ng": "1"}),
+    ("cmp_lvn_out",     "nmos",   {"w": "1u",    "l": "0.13u", "ng": "1"}),
+    ("cmp_lvp_inv",     "pmos",   {"w": "1.12u", "l": "0.13u", "ng": "1"}),
+    ("cmp_lvp_cross",   "pmos",   {"w": "2u",    "l": "0.13u", "ng": "1"}),
+    ("cmp_lvp_reset",   "pmos",   {"w": "1u",    "l": "0.13u", "ng": "1"}),
+    ("cmp_lvp_buffer",  "pmos",   {"w": "0.75u", "l": "0.13u", "ng": "1"}),
+    ("cmp_lvp_nor",     "pmos",   {"w": "1.5u",  "l": "0.13u", "ng": "1"}),
+    ("cmp_rsil_load",   "rsil",   {"w": "0.5u",  "l": "87u"}),
+    ("cmp_rppd_top",    "rppd",   {"w": "0.5u",  "l": "29u"}),
+    ("cmp_rppd_bottom", "rppd",   {"w": "0.5u",  "l": "67u"}),
+    ("cmp_cmim_store",  "cmim",   {"w": "11.5u", "l": "11.5u"}),
+    ("cmp_cmim_clamp",  "cmim",   {"w": "10u",   "l": "10u"}),
 ]
 
 DEVICES = MIXER_CORE + BIAS_MIRROR + TRIM_DAC + COMPARATOR
