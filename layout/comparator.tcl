@@ -107,28 +107,55 @@ proc ntap {x1 y1 x2 y2} {
 # ----------------------------------------------------------------------------
 # Channels, tracks and trunks
 # ----------------------------------------------------------------------------
-# Nets joined by a bar share one track, on opposite sides of the axis.
+# Nets joined by a bar share one track, on opposite sides of the axis. A
+# pair written a/b takes two tracks and swaps them at the axis, a above b on
+# the right and b above a on the left, so that each half of the pair's
+# wiring is the mirror image of the other.
 proc channel {name top groups} {
     set index 0
     foreach group $groups {
+        set y [expr {$top - 0.8 * $index}]
+        if {[string match */* $group]} {
+            lassign [split $group /] upper lower
+            set below [expr {$y - 0.8}]
+            set ::track($name,$upper,R) $y
+            set ::track($name,$lower,L) $y
+            set ::track($name,$lower,R) $below
+            set ::track($name,$upper,L) $below
+            lappend ::crossings [list $name $upper $lower $y $below]
+            incr index 2
+            continue
+        }
         foreach net [split $group |] {
-            set ::track($name,$net) [expr {$top - 0.8 * $index}]
+            set ::track($name,$net) $y
         }
         incr index
     }
 }
 
-proc reach {channel net x} {
+# Track key of a net at x in a channel
+proc lane {channel net x} {
+    if {[info exists ::track($channel,$net,R)]} {
+        return "$channel,$net,[expr {$x < 0 ? {L} : {R}}]"
+    }
     if {![info exists ::track($channel,$net)]} {
         error "comparator.tcl: no track for $net in $channel"
     }
-    lappend ::reach($channel,$net) $x
+    return "$channel,$net"
+}
+
+proc track_at {channel net x} {
+    return $::track([lane $channel $net $x])
+}
+
+proc reach {channel net x} {
+    lappend ::reach([lane $channel $net $x]) $x
 }
 
 # Metal2 from a pad at (x, y) down to the net's track
 proc drop {channel net x y} {
     reach $channel $net $x
-    set track $::track($channel,$net)
+    set track [track_at $channel $net $x]
     vwire metal2 $x $track $y
     via 2 $x $track
 }
@@ -143,7 +170,7 @@ proc trunk {net x channels {heights {}}} {
     set ys $heights
     foreach channel $channels {
         reach $channel $net $x
-        set y $::track($channel,$net)
+        set y [track_at $channel $net $x]
         via 3 $x $y
         lappend ys $y
     }
@@ -151,10 +178,32 @@ proc trunk {net x channels {heights {}}} {
     vwire metal4 $x [lindex $ys 0] [lindex $ys end]
 }
 
+# The upper net of a crossed pair changes track on Metal2 at the axis, the
+# lower one over it on Metal5.
+proc crossings {} {
+    foreach crossing $::crossings {
+        lassign $crossing channel upper lower high low
+        lappend ::reach($channel,$upper,R) 0.0
+        lappend ::reach($channel,$upper,L) 0.0
+        via 2 0.0 $high
+        via 2 0.0 $low
+        vwire metal2 0.0 $low $high
+        lappend ::reach($channel,$lower,R) 0.8
+        lappend ::reach($channel,$lower,L) -0.8
+        foreach x {0.8 -0.8} y [list $low $high] {
+            via 3 $x $y
+            via 4 $x $y
+            pad metal4 $x $y
+        }
+        vwire metal5 0.8 $low $high
+        hwire metal5 $high -0.8 0.8
+    }
+}
+
 # Tracks run over every x that their net reaches in the channel.
 proc buses {} {
     foreach key [array names ::reach] {
-        lassign [split $key ,] channel net
+        set net [lindex [split $key ,] 1]
         set xs [lsort -real $::reach($key)]
         set width [expr {$net in {vss vcc vlogic} ? 0.6 : 0.32}]
         hwire metal3 $::track($key) [expr {[lindex $xs 0] - 0.16}] \
@@ -215,17 +264,17 @@ set row3 62.0
 set row4 98.0
 set row5 121.0
 
-channel ch1 [expr {$row1 - 4.4}] {vss in_p|in_n gate_p|gate_n run vcc short store
-                                  rst_n rst_b clamp hold_p|hold_n pbias nbias}
+set crossings {}
+channel ch1 [expr {$row1 - 4.4}] {rst_n rst_b vss gate_p|gate_n run vcc short store
+                                  clamp pbias nbias in_p|in_n hold_p|hold_n}
 channel ch2 [expr {$row2 - 4.4}] {vcc shift_p|shift_n pbias vss gate_p|gate_n run
                                   store short}
-channel ch3 [expr {$row3 - 4.4}] {vss shift_p|shift_n coll_p coll_n tail nbias}
-channel ch4 [expr {$row4 - 4.4}] {vss sa_tail strobe hold_p hold_n drain_a|drain_b
-                                  out_a out_b set|reset decision decision_b cmp
+channel ch3 [expr {$row3 - 4.4}] {vss tail nbias shift_p|shift_n coll_n/coll_p}
+channel ch4 [expr {$row4 - 4.4}] {vss hold_p|hold_n sa_tail strobe drain_b|drain_a
+                                  out_a/out_b reset|set decision_b/decision cmp
                                   rst_n rst_b}
-channel ch5 [expr {$row5 - 4.4}] {vlogic strobe out_a out_b decision decision_b
-                                  drain_a|drain_b set|reset qb_mid|q_mid cmp rst_n
-                                  rst_b}
+channel ch5 [expr {$row5 - 4.4}] {vlogic strobe drain_b|drain_a out_a/out_b reset|set
+                                  decision_b/decision q_mid|qb_mid cmp rst_n rst_b}
 
 # ----------------------------------------------------------------------------
 # Input switches and level shift (hv NMOS)
@@ -311,16 +360,16 @@ foreach x {-4.9 4.9} net {coll_p coll_n} {
     via 3 $x $collector_y
     pad metal2 $x $collector_y
     pad metal3 $x $collector_y
-    vwire metal4 $x $::track(ch3,$net) $collector_y
-    via 3 $x $::track(ch3,$net)
+    vwire metal4 $x [track_at ch3 $net $x] $collector_y
+    via 3 $x [track_at ch3 $net $x]
     reach ch3 $net $x
 }
 foreach x {-6.5 6.5} {
     via 2 $x $npn_y
     via 3 $x $npn_y
     pad metal3 $x $npn_y
-    vwire metal4 $x $::track(ch3,tail) $npn_y
-    via 3 $x $::track(ch3,tail)
+    vwire metal4 $x [track_at ch3 tail $x] $npn_y
+    via 3 $x [track_at ch3 tail $x]
     reach ch3 tail $x
 }
 
@@ -335,16 +384,16 @@ foreach x {-17.1 17.1} net {coll_p coll_n} {
     via 3 $x $npn_y
     pad metal2 $x $npn_y
     pad metal3 $x $npn_y
-    vwire metal4 $x $::track(ch3,$net) $npn_y
-    via 3 $x $::track(ch3,$net)
+    vwire metal4 $x [track_at ch3 $net $x] $npn_y
+    via 3 $x [track_at ch3 $net $x]
     reach ch3 $net $x
 }
 foreach x {-15.5 15.5} net {coll_n coll_p} {
     via 2 $x $npn_y
     via 3 $x $npn_y
     pad metal3 $x $npn_y
-    vwire metal4 $x $::track(ch3,$net) $npn_y
-    via 3 $x $::track(ch3,$net)
+    vwire metal4 $x [track_at ch3 $net $x] $npn_y
+    via 3 $x [track_at ch3 $net $x]
     reach ch3 $net $x
 }
 
@@ -352,13 +401,13 @@ foreach x {-15.5 15.5} net {coll_n coll_p} {
 place cmp_cmim_store xstore_p -32.0 [expr {$row3 + 1.0}]
 place cmp_cmim_store xstore_n 20.5 [expr {$row3 + 1.0}]
 foreach x {-26.2 26.2} net {coll_p coll_n} {
-    set y $::track(ch3,$net)
+    set y [track_at ch3 $net $x]
     rect metal6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$row3 + 2.0}]
     stack 3 6 $x $y
     reach ch3 $net $x
 }
-mhwire metal5 [expr {$row3 + 6.0}] -37.0 -32.0 0.6
-foreach x {-37.0 37.0} { stack 4 5 $x [expr {$row3 + 6.0}] }
+mhwire metal5 [expr {$row3 + 6.0}] -34.0 -32.0 0.6
+foreach x {-34.0 34.0} { stack 4 5 $x [expr {$row3 + 6.0}] }
 
 # ----------------------------------------------------------------------------
 # Collector loads
@@ -380,7 +429,7 @@ foreach x {-40.25 40.25} net {coll_p coll_n} {
     via 1 $x $load_bottom
     drop ch3 $net $x $load_bottom
 }
-foreach x {-44.75 44.75} trunk_x {-35.0 35.0} {
+foreach x {-44.75 44.75} trunk_x {-36.0 36.0} {
     via 1 $x $load_bottom
     via 2 $x $load_bottom
     pad metal2 $x $load_bottom
@@ -402,10 +451,10 @@ rect metal6 -41.0 6.1 -37.1 7.9
 stack 4 6 -38.0 7.0
 
 # vss end, capacitor bottom plate
-hwire metal1 13.72 -46.75 -34.0
-stack 1 4 -34.0 13.72
-hwire metal5 3.0 -40.2 -34.0 0.6
-stack 4 5 -34.0 3.0
+hwire metal1 13.72 -46.75 -35.0
+stack 1 4 -35.0 13.72
+hwire metal5 3.0 -40.2 -35.0 0.6
+stack 4 5 -35.0 3.0
 
 # vlogic end
 hwire metal1 51.72 -48.75 -39.0
@@ -414,15 +463,17 @@ stack 1 4 -39.0 51.72
 # ----------------------------------------------------------------------------
 # Latch, SR latch and buffers (lv NMOS)
 # ----------------------------------------------------------------------------
-# hold_n drives side a and hold_p side b, as in the schematic.
+# Side a of the latch is on the right, because hold_n drives it. Each hold
+# node then stays on its own side from the clamp to the latch, and the two
+# see mirrored neighbours.
 device cmp_lvn_tail   xsa_tail  -0.405 $row4 0.13 ch4 sa_tail strobe vss
-pair   cmp_lvn_input  xsa_in_a  xsa_in_b  -3.0  $row4 0.5  ch4 {drain_a hold_n sa_tail} {drain_b hold_p sa_tail}
-pair   cmp_lvn_cross  xsa_nx_a  xsa_nx_b  -6.0  $row4 0.13 ch4 {out_a out_b drain_a} {out_b out_a drain_b}
-pair   cmp_lvn_buffer xbuf_a_n  xbuf_b_n  -9.0  $row4 0.13 ch4 {vss out_a set} {vss out_b reset}
-pair   cmp_lvn_nor    xsr_qb_na xsr_q_na  -12.0 $row4 0.13 ch4 {vss set decision_b} {vss reset decision}
-pair   cmp_lvn_nor    xsr_qb_nb xsr_q_nb  -15.0 $row4 0.13 ch4 {decision_b decision vss} {decision decision_b vss}
-device cmp_lvn_out    xout_n    -18.0 $row4 0.13 ch4 vss decision_b cmp
-device cmp_lvn_inv    xrst_inv_n 17.19 $row4 0.13 ch4 rst_b rst_n vss
+pair   cmp_lvn_input  xsa_in_b  xsa_in_a  -3.0  $row4 0.5  ch4 {drain_b hold_p sa_tail} {drain_a hold_n sa_tail}
+pair   cmp_lvn_cross  xsa_nx_b  xsa_nx_a  -6.0  $row4 0.13 ch4 {out_b out_a drain_b} {out_a out_b drain_a}
+pair   cmp_lvn_buffer xbuf_b_n  xbuf_a_n  -9.0  $row4 0.13 ch4 {vss out_b reset} {vss out_a set}
+pair   cmp_lvn_nor    xsr_q_na  xsr_qb_na -12.0 $row4 0.13 ch4 {vss reset decision} {vss set decision_b}
+pair   cmp_lvn_nor    xsr_q_nb  xsr_qb_nb -15.0 $row4 0.13 ch4 {decision decision_b vss} {decision_b decision vss}
+device cmp_lvn_inv    xrst_inv_n -18.0 $row4 0.13 ch4 vss rst_n rst_b
+device cmp_lvn_out    xout_n    17.19 $row4 0.13 ch4 cmp decision_b vss
 
 ptap -20.0 [expr {$row4 - 3.9}] 20.0 [expr {$row4 - 3.1}]
 foreach x {-19.0 -16.1 -13.1 -10.1 -7.1 -4.3 4.3 7.1 10.1 13.1 16.1 19.2} {
@@ -432,14 +483,14 @@ foreach x {-19.0 -16.1 -13.1 -10.1 -7.1 -4.3 4.3 7.1 10.1 13.1 16.1 19.2} {
 # ----------------------------------------------------------------------------
 # Latch precharge, SR latch and buffers (lv PMOS on vlogic)
 # ----------------------------------------------------------------------------
-pair   cmp_lvp_reset  xsa_rst_c xsa_rst_d -2.5  $row5 0.13 ch5 {vlogic strobe drain_a} {vlogic strobe drain_b}
-pair   cmp_lvp_cross  xsa_px_a  xsa_px_b  -5.5  $row5 0.13 ch5 {vlogic out_b out_a} {vlogic out_a out_b}
-pair   cmp_lvp_reset  xsa_rst_a xsa_rst_b -8.5  $row5 0.13 ch5 {vlogic strobe out_a} {vlogic strobe out_b}
-pair   cmp_lvp_buffer xbuf_a_p  xbuf_b_p  -11.5 $row5 0.13 ch5 {vlogic out_a set} {vlogic out_b reset}
-pair   cmp_lvp_nor    xsr_qb_pa xsr_q_pa  -14.5 $row5 0.13 ch5 {vlogic set qb_mid} {vlogic reset q_mid}
-pair   cmp_lvp_nor    xsr_qb_pb xsr_q_pb  -17.5 $row5 0.13 ch5 {decision_b decision qb_mid} {decision decision_b q_mid}
-device cmp_lvp_nor    xout_p    -20.5 $row5 0.13 ch5 vlogic decision_b cmp
-device cmp_lvp_inv    xrst_inv_p 19.69 $row5 0.13 ch5 rst_b rst_n vlogic
+pair   cmp_lvp_reset  xsa_rst_d xsa_rst_c -2.5  $row5 0.13 ch5 {vlogic strobe drain_b} {vlogic strobe drain_a}
+pair   cmp_lvp_cross  xsa_px_b  xsa_px_a  -5.5  $row5 0.13 ch5 {vlogic out_a out_b} {vlogic out_b out_a}
+pair   cmp_lvp_reset  xsa_rst_b xsa_rst_a -8.5  $row5 0.13 ch5 {vlogic strobe out_b} {vlogic strobe out_a}
+pair   cmp_lvp_buffer xbuf_b_p  xbuf_a_p  -11.5 $row5 0.13 ch5 {vlogic out_b reset} {vlogic out_a set}
+pair   cmp_lvp_nor    xsr_q_pa  xsr_qb_pa -14.5 $row5 0.13 ch5 {vlogic reset q_mid} {vlogic set qb_mid}
+pair   cmp_lvp_nor    xsr_q_pb  xsr_qb_pb -17.5 $row5 0.13 ch5 {decision decision_b q_mid} {decision_b decision qb_mid}
+device cmp_lvp_inv    xrst_inv_p -20.5 $row5 0.13 ch5 vlogic rst_n rst_b
+device cmp_lvp_nor    xout_p    19.69 $row5 0.13 ch5 cmp decision_b vlogic
 
 rect nwell -22.2 [expr {$row5 - 4.5}] 22.2 [expr {$row5 + 2.6}]
 ntap -21.8 [expr {$row5 - 4.1}] 21.8 [expr {$row5 - 3.1}]
@@ -451,14 +502,17 @@ foreach x {-18.6 -15.6 -12.6 -9.6 -6.6 -3.6 0.0 3.6 6.6 9.6 12.6 15.6 18.6} {
 # Trunks
 # ----------------------------------------------------------------------------
 # outer columns, left and right
-trunk vss     -34.0 {ch1 ch2 ch3 ch4} {3.0 13.72}
-trunk vss      34.0 {ch1 ch2 ch3 ch4}
-trunk vcc     -35.0 {ch1 ch2} [list $load_bottom]
-trunk vcc      35.0 {ch1 ch2} [list $load_bottom]
-trunk rst_n   -36.0 {ch1 ch4 ch5}
-trunk rst_b    36.0 {ch1 ch4 ch5}
-trunk hold_p  -37.0 {ch1 ch4} [list [expr {$row3 + 6.0}]]
-trunk hold_n   37.0 {ch1 ch4} [list [expr {$row3 + 6.0}]]
+# The reset lines run outside everything else, because rst_n and rst_b swing
+# in opposite directions just as the clamps open, and 0.34 fF from each to a
+# hold trunk 3 um away left 0.2 mV of offset.
+trunk hold_p  -34.0 {ch1 ch4} [list [expr {$row3 + 6.0}]]
+trunk hold_n   34.0 {ch1 ch4} [list [expr {$row3 + 6.0}]]
+trunk vss     -35.0 {ch1 ch2 ch3 ch4} {3.0 13.72}
+trunk vss      35.0 {ch1 ch2 ch3 ch4}
+trunk vcc     -36.0 {ch1 ch2} [list $load_bottom]
+trunk vcc      36.0 {ch1 ch2} [list $load_bottom]
+trunk rst_n   -52.0 {ch1 ch4 ch5}
+trunk rst_b    52.0 {ch1 ch4 ch5}
 trunk clamp   -38.0 {ch1} {7.0 81.28}
 trunk nbias    38.0 {ch1 ch3}
 trunk vlogic  -39.0 {ch5} {51.72}
@@ -477,43 +531,51 @@ trunk shift_n  7.8  {ch2 ch3}
 
 # across the lv NMOS row
 trunk strobe      0.0  {ch4 ch5}
-trunk drain_a    -2.0  {ch4 ch5}
-trunk drain_b     2.0  {ch4 ch5}
-trunk out_a      -4.0  {ch4 ch5}
-trunk out_b       4.0  {ch4 ch5}
-trunk set        -10.0 {ch4 ch5}
-trunk reset       10.0 {ch4 ch5}
-trunk decision_b -13.5 {ch4 ch5}
-trunk decision    13.5 {ch4 ch5}
-trunk cmp        -21.0 {ch4 ch5}
+trunk drain_b    -2.0  {ch4 ch5}
+trunk drain_a     2.0  {ch4 ch5}
+trunk out_b      -4.0  {ch4 ch5}
+trunk out_a       4.0  {ch4 ch5}
+trunk reset      -10.0 {ch4 ch5}
+trunk set         10.0 {ch4 ch5}
+trunk decision   -13.5 {ch4 ch5}
+trunk decision_b  13.5 {ch4 ch5}
+trunk cmp         21.0 {ch4 ch5}
 
 # ----------------------------------------------------------------------------
 # Ports and probed nets
 # ----------------------------------------------------------------------------
 reach ch1 in_p -21.0
 reach ch1 in_n 21.0
-reach ch4 strobe 3.0
-reach ch5 cmp -23.0
+# Both reset lines cross every hold conductor that either crosses, so the
+# charge of their opposite edges cancels on each hold node.
+foreach channel {ch1 ch4} {
+    reach $channel rst_n 52.0
+    reach $channel rst_b -52.0
+}
+reach ch4 strobe -0.3
+reach ch4 strobe 0.3
+reach ch5 cmp 23.0
+crossings
 buses
 
-tag in_p   metal3 -21.0 $::track(ch1,in_p)
-tag in_n   metal3 21.0  $::track(ch1,in_n)
-tag strobe metal3 3.0   $::track(ch4,strobe)
-tag rst_n  metal3 -20.0 $::track(ch1,rst_n)
-tag cmp    metal3 -23.0 $::track(ch5,cmp)
-tag nbias  metal3 30.0  $::track(ch1,nbias)
-tag vcc    metal3 0.0   $::track(ch1,vcc) 0.6
-tag vlogic metal3 0.0   $::track(ch5,vlogic) 0.6
-tag vss    metal3 0.0   $::track(ch1,vss) 0.6
+tag in_p   metal3 -21.0 [track_at ch1 in_p -21.0]
+tag in_n   metal3 21.0  [track_at ch1 in_n 21.0]
+tag strobe metal3 0.0   [track_at ch4 strobe 0.0]
+tag rst_n  metal3 -20.0 [track_at ch1 rst_n -20.0]
+tag cmp    metal3 23.0  [track_at ch5 cmp 23.0]
+tag nbias  metal3 30.0  [track_at ch1 nbias 30.0]
+tag vcc    metal3 0.0   [track_at ch1 vcc 0.0] 0.6
+tag vlogic metal3 0.0   [track_at ch5 vlogic 0.0] 0.6
+tag vss    metal3 0.0   [track_at ch1 vss 0.0] 0.6
 
-tag coll_p   metal3 -10.0 $::track(ch3,coll_p)
-tag coll_n   metal3 10.0  $::track(ch3,coll_n)
-tag tail     metal3 3.0   $::track(ch3,tail)
-tag shift_p  metal3 -7.95 $::track(ch3,shift_p)
-tag shift_n  metal3 7.95  $::track(ch3,shift_n)
-tag hold_p   metal3 -30.0 $::track(ch1,hold_p)
-tag hold_n   metal3 30.0  $::track(ch1,hold_n)
-tag decision metal3 12.5  $::track(ch4,decision)
+tag coll_p   metal3 -10.0 [track_at ch3 coll_p -10.0]
+tag coll_n   metal3 10.0  [track_at ch3 coll_n 10.0]
+tag tail     metal3 3.0   [track_at ch3 tail 3.0]
+tag shift_p  metal3 -7.95 [track_at ch3 shift_p -7.95]
+tag shift_n  metal3 7.95  [track_at ch3 shift_n 7.95]
+tag hold_p   metal3 -30.0 [track_at ch1 hold_p -30.0]
+tag hold_n   metal3 30.0  [track_at ch1 hold_n 30.0]
+tag decision metal3 -12.5 [track_at ch4 decision -12.5]
 
 # ----------------------------------------------------------------------------
 # Output
