@@ -6,7 +6,7 @@
 .subckt bias_mirror iref vbp lo_cm nbias helper_out ref_base vcc vss
 
 * reference diode
-xmn0 iref iref vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=1.35p as=2.7p pd=11.4u ps=22.8u      $ 100 uA, the unit of every MOS sink
+xmn0 iref iref vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u      $ 100 uA, the unit of every MOS sink
 xrn iref nbias vss rppd w=0.5u l=19u            $ 10 kohm, carries no DC
 * The IF sinks' gate-drain capacitance carries the IF's common-mode supply
 * ripple into nbias, and follower mismatch turns the sinks' current ripple
@@ -14,11 +14,11 @@ xrn iref nbias vss rppd w=0.5u l=19u            $ 10 kohm, carries no DC
 xcn nbias vss cap_cmim w=73u l=73u              $ 8 pF, filters the sinks' gates
 
 * copy to the PMOS mirror
-xmn1 pgate nbias vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=1.35p as=2.7p pd=11.4u ps=22.8u    $ 100 uA
-xmp0 pgate pgate vcc vcc sg13_hv_pmos w=120u l=3u ng=12 ad=16.2p as=18.9p pd=132u ps=154u     $ low VSG leaves room under vcc
-xmp1 col pgate vcc vcc sg13_hv_pmos w=780u l=3u ng=78 ad=105.3p as=108p pd=858u ps=880u     $ 6.5 times, 0.67 mA into the reference at tt
-xmp2 lo_ref pgate vcc vcc sg13_hv_pmos w=120u l=3u ng=12 ad=16.2p as=18.9p pd=132u ps=154u       $ 100 uA into the lo_cm diode, whose VBE sets the quad's VCE
-xmp3 cascode_base pgate vcc vcc sg13_hv_pmos w=60u l=3u ng=6 ad=8.1p as=10.8p pd=66u ps=88u     $ 50 uA into the cascode's diode and on into the divider's tap
+xmn1 pgate nbias vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u    $ 100 uA
+xmp0 pgate pgate vcc vcc sg13_hv_pmos w=120u l=3u ng=1 ad=40.8p as=40.8p pd=240.68u ps=240.68u     $ low VSG leaves room under vcc
+xmp1 col pgate vcc vcc sg13_hv_pmos w=780u l=3u ng=4 ad=265.2p as=265.2p pd=1562.72u ps=1562.72u     $ 6.5 times, 0.67 mA into the reference at tt
+xmp2 lo_ref pgate vcc vcc sg13_hv_pmos w=120u l=3u ng=1 ad=40.8p as=40.8p pd=240.68u ps=240.68u       $ 100 uA into the lo_cm diode, whose VBE sets the quad's VCE
+xmp3 cascode_base pgate vcc vcc sg13_hv_pmos w=60u l=3u ng=1 ad=20.4p as=20.4p pd=120.68u ps=120.68u     $ 50 uA into the cascode's diode and on into the divider's tap
 
 * HBT reference and its cascode
 * One Nx=1 device at 0.75 mA matches the pair's 0.75 mA per emitter unit.
@@ -37,7 +37,7 @@ xccol col vss cap_cmim w=52u l=52u              $ 4 pF, dominant pole of the hel
 * beta helper
 xqh helper_col col helper_out vss npn13G2 Nx=1  $ supplies every base current of the pair
 xrh vcc helper_col vss rppd w=0.5u l=19u        $ 10 kohm, holds the helper under 1.5 V at 2.75 V
-xmh helper_out nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.35p as=1.35p pd=5.54u ps=5.54u   $ 50 uA keeps the helper on
+xmh helper_out nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   $ 50 uA keeps the helper on
 
 * base filter
 xrf helper_out vbp vss rppd w=2u l=1.66u        $ 250 ohm

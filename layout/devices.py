@@ -26,6 +26,23 @@ MIXER_CORE = [
 ]
 
 BIAS_MIRROR = [
+    ("pmos_mirror_out",  "pmosHV",  {"w": "195u", "l": "3u", "ng": "1"}),
+    ("pmos_mirror_ref",  "pmosHV",  {"w": "120u", "l": "3u", "ng": "1"}),
+    ("pmos_mirror_half", "pmosHV",  {"w": "60u",  "l": "3u", "ng": "1"}),
+    ("nmos_mirror_unit", "nmosHV",  {"w": "5u",   "l": "1u", "ng": "1"}),
+    ("cmim_8p",          "cmim",    {"w": "73u",  "l": "73u"}),
+    ("cmim_4p",          "cmim",    {"w": "52u",  "l": "52u"}),
+    ("cmim_2p",          "cmim",    {"w": "36u",  "l": "36u"}),
+    ("cmim_1p",          "cmim",    {"w": "26u",  "l": "26u"}),
+    ("rppd_10k",         "rppd",    {"w": "0.5u", "l": "19u"}),
+    ("rppd_shunt",       "rppd",    {"w": "1u",   "l": "19u"}),
+    ("rppd_base",        "rppd",    {"w": "1u",   "l": "22.9u"}),
+    ("rppd_filter",      "rppd",    {"w": "2u",   "l": "1.66u"}),
+    ("rppd_upper",       "rppd",    {"w": "1u",   "l": "23.8u"}),
+    ("rppd_middle",      "rppd",    {"w": "1u",   "l": "1.62u"}),
+    ("rppd_lower",       "rppd",    {"w": "1u",   "l": "10.22u"}),
+    ("rsil_emitter",     "rsil",    {"w": "1u",   "l": "5.05u"}),
+    ("rsil_isolate",     "rsil",    {"w": "2u",   "l": "4u"}),
 ]
 
 TRIM_DAC = [

@@ -1,0 +1,340 @@
+# ----------------------------------------------------------------------------
+# bias_mirror.tcl  drawn reference mirror, beta helper and LO common mode
+# ----------------------------------------------------------------------------
+# Coordinates are in um, origin at the lower left. Devices sit in a row at
+# the bottom, a channel of Metal2 tracks runs above them, the PMOS mirror
+# stands over the channel, and the filter capacitors form a column at the
+# right. Device terminals rise to the channel on Metal3.
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+foreach device {pmos_mirror_out pmos_mirror_ref pmos_mirror_half nmos_mirror_unit
+                cmim_8p cmim_4p cmim_2p cmim_1p rppd_10k rppd_shunt rppd_base
+                rppd_filter rppd_upper rppd_middle rppd_lower rsil_emitter
+                rsil_isolate} {
+    gds read $device.gds
+}
+load bias_mirror
+select top cell
+
+# ----------------------------------------------------------------------------
+# Drawing procedures
+# ----------------------------------------------------------------------------
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.6}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.6}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Via stack from metal `from` up to metal `to` (1 to 7, 6 and 7 the top metals)
+# Magic cuts TopVia1 only 0.1 um inside its area, so the TopMetal1 pad is
+# painted apart to reach the 0.42 um enclosure of TV1.d.
+proc stack {from to x y} {
+    array set size {1 0.6 2 0.6 3 0.6 4 0.6 5 0.7 6 2.2}
+    for {set level $from} {$level < $to} {incr level} {
+        set half [expr {$size($level) / 2.0}]
+        rect via$level [expr {$x - $half}] [expr {$y - $half}] \
+                       [expr {$x + $half}] [expr {$y + $half}]
+        if {$level == 5} {
+            rect metal6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+        }
+    }
+}
+
+proc place {cell name x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent $x $y
+    identify $name
+}
+
+proc tag {name layer x y {size 0.6}} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+                [expr {$x + $half}] [expr {$y + $half}]
+    box $x $y $x $y
+    label $name c $layer
+}
+
+proc ptap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+proc ntap {x1 y1 x2 y2} {
+    rect nsd $x1 $y1 $x2 $y2
+    rect nsc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+proc poly_contact {x y} {
+    rect poly [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect pc [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal1 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+}
+
+# ----------------------------------------------------------------------------
+# Channel
+# ----------------------------------------------------------------------------
+# One Metal2 track a net. Every drop onto a track widens the track's extent,
+# and the tracks are painted last.
+set track_nets {vss iref nbias pgate helper_out ref_base base_r emit_r col_r
+                col helper_col vbp lo_cm lo_ref lo_mid lo_tap cascode_base vcc}
+set index 0
+foreach net $track_nets {
+    set track_y($net) [expr {34.0 + 1.2 * $index}]
+    set track_x0($net) 1e9
+    set track_x1($net) -1e9
+    incr index
+}
+
+proc reach {net x} {
+    global track_x0 track_x1
+    set track_x0($net) [expr {min($track_x0($net), $x - 0.3)}]
+    set track_x1($net) [expr {max($track_x1($net), $x + 0.3)}]
+}
+
+# Metal3 from a Metal1 terminal up (or down) to the net's track
+proc rise {net x y} {
+    global track_y
+    stack 1 3 $x $y
+    vwire metal3 $x $y $track_y($net) 0.4
+    stack 2 3 $x $track_y($net)
+    reach $net $x
+}
+
+# Metal3 from a Metal2 bus down to the net's track
+proc drop {net x y} {
+    global track_y
+    stack 2 3 $x $y
+    vwire metal3 $x $y $track_y($net) 0.4
+    stack 2 3 $x $track_y($net)
+    reach $net $x
+}
+
+# ----------------------------------------------------------------------------
+# Substrate ties
+# ----------------------------------------------------------------------------
+ptap 0.0 0.0 229.0 1.0
+ptap 0.0 0.0 1.0 57.0
+ptap 228.0 0.0 229.0 256.0
+stack 1 2 0.5 $track_y(vss)
+reach vss 0.5
+
+# ----------------------------------------------------------------------------
+# NMOS reference and copy, common-centroid
+# ----------------------------------------------------------------------------
+# xmn0 xmn1 xmn1 xmn0, then the helper's sink. Every finger has its source on
+# the left, tied down to the bottom strip. The pitch keeps the thick-oxide
+# areas 0.86 um apart (TGO.e).
+set nmos_y 8.0
+set nmos_top [expr {$nmos_y + 5.0}]
+set nmos_x {3.0 6.1 9.2 12.3 16.0}
+foreach x $nmos_x name {xmn0a xmn1a xmn1b xmn0b xmh} {
+    place nmos_mirror_unit $name $x $nmos_y
+    vwire metal1 [expr {$x + 0.15}] 0.5 $nmos_top 0.16
+}
+
+# xmn0 gates joined below, each finger's drain contacting them
+foreach x {3.0 12.3} {
+    rect poly [expr {$x + 0.34}] [expr {$nmos_y - 0.18}] [expr {$x + 1.34}] [expr {$nmos_y - 0.6}]
+    vwire metal1 [expr {$x + 1.53}] [expr {$nmos_y - 1.2}] $nmos_y 0.16
+    poly_contact [expr {$x + 1.53}] [expr {$nmos_y - 1.0}]
+}
+rect poly 3.34 [expr {$nmos_y - 0.6}] 14.23 [expr {$nmos_y - 1.4}]
+
+# xmn1 and xmh gates joined above, on nbias
+foreach x {6.1 9.2 16.0} {
+    rect poly [expr {$x + 0.34}] [expr {$nmos_top + 0.18}] [expr {$x + 1.34}] [expr {$nmos_top + 0.6}]
+}
+rect poly 6.44 [expr {$nmos_top + 0.6}] 17.34 [expr {$nmos_top + 1.4}]
+poly_contact 15.0 [expr {$nmos_top + 1.0}]
+vwire metal1 15.0 [expr {$nmos_top + 1.0}] [expr {$nmos_top + 3.5}] 0.3
+rise nbias 15.0 [expr {$nmos_top + 3.5}]
+
+# drains up to the channel
+foreach x {3.0 6.1 9.2 16.0} net {iref pgate pgate helper_out} {
+    set drain [expr {$x + 1.53}]
+    vwire metal1 $drain $nmos_top [expr {$nmos_top + 3.5}] 0.16
+    rise $net $drain [expr {$nmos_top + 3.5}]
+}
+
+# ----------------------------------------------------------------------------
+# HBT reference, cascode, helper and diodes
+# ----------------------------------------------------------------------------
+# Base to the left, emitter in the middle, collector to the right
+set hbt_y 12.0
+foreach x {25.0 33.0 41.0 49.0 57.0} name {xqh xqc xqr xqb xql} \
+        base {col cascode_base base_r cascode_base lo_ref} \
+        emitter {helper_out col_r emit_r lo_tap lo_mid} \
+        collector {helper_col col col_r cascode_base lo_ref} {
+    place npn13G2 $name $x $hbt_y
+    hwire metal1 [expr {$hbt_y - 1.14}] [expr {$x - 2.2}] $x 0.24
+    rise $base [expr {$x - 2.2}] [expr {$hbt_y - 1.14}]
+    stack 2 3 $x $hbt_y
+    vwire metal3 $x $hbt_y $track_y($emitter) 0.4
+    stack 2 3 $x $track_y($emitter)
+    reach $emitter $x
+    hwire metal1 [expr {$hbt_y + 1.13}] $x [expr {$x + 2.2}] 0.24
+    rise $collector [expr {$x + 2.2}] [expr {$hbt_y + 1.13}]
+}
+
+# ----------------------------------------------------------------------------
+# Resistors
+# ----------------------------------------------------------------------------
+# Each stands on its lower terminal. The lower terminal rises on the left of
+# the body and the upper one straight above it.
+set resistor_y 6.0
+set x 66.0
+foreach {name cell width length lower upper} {
+    xrsh rppd_shunt   1.0 19.0  col        col_r
+    xrer rsil_emitter 1.0 5.05  emit_r     vss
+    xrbr rppd_base    1.0 22.9  ref_base   base_r
+    xrh  rppd_10k     0.5 19.0  vcc        helper_col
+    xrf  rppd_filter  2.0 1.66  helper_out vbp
+    xrn  rppd_10k     0.5 19.0  iref       nbias
+    xrd1 rppd_upper   1.0 23.8  vcc        lo_mid
+    xrd2 rppd_middle  1.0 1.62  lo_mid     lo_tap
+    xrd3 rppd_lower   1.0 10.22 lo_tap     vss
+    xrl  rsil_isolate 2.0 4.0   lo_ref     lo_cm
+} {
+    place $cell $name $x $resistor_y
+    if {[string match rsil* $cell]} { set offset 0.2 } else { set offset 0.28 }
+    set middle [expr {$x + $width / 2.0}]
+    set bottom [expr {$resistor_y - $offset}]
+    hwire metal1 $bottom [expr {$x - 1.2}] $middle 0.3
+    rise $lower [expr {$x - 1.2}] $bottom
+    rise $upper $middle [expr {$resistor_y + $length + $offset}]
+    set x [expr {$x + $width + 3.0}]
+}
+
+# ----------------------------------------------------------------------------
+# PMOS mirror
+# ----------------------------------------------------------------------------
+# Four fingers are the fewest that put xmp1 on both sides of each single
+# finger of xmp2, xmp0 and xmp3, with xmp1's centroid on xmp0. Each finger
+# is one more MOS in every extracted run, so xmp1 gets no more.
+# An n-well tie stands in every gap, because LU.a allows 20 um from any part
+# of a finger to a tie and the fingers are up to 195 um long.
+set pmos_y 65.0
+set pmos_pitch 7.0
+set pmos_x0 5.0
+set fingers {
+    pmos_mirror_out  xmp1a 195.0 col
+    pmos_mirror_ref  xmp2  120.0 lo_ref
+    pmos_mirror_out  xmp1b 195.0 col
+    pmos_mirror_ref  xmp0  120.0 pgate
+    pmos_mirror_out  xmp1c 195.0 col
+    pmos_mirror_half xmp3  60.0  cascode_base
+    pmos_mirror_out  xmp1d 195.0 col
+}
+set bus_y(pgate)        58.0
+set bus_y(cascode_base) 59.2
+set bus_y(lo_ref)       60.4
+set bus_y(col)          61.6
+set vcc_y0 261.5
+set vcc_y1 265.5
+
+set pmos_x1 [expr {$pmos_x0 + 6 * $pmos_pitch + 3.68}]
+rect nwell [expr {$pmos_x0 - 3.0}] 64.0 [expr {$pmos_x1 + 3.0}] 266.4
+ntap $pmos_x0 264.5 $pmos_x1 265.5
+rect metal1 [expr {$pmos_x0 - 2.5}] $vcc_y0 139.3 $vcc_y1
+for {set gap 0} {$gap <= 7} {incr gap} {
+    set tie [expr {$pmos_x0 + $pmos_pitch * $gap - 1.66}]
+    ntap [expr {$tie - 0.5}] $pmos_y [expr {$tie + 0.5}] 260.0
+    rect metal1 [expr {$tie - 0.5}] 260.0 [expr {$tie + 0.5}] $vcc_y0
+}
+
+set finger 0
+foreach {cell name width net} $fingers {
+    set x [expr {$pmos_x0 + $pmos_pitch * $finger}]
+    place $cell $name $x $pmos_y
+
+    # source up to the vcc bus, widened
+    rect metal1 [expr {$x - 0.1}] $pmos_y [expr {$x + 0.4}] $vcc_y0
+
+    # drain widened and down to its bus
+    set drain [expr {$x + 3.53}]
+    rect metal1 [expr {$drain - 0.25}] $bus_y($net) [expr {$drain + 0.25}] [expr {$pmos_y + $width}]
+    stack 1 2 $drain $bus_y($net)
+    set bus_x0($net) [expr {[info exists bus_x0($net)] ? min($bus_x0($net), $drain - 0.3) : $drain - 0.3}]
+
+    # gate down to the poly bus
+    rect poly [expr {$x + 0.34}] [expr {$pmos_y - 0.18}] [expr {$x + 3.34}] 64.2
+    incr finger
+}
+rect poly [expr {$pmos_x0 + 0.34}] 63.0 [expr {$pmos_x0 + 6 * $pmos_pitch + 3.34}] 64.2
+
+# xmp0's drain takes the gates
+poly_contact [expr {$pmos_x0 + 3 * $pmos_pitch + 3.53}] 63.6
+
+# buses out to their drops beside the channel
+foreach net {col lo_ref cascode_base pgate} drop_x {131.0 133.0 135.0 137.0} {
+    hwire metal2 $bus_y($net) $bus_x0($net) [expr {$drop_x + 0.3}] 0.5
+    drop $net $drop_x $bus_y($net)
+}
+
+# vcc from the top bus
+stack 1 3 139.0 263.5
+vwire metal3 139.0 $track_y(vcc) 263.5 0.6
+stack 2 3 139.0 $track_y(vcc)
+reach vcc 139.0
+
+# ----------------------------------------------------------------------------
+# Filter capacitors
+# ----------------------------------------------------------------------------
+# Top plates are fed on Metal4 beside the column, bottom plates go to the
+# tie strip on the right.
+set cap_x 152.0
+foreach {name cell size y net feed_x} {
+    xcb   cmim_1p 26.0 2.0   cascode_base 148.0
+    xcl   cmim_4p 52.0 31.0  lo_ref       146.5
+    xccol cmim_4p 52.0 86.0  col          145.0
+    xcf   cmim_2p 36.0 141.0 vbp          143.5
+    xcn   cmim_8p 73.0 180.0 nbias        142.0
+} {
+    place $cell $name $cap_x $y
+    set tab_y [expr {$y + $size / 2.0}]
+    stack 2 4 $feed_x $track_y($net)
+    reach $net $feed_x
+    vwire metal4 $feed_x $track_y($net) $tab_y 0.4
+    stack 4 6 $feed_x $tab_y
+    rect metal6 [expr {$feed_x - 0.9}] [expr {$tab_y - 0.9}] [expr {$cap_x + 2.0}] [expr {$tab_y + 0.9}]
+
+    set right [expr {$cap_x + $size + 0.6}]
+    rect metal5 [expr {$right - 0.5}] [expr {$tab_y - 1.0}] 229.0 [expr {$tab_y + 1.0}]
+    stack 1 5 228.5 $tab_y
+}
+
+# ----------------------------------------------------------------------------
+# Tracks and labels
+# ----------------------------------------------------------------------------
+foreach net $track_nets {
+    hwire metal2 $track_y($net) $track_x0($net) $track_x1($net) 0.5
+}
+foreach net {iref vbp lo_cm nbias helper_out ref_base vss col col_r emit_r base_r
+             helper_col lo_ref lo_mid lo_tap cascode_base pgate} {
+    tag $net metal2 [expr {$track_x0($net) + 0.3}] $track_y($net) 0.5
+}
+tag vcc metal1 20.0 263.5 1.0
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+select top cell
+puts "bias_mirror bbox [box values]"
+gds write bias_mirror.gds
+quit -noprompt
