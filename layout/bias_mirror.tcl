@@ -91,11 +91,12 @@ proc poly_contact {x y} {
 # ----------------------------------------------------------------------------
 # One Metal2 track a net. Every drop onto a track widens the track's extent,
 # and the tracks are painted last.
-set track_nets {vss iref nbias pgate helper_out ref_base base_r emit_r col_r
-                col helper_col vbp lo_cm lo_ref lo_mid lo_tap cascode_base vcc}
+set channel_y 36.0
+set track_nets {vss iref nbias pgate helper_out ref_base emit_r col_r col
+                vbp lo_cm lo_ref lo_mid lo_tap cascode_base vcc}
 set index 0
 foreach net $track_nets {
-    set track_y($net) [expr {34.0 + 1.2 * $index}]
+    set track_y($net) [expr {$channel_y + 1.2 * $index}]
     set track_x0($net) 1e9
     set track_x1($net) -1e9
     incr index
@@ -128,9 +129,8 @@ proc drop {net x y} {
 # ----------------------------------------------------------------------------
 # Substrate ties
 # ----------------------------------------------------------------------------
-ptap 0.0 0.0 229.0 1.0
-ptap 0.0 0.0 1.0 57.0
-ptap 228.0 0.0 229.0 256.0
+ptap 0.0 0.0 101.0 1.0
+ptap 0.0 0.0 1.0 [expr {$channel_y + 2.0}]
 stack 1 2 0.5 $track_y(vss)
 reach vss 0.5
 
@@ -175,22 +175,51 @@ foreach x {3.0 6.1 9.2 16.0} net {iref pgate pgate helper_out} {
 # ----------------------------------------------------------------------------
 # HBT reference, cascode, helper and diodes
 # ----------------------------------------------------------------------------
-# Base to the left, emitter in the middle, collector to the right
+# Base to the left, emitter in the middle, collector to the right. xqr's
+# base, xqh's collector and xqh's emitter have their resistors beside them,
+# because wiring on those nets sits inside the helper loop. Run through the
+# channel it cost the loop 3 degrees of phase margin, 2 of them on base_r.
 set hbt_y 12.0
-foreach x {25.0 33.0 41.0 49.0 57.0} name {xqh xqc xqr xqb xql} \
+foreach x {26.0 37.0 48.0 56.0 64.0} name {xqh xqc xqr xqb xql} \
         base {col cascode_base base_r cascode_base lo_ref} \
         emitter {helper_out col_r emit_r lo_tap lo_mid} \
         collector {helper_col col col_r cascode_base lo_ref} {
     place npn13G2 $name $x $hbt_y
-    hwire metal1 [expr {$hbt_y - 1.14}] [expr {$x - 2.2}] $x 0.24
-    rise $base [expr {$x - 2.2}] [expr {$hbt_y - 1.14}]
+    if {$base ne "base_r"} {
+        hwire metal1 [expr {$hbt_y - 1.14}] [expr {$x - 2.2}] $x 0.24
+        rise $base [expr {$x - 2.2}] [expr {$hbt_y - 1.14}]
+    }
     stack 2 3 $x $hbt_y
     vwire metal3 $x $hbt_y $track_y($emitter) 0.4
     stack 2 3 $x $track_y($emitter)
     reach $emitter $x
-    hwire metal1 [expr {$hbt_y + 1.13}] $x [expr {$x + 2.2}] 0.24
-    rise $collector [expr {$x + 2.2}] [expr {$hbt_y + 1.13}]
+    if {$collector ne "helper_col"} {
+        hwire metal1 [expr {$hbt_y + 1.13}] $x [expr {$x + 2.2}] 0.24
+        rise $collector [expr {$x + 2.2}] [expr {$hbt_y + 1.13}]
+    }
 }
+
+# xrf between the sinks and xqh, its two terminals rising side by side
+set filter_x 19.0
+place rppd_filter xrf $filter_x 6.0
+rise helper_out [expr {$filter_x + 0.4}] [expr {6.0 - 0.28}]
+rise vbp [expr {$filter_x + 1.6}] [expr {6.0 + 1.66 + 0.28}]
+
+# xrh stands on xqh's collector
+set collector_y [expr {$hbt_y + 1.13}]
+set helper_x 30.0
+place rppd_10k xrh $helper_x [expr {$collector_y + 0.28}]
+hwire metal1 $collector_y 26.0 [expr {$helper_x + 0.25}] 0.24
+tag helper_col metal1 28.0 $collector_y 0.5
+rise vcc [expr {$helper_x + 0.25}] [expr {$collector_y + 0.56 + 19.0}]
+
+# xrbr stands on its base_r terminal, level with xqr's base
+set base_x 43.0
+set base_y [expr {$hbt_y - 1.14}]
+place rppd_base xrbr $base_x [expr {$base_y + 0.28}]
+hwire metal1 $base_y [expr {$base_x + 0.5}] 48.0 0.24
+tag base_r metal1 45.5 $base_y 0.5
+rise ref_base [expr {$base_x + 0.5}] [expr {$base_y + 0.56 + 22.9}]
 
 # ----------------------------------------------------------------------------
 # Resistors
@@ -198,13 +227,10 @@ foreach x {25.0 33.0 41.0 49.0 57.0} name {xqh xqc xqr xqb xql} \
 # Each stands on its lower terminal. The lower terminal rises on the left of
 # the body and the upper one straight above it.
 set resistor_y 6.0
-set x 66.0
+set x 73.0
 foreach {name cell width length lower upper} {
     xrsh rppd_shunt   1.0 19.0  col        col_r
     xrer rsil_emitter 1.0 5.05  emit_r     vss
-    xrbr rppd_base    1.0 22.9  ref_base   base_r
-    xrh  rppd_10k     0.5 19.0  vcc        helper_col
-    xrf  rppd_filter  2.0 1.66  helper_out vbp
     xrn  rppd_10k     0.5 19.0  iref       nbias
     xrd1 rppd_upper   1.0 23.8  vcc        lo_mid
     xrd2 rppd_middle  1.0 1.62  lo_mid     lo_tap
@@ -229,7 +255,7 @@ foreach {name cell width length lower upper} {
 # is one more MOS in every extracted run, so xmp1 gets no more.
 # An n-well tie stands in every gap, because LU.a allows 20 um from any part
 # of a finger to a tie and the fingers are up to 195 um long.
-set pmos_y 65.0
+set pmos_y [expr {$channel_y + 31.0}]
 set pmos_pitch 7.0
 set pmos_x0 5.0
 set fingers {
@@ -241,21 +267,24 @@ set fingers {
     pmos_mirror_half xmp3  60.0  cascode_base
     pmos_mirror_out  xmp1d 195.0 col
 }
-set bus_y(pgate)        58.0
-set bus_y(cascode_base) 59.2
-set bus_y(lo_ref)       60.4
-set bus_y(col)          61.6
-set vcc_y0 261.5
-set vcc_y1 265.5
+set bus_y(pgate)        [expr {$pmos_y - 7.0}]
+set bus_y(cascode_base) [expr {$pmos_y - 5.8}]
+set bus_y(lo_ref)       [expr {$pmos_y - 4.6}]
+set bus_y(col)          [expr {$pmos_y - 3.4}]
+set poly_y0             [expr {$pmos_y - 2.0}]
+set poly_y1             [expr {$pmos_y - 0.8}]
+set pmos_top            [expr {$pmos_y + 195.0}]
+set vcc_y0              [expr {$pmos_top + 1.5}]
+set vcc_y1              [expr {$pmos_top + 5.5}]
 
 set pmos_x1 [expr {$pmos_x0 + 6 * $pmos_pitch + 3.68}]
-rect nwell [expr {$pmos_x0 - 3.0}] 64.0 [expr {$pmos_x1 + 3.0}] 266.4
-ntap $pmos_x0 264.5 $pmos_x1 265.5
-rect metal1 [expr {$pmos_x0 - 2.5}] $vcc_y0 139.3 $vcc_y1
+rect nwell [expr {$pmos_x0 - 3.0}] [expr {$pmos_y - 1.0}] [expr {$pmos_x1 + 3.0}] [expr {$vcc_y1 + 0.9}]
+ntap $pmos_x0 [expr {$vcc_y1 - 1.0}] $pmos_x1 $vcc_y1
+rect metal1 [expr {$pmos_x0 - 2.5}] $vcc_y0 [expr {$pmos_x1 + 2.5}] $vcc_y1
 for {set gap 0} {$gap <= 7} {incr gap} {
     set tie [expr {$pmos_x0 + $pmos_pitch * $gap - 1.66}]
-    ntap [expr {$tie - 0.5}] $pmos_y [expr {$tie + 0.5}] 260.0
-    rect metal1 [expr {$tie - 0.5}] 260.0 [expr {$tie + 0.5}] $vcc_y0
+    ntap [expr {$tie - 0.5}] $pmos_y [expr {$tie + 0.5}] $pmos_top
+    rect metal1 [expr {$tie - 0.5}] $pmos_top [expr {$tie + 0.5}] $vcc_y0
 }
 
 set finger 0
@@ -273,38 +302,46 @@ foreach {cell name width net} $fingers {
     set bus_x0($net) [expr {[info exists bus_x0($net)] ? min($bus_x0($net), $drain - 0.3) : $drain - 0.3}]
 
     # gate down to the poly bus
-    rect poly [expr {$x + 0.34}] [expr {$pmos_y - 0.18}] [expr {$x + 3.34}] 64.2
+    rect poly [expr {$x + 0.34}] [expr {$pmos_y - 0.18}] [expr {$x + 3.34}] $poly_y1
     incr finger
 }
-rect poly [expr {$pmos_x0 + 0.34}] 63.0 [expr {$pmos_x0 + 6 * $pmos_pitch + 3.34}] 64.2
+rect poly [expr {$pmos_x0 + 0.34}] $poly_y0 [expr {$pmos_x0 + 6 * $pmos_pitch + 3.34}] $poly_y1
 
 # xmp0's drain takes the gates
-poly_contact [expr {$pmos_x0 + 3 * $pmos_pitch + 3.53}] 63.6
+poly_contact [expr {$pmos_x0 + 3 * $pmos_pitch + 3.53}] [expr {($poly_y0 + $poly_y1) / 2.0}]
 
 # buses out to their drops beside the channel
-foreach net {col lo_ref cascode_base pgate} drop_x {131.0 133.0 135.0 137.0} {
+foreach net {col lo_ref cascode_base pgate} drop_x {101.0 103.0 105.0 107.0} {
     hwire metal2 $bus_y($net) $bus_x0($net) [expr {$drop_x + 0.3}] 0.5
     drop $net $drop_x $bus_y($net)
 }
 
-# vcc from the top bus
-stack 1 3 139.0 263.5
-vwire metal3 139.0 $track_y(vcc) 263.5 0.6
-stack 2 3 139.0 $track_y(vcc)
-reach vcc 139.0
+# vcc down from the outer well tie
+set vcc_x [expr {$pmos_x0 - 1.66}]
+set vcc_y [expr {($vcc_y0 + $vcc_y1) / 2.0}]
+vwire metal1 $vcc_x $track_y(vcc) $pmos_y 1.0
+stack 1 2 $vcc_x $track_y(vcc)
+reach vcc $vcc_x
 
 # ----------------------------------------------------------------------------
 # Filter capacitors
 # ----------------------------------------------------------------------------
-# Top plates are fed on Metal4 beside the column, bottom plates go to the
-# tie strip on the right.
-set cap_x 152.0
+# The column stands beside the PMOS mirror, col's capacitor nearest the
+# drain buses. Top plates are fed on Metal4 along the right of the column,
+# bottom plates go to the tie strip on the left.
+set cap_x 60.0
+set tie_x 56.5
+ptap [expr {$tie_x - 0.5}] [expr {$pmos_y - 8.5}] [expr {$tie_x + 0.5}] 316.2
+vwire metal1 $tie_x $track_y(vss) [expr {$pmos_y - 8.5}] 1.0
+stack 1 2 $tie_x $track_y(vss)
+reach vss $tie_x
+
 foreach {name cell size y net feed_x} {
-    xcb   cmim_1p 26.0 2.0   cascode_base 148.0
-    xcl   cmim_4p 52.0 31.0  lo_ref       146.5
-    xccol cmim_4p 52.0 86.0  col          145.0
-    xcf   cmim_2p 36.0 141.0 vbp          143.5
-    xcn   cmim_8p 73.0 180.0 nbias        142.0
+    xccol cmim_4p 52.0 67.0  col          136.0
+    xcl   cmim_4p 52.0 121.4 lo_ref       137.5
+    xcb   cmim_1p 26.0 175.8 cascode_base 139.0
+    xcf   cmim_2p 36.0 204.2 vbp          140.5
+    xcn   cmim_8p 73.0 242.6 nbias        142.0
 } {
     place $cell $name $cap_x $y
     set tab_y [expr {$y + $size / 2.0}]
@@ -312,24 +349,24 @@ foreach {name cell size y net feed_x} {
     reach $net $feed_x
     vwire metal4 $feed_x $track_y($net) $tab_y 0.4
     stack 4 6 $feed_x $tab_y
-    rect metal6 [expr {$feed_x - 0.9}] [expr {$tab_y - 0.9}] [expr {$cap_x + 2.0}] [expr {$tab_y + 0.9}]
+    rect metal6 [expr {$cap_x + $size - 2.0}] [expr {$tab_y - 0.9}] [expr {$feed_x + 0.9}] [expr {$tab_y + 0.9}]
 
-    set right [expr {$cap_x + $size + 0.6}]
-    rect metal5 [expr {$right - 0.5}] [expr {$tab_y - 1.0}] 229.0 [expr {$tab_y + 1.0}]
-    stack 1 5 228.5 $tab_y
+    rect metal5 [expr {$tie_x - 0.5}] [expr {$tab_y - 1.0}] [expr {$cap_x - 0.1}] [expr {$tab_y + 1.0}]
+    stack 1 5 $tie_x $tab_y
 }
 
 # ----------------------------------------------------------------------------
 # Tracks and labels
 # ----------------------------------------------------------------------------
 foreach net $track_nets {
+    if {$track_x1($net) < $track_x0($net)} { error "track $net has no drop" }
     hwire metal2 $track_y($net) $track_x0($net) $track_x1($net) 0.5
 }
-foreach net {iref vbp lo_cm nbias helper_out ref_base vss col col_r emit_r base_r
-             helper_col lo_ref lo_mid lo_tap cascode_base pgate} {
+foreach net {iref vbp lo_cm nbias helper_out ref_base vss col col_r emit_r
+             lo_ref lo_mid lo_tap cascode_base pgate} {
     tag $net metal2 [expr {$track_x0($net) + 0.3}] $track_y($net) 0.5
 }
-tag vcc metal1 20.0 263.5 1.0
+tag vcc metal1 20.0 $vcc_y 1.0
 
 # ----------------------------------------------------------------------------
 # Output
