@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
 # bias_mirror.tcl  drawn reference mirror, beta helper and LO common mode
 # ----------------------------------------------------------------------------
-# Coordinates are in um, origin at the lower left. Devices sit in a row at
-# the bottom, a channel of Metal2 tracks runs above them, the PMOS mirror
-# stands over the channel, and the filter capacitors form a column at the
-# right. Device terminals rise to the channel on Metal3.
+# Coordinates are in um, origin at the lower left. The small devices sit in
+# a row at the bottom and a channel of Metal2 tracks runs above them. The
+# PMOS mirror and, to its right, the column of filter capacitors stand over
+# the channel. Device terminals rise to the channel on Metal3.
 
 # ----------------------------------------------------------------------------
 # Devices
