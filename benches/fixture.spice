@@ -15,6 +15,7 @@ ccmp cmp 0 5f
 * The comparator's SR latch holds either state at rest, so its output is
 * given a start for the operating point, which otherwise can fail to settle.
 .nodeset v(xdut.xcmp.decision)=0
+.include start_nodes.spice
 
 * IF load
 rif if_p if_n 2k

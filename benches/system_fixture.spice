@@ -24,6 +24,7 @@ xdut rf_p rf_n lo_p lo_n if_p if_n iref trim0 trim1 trim2 trim3 trim4 trim5
 * The comparator's SR latch holds either state at rest, so its output is
 * given a start for the operating point, which otherwise can fail to settle.
 .nodeset v(xdut.xcmp.decision)=0
+.include start_nodes.spice
 
 * RF at 60 GHz from rf_start, terminated before
 vrf_p srf_p 0 sin(0 {arf} 60g {rf_start})
