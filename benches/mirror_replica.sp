@@ -23,7 +23,7 @@ rlo_n lo_n 0 50
 * replica of one xmp1 finger
 bgate    replica_gate  0 v=v(xbias.pgate)
 bdrain   replica_drain 0 v=v(xbias.col)
-xreplica replica_drain replica_gate vcc vcc sg13_hv_pmos w=195u l=3u ng=1 ad=66.3p as=66.3p pd=390.68u ps=390.68u
+xreplica replica_drain replica_gate vcc vcc sg13_hv_pmos w=390u l=3u ng=1 ad=132.6p as=132.6p pd=780.68u ps=780.68u
 
 .control
 op
@@ -31,7 +31,7 @@ op
 let mirror_vds_mv   = 1000*abs(@n.xreplica.nsg13_hv_pmos[vds])
 let mirror_vdsat_mv = 1000*abs(@n.xreplica.nsg13_hv_pmos[vdss])
 let vds_margin_mv   = mirror_vds_mv - mirror_vdsat_mv
-let reference_ma    = 4000*abs(@n.xreplica.nsg13_hv_pmos[ids])
+let reference_ma    = 2000*abs(@n.xreplica.nsg13_hv_pmos[ids])
 
 let col_v           = v(xbias.col)
 let pgate_v         = v(xbias.pgate)

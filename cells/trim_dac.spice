@@ -70,64 +70,73 @@ xpull_n0      shift_n0   trim0        vss       vss  sg13_hv_nmos  w=2u      l=0
 xpull_p0      shift0     vlogic       trim0     vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ as xpull_n0
 xhold_n0      shift_n0   shift0       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ weak, loses to xpull
 xhold_p0      shift0     shift_n0     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xhold_n0
-xrise_p0      steer_p0   shift_n0     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
+xrise_p0      steer_p0   shift_n0     vsteer    vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
 xfall_p0      steer_p0   shift_n0     vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
-xrise_n0      steer_n0   shift0       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xrise_p0
+xrise_n0      steer_n0   shift0       vsteer    vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xrise_p0
 xfall_n0      steer_n0   shift0       vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xfall_p0
 
 xpull_n1      shift_n1   trim1        vss       vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ beats xhold at 1.08 V, -40 C
 xpull_p1      shift1     vlogic       trim1     vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ as xpull_n1
 xhold_n1      shift_n1   shift1       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ weak, loses to xpull
 xhold_p1      shift1     shift_n1     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xhold_n1
-xrise_p1      steer_p1   shift_n1     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
+xrise_p1      steer_p1   shift_n1     vsteer    vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
 xfall_p1      steer_p1   shift_n1     vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
-xrise_n1      steer_n1   shift1       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xrise_p1
+xrise_n1      steer_n1   shift1       vsteer    vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xrise_p1
 xfall_n1      steer_n1   shift1       vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xfall_p1
 
 xpull_n2      shift_n2   trim2        vss       vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ beats xhold at 1.08 V, -40 C
 xpull_p2      shift2     vlogic       trim2     vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ as xpull_n2
 xhold_n2      shift_n2   shift2       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ weak, loses to xpull
 xhold_p2      shift2     shift_n2     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xhold_n2
-xrise_p2      steer_p2   shift_n2     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
+xrise_p2      steer_p2   shift_n2     vsteer    vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
 xfall_p2      steer_p2   shift_n2     vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
-xrise_n2      steer_n2   shift2       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xrise_p2
+xrise_n2      steer_n2   shift2       vsteer    vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xrise_p2
 xfall_n2      steer_n2   shift2       vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xfall_p2
 
 xpull_n3      shift_n3   trim3        vss       vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ beats xhold at 1.08 V, -40 C
 xpull_p3      shift3     vlogic       trim3     vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ as xpull_n3
 xhold_n3      shift_n3   shift3       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ weak, loses to xpull
 xhold_p3      shift3     shift_n3     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xhold_n3
-xrise_p3      steer_p3   shift_n3     vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ scaled with the steering gate
+xrise_p3      steer_p3   shift_n3     vsteer    vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ scaled with the steering gate
 xfall_p3      steer_p3   shift_n3     vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
-xrise_n3      steer_n3   shift3       vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ as xrise_p3
+xrise_n3      steer_n3   shift3       vsteer    vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ as xrise_p3
 xfall_n3      steer_n3   shift3       vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xfall_p3
 
 xpull_n4      shift_n4   trim4        vss       vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ drives the larger driver gates
 xpull_p4      shift4     vlogic       trim4     vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ as xpull_n4
 xhold_n4      shift_n4   shift4       vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ ratio to xpull as in bit 0
 xhold_p4      shift4     shift_n4     vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ as xhold_n4
-xrise_p4      steer_p4   shift_n4     vcc       vcc  sg13_hv_pmos  w=1.2u    l=0.4u   ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ scaled with the steering gate
+xrise_p4      steer_p4   shift_n4     vsteer    vcc  sg13_hv_pmos  w=1.2u    l=0.4u   ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ scaled with the steering gate
 xfall_p4      steer_p4   shift_n4     vss       vss  sg13_hv_nmos  w=0.6u    l=0.45u  ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ half of xrise
-xrise_n4      steer_n4   shift4       vcc       vcc  sg13_hv_pmos  w=1.2u    l=0.4u   ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ as xrise_p4
+xrise_n4      steer_n4   shift4       vsteer    vcc  sg13_hv_pmos  w=1.2u    l=0.4u   ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ as xrise_p4
 xfall_n4      steer_n4   shift4       vss       vss  sg13_hv_nmos  w=0.6u    l=0.45u  ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ as xfall_p4
 
 xpull_n5      shift_n5   trim5        vss       vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ drives the larger driver gates
 xpull_p5      shift5     vlogic       trim5     vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ as xpull_n5
 xhold_n5      shift_n5   shift5       vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ ratio to xpull as in bit 0
 xhold_p5      shift5     shift_n5     vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ as xhold_n5
-xrise_p5      steer_p5   shift_n5     vcc       vcc  sg13_hv_pmos  w=2.4u    l=0.4u   ng=1   ad=0.816p  as=0.816p  pd=5.48u   ps=5.48u   $ scaled with the steering gate
+xrise_p5      steer_p5   shift_n5     vsteer    vcc  sg13_hv_pmos  w=2.4u    l=0.4u   ng=1   ad=0.816p  as=0.816p  pd=5.48u   ps=5.48u   $ scaled with the steering gate
 xfall_p5      steer_p5   shift_n5     vss       vss  sg13_hv_nmos  w=1.2u    l=0.45u  ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ half of xrise
-xrise_n5      steer_n5   shift5       vcc       vcc  sg13_hv_pmos  w=2.4u    l=0.4u   ng=1   ad=0.816p  as=0.816p  pd=5.48u   ps=5.48u   $ as xrise_p5
+xrise_n5      steer_n5   shift5       vsteer    vcc  sg13_hv_pmos  w=2.4u    l=0.4u   ng=1   ad=0.816p  as=0.816p  pd=5.48u   ps=5.48u   $ as xrise_p5
 xfall_n5      steer_n5   shift5       vss       vss  sg13_hv_nmos  w=1.2u    l=0.45u  ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ as xfall_p5
 
 xpull_n_half  shift_n_half done         vss       vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ beats xhold at 1.08 V, -40 C
 xpull_p_half  shift_half vlogic       done      vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ as xpull_n_half
 xhold_n_half  shift_n_half shift_half   vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ weak, loses to xpull
 xhold_p_half  shift_half shift_n_half vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xhold_n_half
-xrise_p_half  steer_p_half shift_n_half vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
+xrise_p_half  steer_p_half shift_n_half vsteer    vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
 xfall_p_half  steer_p_half shift_n_half vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
-xrise_n_half  steer_n_half shift_half   vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xrise_p_half
+xrise_n_half  steer_n_half shift_half   vsteer    vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xrise_p_half
 xfall_n_half  steer_n_half shift_half   vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xfall_p_half
 
+* ----------------------------------------------------------------------------
+* Steering supply
+* ----------------------------------------------------------------------------
+* The rise drivers take vsteer, a low-passed vcc, so the steering gates that
+* are on do not carry supply ripple to their tails. Each tail's wiring adds
+* 25 to 36 fF that does not scale with the bit, so at mid-scale a rippling
+* tail set moved 20 uV of 100 MHz ripple into the differential IF.
+xrsteer       vcc        vsteer       vss       rppd      w=1u     l=9.6u    $ 2.5 kohm, 16 MHz with xcsteer
+xcsteer       vsteer     vss          cap_cmim  w=52u    l=52u     $ 4 pF, holds vsteer within 25 mV as a steering gate rises
 
 .ends trim_dac

@@ -111,11 +111,21 @@ for b in bits:
                    "weak, loses to xpull" if not big else "ratio to xpull as in bit 0"))
     out.append(dev(f"xhold_p{b}", f"shift{b}", f"shift_n{b}", "vcc", "vcc", "sg13_hv_pmos", pw, 0.4, png, f"as xhold_n{b}"))
     rnote = "minimum" if rw == 0.3 else "scaled with the steering gate"
-    out.append(dev(f"xrise_p{b}", f"steer_p{b}", f"shift_n{b}", "vcc", "vcc", "sg13_hv_pmos", rw, 0.4, rng, rnote))
+    out.append(dev(f"xrise_p{b}", f"steer_p{b}", f"shift_n{b}", "vsteer", "vcc", "sg13_hv_pmos", rw, 0.4, rng, rnote))
     out.append(dev(f"xfall_p{b}", f"steer_p{b}", f"shift_n{b}", "vss", "vss", "sg13_hv_nmos", fw, 0.45, fng, "minimum" if fw == 0.3 else "half of xrise"))
-    out.append(dev(f"xrise_n{b}", f"steer_n{b}", f"shift{b}", "vcc", "vcc", "sg13_hv_pmos", rw, 0.4, rng, f"as xrise_p{b}"))
+    out.append(dev(f"xrise_n{b}", f"steer_n{b}", f"shift{b}", "vsteer", "vcc", "sg13_hv_pmos", rw, 0.4, rng, f"as xrise_p{b}"))
     out.append(dev(f"xfall_n{b}", f"steer_n{b}", f"shift{b}", "vss", "vss", "sg13_hv_nmos", fw, 0.45, fng, f"as xfall_p{b}"))
     out.append("")
+
+sect("Steering supply")
+out += [
+"* The rise drivers take vsteer, a low-passed vcc, so the steering gates that",
+"* are on do not carry supply ripple to their tails. Each tail's wiring adds",
+"* 25 to 36 fF that does not scale with the bit, so at mid-scale a rippling",
+"* tail set moved 20 uV of 100 MHz ripple into the differential IF.",
+"xrsteer       vcc        vsteer       vss       rppd      w=1u     l=9.6u    $ 2.5 kohm, 16 MHz with xcsteer",
+"xcsteer       vsteer     vss          cap_cmim  w=52u    l=52u     $ 4 pF, holds vsteer within 25 mV as a steering gate rises",
+]
 
 out += ["", ".ends trim_dac"]
 print("\n".join(out).rstrip())

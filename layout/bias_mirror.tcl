@@ -250,22 +250,21 @@ foreach {name cell width length lower upper} {
 # ----------------------------------------------------------------------------
 # PMOS mirror
 # ----------------------------------------------------------------------------
-# Four fingers are the fewest that put xmp1 on both sides of each single
-# finger of xmp2, xmp0 and xmp3, with xmp1's centroid on xmp0. Each finger
-# is one more MOS in every extracted run, so xmp1 gets no more.
+# xmp1 is two fingers of 390 um on either side of xmp2, xmp0 and xmp3, so
+# its centroid is on xmp0. Each finger is one more MOS in every extracted
+# run, and four fingers took CI too close to its CPU budget, so xmp2 and
+# xmp3 sit beside xmp0 rather than between xmp1 fingers.
 # An n-well tie stands in every gap, because LU.a allows 20 um from any part
-# of a finger to a tie and the fingers are up to 195 um long.
+# of a finger to a tie and the fingers are up to 390 um long.
 set pmos_y [expr {$channel_y + 31.0}]
 set pmos_pitch 7.0
 set pmos_x0 5.0
 set fingers {
-    pmos_mirror_out  xmp1a 195.0 col
+    pmos_mirror_out  xmp1a 390.0 col
     pmos_mirror_ref  xmp2  120.0 lo_ref
-    pmos_mirror_out  xmp1b 195.0 col
     pmos_mirror_ref  xmp0  120.0 pgate
-    pmos_mirror_out  xmp1c 195.0 col
     pmos_mirror_half xmp3  60.0  cascode_base
-    pmos_mirror_out  xmp1d 195.0 col
+    pmos_mirror_out  xmp1b 390.0 col
 }
 set bus_y(pgate)        [expr {$pmos_y - 7.0}]
 set bus_y(cascode_base) [expr {$pmos_y - 5.8}]
@@ -273,15 +272,15 @@ set bus_y(lo_ref)       [expr {$pmos_y - 4.6}]
 set bus_y(col)          [expr {$pmos_y - 3.4}]
 set poly_y0             [expr {$pmos_y - 2.0}]
 set poly_y1             [expr {$pmos_y - 0.8}]
-set pmos_top            [expr {$pmos_y + 195.0}]
+set pmos_top            [expr {$pmos_y + 390.0}]
 set vcc_y0              [expr {$pmos_top + 1.5}]
 set vcc_y1              [expr {$pmos_top + 5.5}]
 
-set pmos_x1 [expr {$pmos_x0 + 6 * $pmos_pitch + 3.68}]
+set pmos_x1 [expr {$pmos_x0 + 4 * $pmos_pitch + 3.68}]
 rect nwell [expr {$pmos_x0 - 3.0}] [expr {$pmos_y - 1.0}] [expr {$pmos_x1 + 3.0}] [expr {$vcc_y1 + 0.9}]
 ntap $pmos_x0 [expr {$vcc_y1 - 1.0}] $pmos_x1 $vcc_y1
 rect metal1 [expr {$pmos_x0 - 2.5}] $vcc_y0 [expr {$pmos_x1 + 2.5}] $vcc_y1
-for {set gap 0} {$gap <= 7} {incr gap} {
+for {set gap 0} {$gap <= 5} {incr gap} {
     set tie [expr {$pmos_x0 + $pmos_pitch * $gap - 1.66}]
     ntap [expr {$tie - 0.5}] $pmos_y [expr {$tie + 0.5}] $pmos_top
     rect metal1 [expr {$tie - 0.5}] $pmos_top [expr {$tie + 0.5}] $vcc_y0
@@ -305,10 +304,10 @@ foreach {cell name width net} $fingers {
     rect poly [expr {$x + 0.34}] [expr {$pmos_y - 0.18}] [expr {$x + 3.34}] $poly_y1
     incr finger
 }
-rect poly [expr {$pmos_x0 + 0.34}] $poly_y0 [expr {$pmos_x0 + 6 * $pmos_pitch + 3.34}] $poly_y1
+rect poly [expr {$pmos_x0 + 0.34}] $poly_y0 [expr {$pmos_x0 + 4 * $pmos_pitch + 3.34}] $poly_y1
 
 # xmp0's drain takes the gates
-poly_contact [expr {$pmos_x0 + 3 * $pmos_pitch + 3.53}] [expr {($poly_y0 + $poly_y1) / 2.0}]
+poly_contact [expr {$pmos_x0 + 2 * $pmos_pitch + 3.53}] [expr {($poly_y0 + $poly_y1) / 2.0}]
 
 # buses out to their drops beside the channel
 foreach net {col lo_ref cascode_base pgate} drop_x {101.0 103.0 105.0 107.0} {
@@ -331,7 +330,7 @@ reach vcc $vcc_x
 # bottom plates go to the tie strip on the left.
 set cap_x 60.0
 set tie_x 56.5
-ptap [expr {$tie_x - 0.5}] [expr {$pmos_y - 8.5}] [expr {$tie_x + 0.5}] 316.2
+ptap [expr {$tie_x - 0.5}] [expr {$pmos_y - 8.5}] [expr {$tie_x + 0.5}] 396.0
 vwire metal1 $tie_x $track_y(vss) [expr {$pmos_y - 8.5}] 1.0
 stack 1 2 $tie_x $track_y(vss)
 reach vss $tie_x
@@ -342,6 +341,7 @@ foreach {name cell size y net feed_x} {
     xcb   cmim_1p 26.0 175.8 cascode_base 139.0
     xcf   cmim_2p 36.0 204.2 vbp          140.5
     xcn   cmim_8p 73.0 242.6 nbias        142.0
+    xcf2  cmim_8p 73.0 320.0 vbp          140.5
 } {
     place $cell $name $cap_x $y
     set tab_y [expr {$y + $size / 2.0}]

@@ -26,7 +26,7 @@ MIXER_CORE = [
 ]
 
 BIAS_MIRROR = [
-    ("pmos_mirror_out",  "pmosHV",  {"w": "195u", "l": "3u", "ng": "1"}),
+    ("pmos_mirror_out",  "pmosHV",  {"w": "390u", "l": "3u", "ng": "1"}),
     ("pmos_mirror_ref",  "pmosHV",  {"w": "120u", "l": "3u", "ng": "1"}),
     ("pmos_mirror_half", "pmosHV",  {"w": "60u",  "l": "3u", "ng": "1"}),
     ("nmos_mirror_unit", "nmosHV",  {"w": "5u",   "l": "1u", "ng": "1"}),
@@ -67,6 +67,8 @@ TRIM_DAC = [
     ("dac_p_1u2",     "pmosHV",  {"w": "1.2u",  "l": "0.4u",  "ng": "1"}),
     ("dac_p_2u4",     "pmosHV",  {"w": "2.4u",  "l": "0.4u",  "ng": "1"}),
     ("dac_p_10u",     "pmosHV",  {"w": "10u",   "l": "1u",    "ng": "1"}),
+    ("dac_rppd_steer", "rppd",    {"w": "1u",    "l": "9.6u"}),
+    ("dac_cmim_steer", "cmim",    {"w": "52u",   "l": "52u"}),
 ]
 
 COMPARATOR = [

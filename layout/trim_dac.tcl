@@ -14,7 +14,8 @@ gds readonly true
 foreach device {dac_src_2u2 dac_src_4u4 dac_src_8u8 dac_src_17u6 dac_src_22u
                 dac_src_35u2 dac_src_70u4 dac_copy dac_n_0u3 dac_n_0u6
                 dac_n_1u2 dac_n_2u dac_n_2u4 dac_n_4u dac_n_4u8 dac_n_9u6
-                dac_p_0u3 dac_p_0u6 dac_p_1u2 dac_p_2u4 dac_p_10u} {
+                dac_p_0u3 dac_p_0u6 dac_p_1u2 dac_p_2u4 dac_p_10u
+                dac_rppd_steer dac_cmim_steer} {
     gds read $device.gds
 }
 load trim_dac
@@ -173,6 +174,16 @@ foreach slot $source_slots {
     lassign $slot index cell name drain
     set centre [expr {$index * $source_pitch}]
     set x [expr {$centre - $source_active / 2.0}]
+    set gate_x1 [expr {$x + 0.34}]
+    set gate_x2 [expr {$gate_x1 + $source_length}]
+
+    # A dummy is the poly of a 70.4 um finger over field, tied to vss. With
+    # no active under it, extraction finds no device, so the dummies cost no
+    # simulation time.
+    if {$drain eq "vss"} {
+        rect poly $gate_x1 -1.0 $gate_x2 70.58
+        continue
+    }
     place $cell $name $x 0.0
 
     # The drain is the stripe nearer the centre line.
@@ -184,15 +195,9 @@ foreach slot $source_slots {
         set drain_x $left; set source_x $right
     }
     vwire metal1 $source_x 0.0 $channel_a_vss 0.3
-    if {$drain eq "vss"} {
-        vwire metal1 $drain_x 0.0 $channel_a_vss 0.3
-    } else {
-        stripe_stub A $drain $drain_x 0.0
-    }
+    stripe_stub A $drain $drain_x 0.0
 
     # gate down to the bias line
-    set gate_x1 [expr {$x + 0.34}]
-    set gate_x2 [expr {$gate_x1 + $source_length}]
     rect poly $gate_x1 -0.18 $gate_x2 -1.0
 }
 
@@ -350,7 +355,7 @@ foreach bit $bits {
     foreach kind {steer fall rise hold pull} {
         set tallest [expr {max($tallest, $cell_width([set ${kind}_cell($bit)]))}]
     }
-    start_row bit$bit $tallest [list shift$bit vss shift_n$bit vcc [list steer_p$bit steer_n$bit] \
+    start_row bit$bit $tallest [list shift$bit vss shift_n$bit vcc vsteer [list steer_p$bit steer_n$bit] \
         vlogic $input tail$bit out_p out_n]
 
     set well_x 1.8
@@ -360,8 +365,8 @@ foreach bit $bits {
 
     set x [expr {$end + 2.2}]
     set end [mpair $rise_cell($bit) 0.4 $cell_width($rise_cell($bit)) $x \
-        [list xrise_n$bit shift$bit vcc steer_n$bit] \
-        [list xrise_p$bit shift_n$bit vcc steer_p$bit]]
+        [list xrise_n$bit shift$bit vsteer steer_n$bit] \
+        [list xrise_p$bit shift_n$bit vsteer steer_p$bit]]
     set edge [mwell $well_x $end $tallest]
 
     set x [expr {$edge + 1.8}]
@@ -381,6 +386,43 @@ foreach bit $bits {
 }
 
 # ----------------------------------------------------------------------------
+# Steering supply filter
+# ----------------------------------------------------------------------------
+# xcsteer sits above the last row, xrsteer on its right. Each is fed from the
+# last row's tracks: vsteer through TopMetal1 to the top plate, vss on Metal5
+# to the bottom plate, and vcc to the resistor's upper terminal.
+set filter_y [expr {$row_base + 3.0}]
+set top_row bit_half
+place dac_cmim_steer xcsteer -26.0 $filter_y
+place dac_rppd_steer xrsteer 32.5 $filter_y
+
+set vsteer_y [track_y $top_row vsteer]
+set lower_y  [expr {$filter_y - 0.28}]
+vwire metal1 33.0 $vsteer_y $lower_y 0.4
+stack 1 3 33.0 $vsteer_y
+reach $top_row vsteer 33.0
+
+stack 3 5 29.5 $vsteer_y
+rect via5 29.15 [expr {$vsteer_y - 0.35}] 29.85 [expr {$vsteer_y + 0.35}]
+rect metal6 28.6 [expr {$vsteer_y - 0.9}] 30.4 [expr {$filter_y + 10.0}]
+rect metal6 24.0 [expr {$filter_y + 8.2}] 30.4 [expr {$filter_y + 10.0}]
+reach $top_row vsteer 29.5
+
+set vcc_y   [track_y $top_row vcc]
+set upper_y [expr {$filter_y + 9.6 + 0.28}]
+hwire metal1 $upper_y 33.0 35.5 0.5
+stack 1 2 35.5 $upper_y
+vwire metal2 35.5 $vcc_y $upper_y 0.4
+stack 2 3 35.5 $vcc_y
+reach $top_row vcc 35.5
+
+set vss_y [track_y $top_row vss]
+stack 3 5 -29.5 $vss_y
+reach $top_row vss -29.5
+vwire metal5 -29.5 $vss_y [expr {$filter_y + 10.0}] 0.6
+rect metal5 -29.8 [expr {$filter_y + 9.0}] -26.0 [expr {$filter_y + 11.0}]
+
+# ----------------------------------------------------------------------------
 # Tie strips under the rows
 # ----------------------------------------------------------------------------
 # The first strip is the source row's top, and it joins the vss column.
@@ -396,13 +438,23 @@ foreach row [array names row_tie] {
 # Columns on Metal4
 # ----------------------------------------------------------------------------
 # Each shared net climbs on its own column and drops a via onto its track in
-# every channel that has one. out_p and out_n run as mirror images.
+# every channel that has one. out_p and out_n run as mirror images between
+# vss columns on either side, because the outputs are the loads' high-
+# impedance nodes: a column of vcc beside one of them alone carried 3.8 fF
+# of supply ripple into out_n and none into out_p.
 set columns {
     vss       -13.0
-    vcc        13.0
+    vss        13.0
     out_p     -15.0
     out_n      15.0
-    vlogic     17.0
+    vss       -17.0
+    vss        17.0
+    vcc       -19.0
+    vcc        19.0
+    vlogic    -21.0
+    vlogic     21.0
+    vsteer    -23.0
+    vsteer     23.0
     tail5     -4.5
     tail4     -3.0
     tail3     -1.5
@@ -436,7 +488,7 @@ draw_tracks
 foreach {net row} {trim0 bit0 trim1 bit1 trim2 bit2 trim3 bit3 trim4 bit4 trim5 bit5
                    done bit_half out_p bit5 out_n bit5 nbias bias vcc bias vlogic bit5
                    vss bias tail0 A tail1 A tail2 A tail3 A tail4 A tail5 A tail_half A
-                   unit_bias A pbias bias} {
+                   unit_bias A pbias bias vsteer bit_half} {
     tag $net metal3 $reach_low($row,$net) [track_y $row $net]
 }
 
