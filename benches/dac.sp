@@ -37,6 +37,33 @@ rlo_n    lo_n 0 50
 rif      if_p if_n 2k
 cif      if_p if_n 1p
 
+* Operating-point start, as in the fixtures' start_nodes.spice, on the
+* nets that the drawn and the schematic core both name
+.nodeset v(nbias)={1.06}
+.nodeset v(vbp)={0.89}
+.nodeset v(helper)={0.89}
+.nodeset v(lo_cm)={1.93}
+.nodeset v(xbias.pgate)={1.31*vdd - 1.86}
+.nodeset v(xbias.col)={1.67}
+.nodeset v(xbias.col_r)={0.91}
+.nodeset v(xbias.emit_r)={0.03}
+.nodeset v(xbias.base_r)={0.89}
+.nodeset v(xbias.helper_col)={1.22*vdd - 1.12}
+.nodeset v(xbias.cascode_base)={1.76}
+.nodeset v(xbias.lo_ref)={1.93}
+.nodeset v(xbias.lo_mid)={0.26*vdd + 0.49}
+.nodeset v(xbias.lo_tap)={0.21*vdd + 0.45}
+.nodeset v(emit_p)={0.002}
+.nodeset v(emit_n)={0.002}
+.nodeset v(xcore.tail_p)={1.07}
+.nodeset v(xcore.tail_n)={1.07}
+.nodeset v(out_p)={0.79*vdd + 0.10}
+.nodeset v(out_n)={0.79*vdd + 0.10}
+.nodeset v(if_p)={vdd - 1.34}
+.nodeset v(if_n)={vdd - 1.34}
+.nodeset v(xdac.unit_bias)={1.05}
+.nodeset v(xdac.pbias)={1.21*vdd - 1.79}
+
 * ----------------------------------------------------------------------------
 * Code sweep
 * ----------------------------------------------------------------------------

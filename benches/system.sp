@@ -33,11 +33,13 @@ bif_d if_d 0 v=v(if_p,if_n)
 * gain bench, at 1e-4, checks the conversion figure that it gives. With the
 * time-step tolerance kept at 7 (set xtrtol=7), the error control takes steps
 * of about 0.6 ps at 60 GHz, 28 a LO period. The trapezoidal rule at 0.6 ps
-* damps the 60 GHz signals less than Gear's at 0.4 ps: on the nine draws of
-* the three corners it gave the same codes, offsets within 0.05 mV and gains
-* 0.05 dB higher, in about half the CPU time. Gear at 0.6 ps read the gain
-* 0.12 dB lower than at 0.4 ps.
-.option method=trap reltol=1e-3
+* stopped with a time step too small at a clock edge in the first fast_hot
+* draw once every block was drawn. Gear's rule at 0.6 ps ran that draw past
+* the edge in the CPU time that the trapezoidal rule took to reach it, and on the first tt draw it gave the same code, an
+* offset 0.02 mV apart and a gain 0.19 dB lower than the trapezoidal rule,
+* which damps the 60 GHz signals less. Gear's rule at 0.6 ps had read the
+* gain 0.12 dB lower than at 0.4 ps.
+.option method=gear reltol=1e-3
 .tran 0.6p 57n 0 0.6p
 .save v(if_d) v(if_i) v(if_q) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 

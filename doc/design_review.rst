@@ -434,15 +434,21 @@ schematics.
        unit-finger DAC would take CI far over its CPU budget, and a DAC
        patch that touches only the schematic would miss a drawn DAC.
      - major
-     - Open while the DAC is a schematic: when it is drawn, each bit is a
-       few long fingers, one extracted system run is timed before the
-       next block is drawn, and the MSB fault's patch swaps the drains in
-       the layout too.
-     - The CI CPU time, recorded in the README: 179 CPU-minutes for the
-       whole clean-clone run. The fault entry patches the DAC's
-       schematic, which every whole-circuit run simulates today. The
-       drawn DAC and its timed system run are not built yet, so this row
-       stays open.
+     - Each DAC bit is drawn as one or two long fingers (bit 5 two of
+       70.4 um, bit 4 one of 70.4 um, down to 4.4 um for bit 0), in a
+       common-centroid row with a dummy finger at each end, and every
+       steering, shifter and driver device as one finger. The extracted
+       DAC has 84 MOS against 81 schematic instances. The MSB fault's
+       patch swaps the pair's drains in layout/trim_dac.tcl as well, and
+       its entry rebuilds the layout.
+     - One extracted system run at tt, timed before the comparator was
+       drawn and run side by side with the DAC's schematic: 300.4 s
+       against 283.5 s of ngspice analysis time, 6 % more. With all three
+       blocks drawn it took 314.8 s against 275.6 s for the design before
+       them, 14 % more. The whole clean-clone CI run took @CPU@
+       CPU-minutes (README, section 1). The MSB fault fails
+       offset_after_calibration_model on the drawn DAC (34.8 mV in the
+       worst of the 30 draws, 14 of them over 6 mV).
    * - U5
      - The ripple bench started from the LO-off operating point and read a
        window in which the offset still settled, so a decaying tail read

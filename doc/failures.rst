@@ -542,3 +542,211 @@ trapezoidal rule at 1 ps. On the same 20 draws and tt it read within
 draw 0.05 dB lower (45.60 against 45.65 dB); the ripple bench took 32
 CPU-minutes and the whole run 179. Gear's rule at 1 ps saved little time
 and moved draws under 55 dB by up to 0.8 dB, so it was not taken.
+
+44. DAC shifters spread along one row
+-------------------------------------
+
+The first drawing of the trim DAC put every device in one 270 um row,
+mirrored about the centre line, so the two halves of each bit's level
+shifter sat up to 270 um apart. Extracted, shift, shift_n and the trim
+inputs carried 25 to 78 fF, and the shifter's 0.3 um hold PMOS could not
+turn a bit over within the 4 ns of a dac bench step: at tt the steps read
+as low as -45 mV and the half step -51 mV. Each bit now has a row of its
+own, mirrored about the centre line, above the source row, with its
+shifter at the row's centre and short tracks.
+
+45. DAC shifter tracks side by side
+-----------------------------------
+
+With one row a bit, shift, shift_n and the trim input still ran on
+adjacent tracks with 3 fF between them. The dac bench at tt and 85 C read
+steps of 1.86 to 4.85 mV against 3.30 to 3.75 mV on the schematic, and at
+slow_cold and 85 C one step read -48 mV. Supply tracks now run between
+those nets, the hold pair sits at the row's centre and the shift tracks
+lowest, which leaves 7 to 13 fF on each shift net.
+
+46. DAC settling at ss, 2.25 V and 85 C
+---------------------------------------
+
+At ss, 2.25 V and 85 C (slow_cold at 85 C in the dac bench) the drawn DAC
+settles to within 2.93 mV at 2.5 ns after a code step, against 1.35 mV for
+the schematic with the same fingers, and its smallest step reads 1.99 mV
+against 3.62 mV. With the steering drivers on vsteer (entry 53) it reads
+3.20 mV and 1.54 mV there. The rows trim_range, trim_monotonic and trim_saturation
+still hold there, and the system bench's calibration at slow_cold and
+fast_hot ends as on the schematic. The cause is the wiring capacitance
+left on the shift and steering nets, which the minimum-size hold and
+pull-up devices charge slowly when hot. A wider track pitch and narrower
+stubs changed nothing, and hold and pull devices of twice the width made
+it worse and broke the -40 C runs, so they were taken back. This stays
+open: the shifter and drivers are to be sized again for the drawn wiring
+and rerun at both temperatures.
+
+47. Comparator offset from its wiring
+-------------------------------------
+
+The first extracted comparator stored its offset 38 mV wrong, outside the
+trip bench's staircase, because the hold trunks ran beside the rst_n,
+rst_b and clamp trunks, whose edges swing opposite ways as the clamps
+open. Each hold node now stays on its own side, latch side a on the
+right, and the reset trunks moved away, which left 0.88 mV. Of that,
+strobe coupled 2.17 fF into out_a but 1.03 fF into out_b. The pairs
+out_a and out_b and decision and decision_b now swap tracks at the axis
+(one on Metal2, the other on Metal5), so each half of the latch wiring is
+the mirror image of the other, which left 0.23 mV. The rest came from each
+hold conductor crossing only one of the two reset lines. Both reset buses
+now run the full width of the two channels concerned, so every hold
+conductor crosses both and their opposite edges cancel: 0.017 mV at tt
+(comparator_trip bench, extracted).
+
+48. Comparator trip bench read the wrong side of the trip
+---------------------------------------------------------
+
+Near its trip point the latch keeps about 20 uV of memory from the
+decision before, and one level of the fine staircase can stay undecided,
+so a trip taken at the first 1 read one level off. The fine pass now takes
+the trip from the count of 0 decisions, an undecided level counting half.
+The coarse pass must still decide every level, and fails the run if it
+does not.
+
+49. Bias loop phase margin lost to the mirror's wiring
+------------------------------------------------------
+
+The first drawing of the bias mirror cost the beta-helper loop 3.2 degrees
+of phase margin at tt (60.6 against 63.8 degrees, bias_loop bench), about
+2 degrees of it on the reference's 6 kohm base node. Moving xrbr, xrh and
+xrf beside xqr and xqh brought it back to 62.9 degrees.
+
+50. Operating point lost at 2.75 V and 85 C with the drawn mirror
+-----------------------------------------------------------------
+
+With the drawn bias mirror, the gain bench at fast_hot and three of the
+ten headroom draws at 2.75 V and 85 C (vce_limit_mismatch) lost their
+operating point; the schematic mirror with four xmp1 fingers lost one
+draw. The kit's npn13G2 has self-heating, and its thermal node takes NaN
+in the first Newton step of every operating point, even in a lone
+transistor fed through 100 kohm. Whether gmin stepping then recovers
+depends on netlist order, wiring capacitance and the mismatch draw, so
+the failures moved from draw to draw with each change. In hand copies of
+signoff's headroom deck, the options noopiter, gminsteps=50, itl1=500,
+itl6=100 and klu each failed on draw 3 or draw 9, and a nodeset on the
+bias nets alone left draw 9 failing. Nodesets on every HBT's nets and the
+bias nets (benches/start_nodes.spice, included by both fixtures), fitted
+to vdd from the nominal operating points at the three corners, let every
+headroom draw converge in the first dynamic gmin stepping. The nodesets
+are released once the solution is found, so the operating point is the
+same: the nominal headroom figure read 1.4068 V before and after.
+
+51. Kit rules on the first drawings
+-----------------------------------
+
+The first bias mirror failed TGO.e (thick-oxide spacing between its PMOS
+fingers) and LU.a (no well tie within 20 um of every P+ area of the 195 um
+fingers); a wider finger pitch and a well tie in every gap between
+fingers fixed both. The first comparator failed on via pad area, notches
+between 0.30 um wires and 0.32 um vias, two 0.6 um supply tracks 0.2 um
+apart and a tie too close to the thick-oxide marker, and LU.a beside its
+20 um followers. Larger pads, 0.32 um wires, a reordered channel and an
+n-tap beside each follower fixed them.
+
+52. Comparator offset after storage over mismatch
+-------------------------------------------------
+
+The calibration budget allows 0.35 mV sigma of comparator offset after
+storage. A hand run of the comparator_trip bench over 30 fixed-seed draws
+at tt, extracted, gave trip offsets from -0.97 to +1.24 mV, 0.58 mV sigma,
+and the trim bench's schematic figures spread alike (-0.98 to 1.28 mV), so
+the spread is the circuit's and not the layout's. Three sigma is then
+about 1.7 mV against the budget's 1.0 mV. The residual offset after
+calibration, whose model row takes each draw's own trip point, still
+holds with margin (section 1 of the README gives it). The block's own row
+judges the nominal draw only.
+
+53. Supply ripple through the DAC's tail wiring
+-----------------------------------------------
+
+With every block drawn, the first clean-clone run missed
+ripple_rejection_margin: 42.48 dB in draw 11 against 45 dB, and even the
+nominal draw read 54.3 dB against 66.7 dB on the schematic blocks. Runs of
+the ripple bench at tt with one block at a time back on its schematic
+showed the DAC alone: 67.4 dB with the schematic DAC. The drawn DAC first
+had 3.8 fF between out_n and a vcc column and none on out_p, and vss
+columns on both sides of the outputs matched that within 10 aF, which
+changed nothing. The cause is the tails. A steering gate that is on sits
+at vcc, so its tail follows the ripple, and each tail's wiring adds 25 to
+36 fF that does not scale with the bit. At mid-scale one tail on one side
+meets six on the other, and their charging currents reach the loads. In a
+hand copy of the nominal deck, feeding the rise drivers through 2.5 kohm
+with 4 pF to vss gave 66.1 dB. The drivers now take vsteer from xrsteer
+and xcsteer in the DAC, and the nominal draw reads 65.7 dB.
+
+54. Supply ripple through vbp over mismatch
+-------------------------------------------
+
+With vsteer in place, draw 11 still read 43.6 dB. Hand copies of its deck
+placed the path by elimination: 16 pF on nbias, the comparator fed from
+copies of the IF, and the DAC or the core on a filtered vcc changed the
+figure by under 0.7 dB, while the bias mirror on a filtered vcc gave
+57.2 dB and 1 nF on vbp 56.5 dB. vcc ripple reaches vbp through the
+helper loop, and the pair's mismatch turns its current ripple into
+differential IF. The base filter's 2 pF set a corner near 300 MHz, which
+filters nothing at 100 MHz. 8 pF more on vbp gave 52.9 dB in draw 11
+(18 pF gave 60.8 dB), so xcf2 of 8 pF now stands beside xcf. The 250 ohm
+was kept, because its base-current drop matches the reference's base
+path. Over the 20 draws the worst is now 49.70 dB (draw 16), and the bias
+loop's phase margin rose to 66.2 to 75.2 degrees.
+
+55. CPU time with every block drawn
+-----------------------------------
+
+The first clean-clone run with all blocks drawn took 197.6 CPU-minutes
+(11786 s user and 72 s system), under the 200 CPU-minute budget by too
+little for a 4 % spread between runs. By the start and end times of each
+run the trim bench's 30 runs took 22.9 minutes (18 before), the MSB
+fault's 23.3 (18), the model bench 15.9 (13), the system bench 54.1, the
+ripple bench 33.8 and the isolation bench 14.4. A system run at tt took
+314.8 s of ngspice analysis time with all three blocks drawn against
+275.6 s before them, run side by side. Two cuts that weaken no check took
+four MOS out of every whole-circuit run. The DAC's end dummies became the
+poly of a 70.4 um finger over field, tied to vss, which extraction does
+not see as a device, and xmp1 became two 390 um fingers on either side of
+xmp2, xmp0 and xmp3 in place of four of 195 um. xmp1's centroid stays on
+xmp0, and xmp2 and xmp3, which bias diodes, sit beside xmp0 rather than
+between xmp1 fingers. A clean-clone run of that design made while hand
+simulations shared the eight cores took 221.5 CPU-minutes, each bench
+about 30 % longer than in the first run, so the CPU time is judged only on
+a run with nothing else on the machine: @CPU3@.
+
+56. Calibration wrong in slow_cold draw 2: the DAC's MSB too slow
+------------------------------------------------------------------
+
+After the changes of entries 53 to 55, which move the mismatch draws of
+the DAC and the comparator, the system bench's second slow_cold draw ended
+the search on code 15 with 27.8 mV of residual offset, from -16.2 mV at
+mid-scale. A hand copy of that run with the IF, the trim bits, the DAC's
+tails and the comparator's nets saved shows the first decision right and
+the second wrong. After the clock edge that clears bit 5 and sets bit 4,
+bit 4 reaches the IF within 0.7 ns but bit 5 leaves out_p only 1.8 ns
+after its trim input falls, so the IF dips to -60 mV before it rises to
++28 mV. The preamplifier swings to +550 mV on the dip and has not
+recovered 0.5 ns later, when the latch fires, so the comparator reads the
+wrong sign. The slow edge is shift_n5 rising through the 0.6 um hold PMOS
+against the drawn wiring, which then lowers steer_p5 (entry 46 names the
+same path at 85 C). Feeding the rise drivers from vcc directly (vsteer
+shorted) gave the same code, so the steering supply filter is not the
+cause. This stays open and is listed in signoff/pending: the MSB and
+bit-4 shifters and drivers are to be sized again for the drawn wiring, and
+the system bench's draws at slow_cold rerun.
+
+57. System bench stopped at a clock edge on the trapezoidal rule
+----------------------------------------------------------------
+
+In the same run the first fast_hot draw of the system bench stopped at
+27.49 ns, a rising clock edge, with a time step of 7.5e-25 s and the
+comparator's pair named. A hand copy with a relative tolerance of 1e-4 ran
+through but took 73 % more CPU time. Gear's rule at the same 0.6 ps ran
+it in the time that the trapezoidal rule took to reach the edge (178
+against 181 s to 28.5 ns) and ended on code 34 with 0.71 mV. On the first
+tt draw Gear's rule gave the same code, an offset 0.02 mV apart and a
+gain 0.19 dB lower (10.34 against 10.53 dB), so the system bench now
+steps by Gear's rule.

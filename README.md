@@ -20,6 +20,14 @@ current of the mirror comes from iref, so nothing in it biases itself and
 it needs no start-up circuit. A 46 fF cmim shunt at each RF pin, ahead of
 the base coil, is part of the match.
 
+Every analog block is drawn in Magic from the kit's devices and signed
+off from its extracted layout: the core (pair, quad, loads and followers)
+as one cell, and the bias mirror, the trim DAC and the comparator each as
+a cell of its own. The DAC draws each bit as one or two long source
+fingers in a common-centroid row, and the comparator draws its input
+stage, preamplifier, storage capacitors and latch as mirrored pairs about
+one axis.
+
 ```
  rf_p,rf_n -> [coils, Q 15] -> [gm_pair] -> [switching_quad] <- lo_p,lo_n
                                                  |
@@ -34,11 +42,12 @@ the base coil, is part of the match.
 
 The table gives the figures of the whole circuit at the corners tt (2.5 V,
 27 C), slow_cold (ss, 2.25 V, -40 C, slow passives) and fast_hot (ff,
-2.75 V, 85 C, fast passives). The core (gm_pair, switching_quad and
-load_follower) is simulated from its extracted layout, with capacitance
-only. The bias mirror, the DAC, the comparator, the coils and the logic's
-drivers are simulated from their schematics, so signoff labels the rows
-"on the schematic". The figures come from one `signoff run
+2.75 V, 85 C, fast passives). Every analog block is simulated from its
+extracted layout, with capacitance only. The off-core coils and the kit's
+standard cells that the benches use as logic drivers and tie cells
+(sg13g2_buf_2, sg13g2_tiehi, sg13g2_tielo) have no layout and are
+simulated from their netlists, which is why signoff labels most rows "on
+the schematic". The figures come from one `signoff run
 signoff/downmixer.toml`, the one that .ci/run made on a clean clone of the
 design as it stands, and the draws are its fixed-seed mismatch samples.
 After a run they are in build/signoff/downmixer/spec/table.md. The margin
@@ -51,24 +60,24 @@ is reported apart.
 
 | row | limit | worst | where | margin | best |
 |---|---|---|---|---|---|
-| conversion gain, whole circuit after calibration, three draws a corner (system bench) | at least 6 dB | 9.77 dB | slow_cold, draw 3 | 3.77 dB | 11.99 dB at fast_hot |
-| conversion gain (gain bench) | at least 6 dB | 9.90 dB | slow_cold | 3.90 dB | 11.86 dB at fast_hot |
-| residual IF offset after calibration, three draws a corner (system bench) | at most 6 mV | 1.81 mV | fast_hot, draw 3 | 4.19 mV | 0.09 mV |
-| IF offset before calibration, reported (system bench) | none | 30.9 mV | slow_cold, draw 3 | | 8.1 mV |
-| LO-to-RF isolation, differential (isolation bench) | at least 38 dB | 111.3 dB | tt | 73.3 dB | 111.5 dB |
-| the same, 30 draws at tt | at least 38 dB | 50.4 dB | draw 28 | 12.4 dB | 96.1 dB |
-| common-mode LO at the RF port, 30 draws at tt, reported | none | 40.2 dB | draw 24 | | |
+| conversion gain, whole circuit after calibration, three draws a corner (system bench) | at least 6 dB | @SG_W@ | @SG_WHERE@ | @SG_M@ | @SG_B@ |
+| conversion gain (gain bench) | at least 6 dB | 9.81 dB | slow_cold | 3.81 dB | 11.77 dB at fast_hot |
+| residual IF offset after calibration, three draws a corner (system bench) | at most 6 mV | @SO_W@ | @SO_WHERE@ | @SO_M@ | @SO_B@ |
+| IF offset before calibration, reported (system bench) | none | @SB_W@ | @SB_WHERE@ | | @SB_B@ |
+| LO-to-RF isolation, differential (isolation bench) | at least 38 dB | 111.15 dB | tt | 73.15 dB | 111.55 dB |
+| the same, 30 draws at tt | at least 38 dB | 50.64 dB | draw 28 | 12.64 dB | 96.0 dB |
+| common-mode LO at the RF port, 30 draws at tt, reported | none | 41.3 dB | draw 24 | | |
 | input reflection, 57 to 64 GHz (match bench) | at most -8 dB, stretch -12 dB | -12.53 dB | fast_hot | 4.53 dB, stretch 0.53 dB | -14.08 dB at tt |
-| ripple rejection, 100 MHz (ripple bench) | at least 35 dB | 65.9 dB | slow_cold | 30.9 dB | 67.7 dB at fast_hot |
-| the same, 20 draws at tt; project row ripple_rejection_margin at 45 dB | at least 35 dB | 45.60 dB | draw 11 | 10.60 dB, 0.60 dB to the project row | 72.9 dB |
-| peak HBT collector-emitter voltage at 2.75 V and 85 C (headroom bench) | at most 1.5 V | 1.409 V | fast_hot | 91 mV | 1.327 V at slow_cold |
-| the same, ten draws at fast_hot (project row vce_limit_mismatch) | at most 1.5 V | 1.432 V | draw 5 | 68 mV | 1.397 V |
-| supply power at tt (gain bench) | at most 45 mW | 34.57 mW | tt | 10.43 mW | |
-| bias loop phase margin (bias_loop bench) | at least 45 deg | 59.5 deg | fast_hot | 14.5 deg | 67.7 deg at slow_cold |
-| DSB noise figure, estimate from .noise (noise bench, method in its deck) | stretch, at most 14 dB | 10.88 dB | slow_cold | 3.12 dB | 10.34 dB at fast_hot |
-| trim range at the IF port, -40 and 85 C (dac bench, project row) | at least 60 mV | 63.9 mV | fast_hot, -40 C | 3.9 mV | 116.3 mV |
-| smallest trim step (dac bench, project row) | above 0 mV | 2.05 mV | fast_hot, -40 C | 2.05 mV | |
-| DAC source headroom above vdsat (dac bench, project row) | above 0 mV | 257 mV | slow_cold, 85 C | 257 mV | 991 mV |
+| ripple rejection, 100 MHz (ripple bench) | at least 35 dB | 65.19 dB | slow_cold | 30.19 dB | 65.51 dB at tt |
+| the same, 20 draws at tt; project row ripple_rejection_margin at 45 dB | at least 35 dB | 49.70 dB | draw 16 | 14.70 dB, 4.70 dB to the project row | 74.6 dB |
+| peak HBT collector-emitter voltage at 2.75 V and 85 C (headroom bench) | at most 1.5 V | 1.407 V | fast_hot | 93 mV | 1.327 V at slow_cold |
+| the same, ten draws at fast_hot (project row vce_limit_mismatch) | at most 1.5 V | 1.430 V | draw 5 | 70 mV | 1.391 V |
+| supply power at tt (gain bench) | at most 45 mW | 34.55 mW | tt | 10.45 mW | |
+| bias loop phase margin (bias_loop bench) | at least 45 deg | 66.2 deg | fast_hot | 21.2 deg | 75.2 deg at slow_cold |
+| DSB noise figure, estimate from .noise (noise bench, method in its deck) | stretch, at most 14 dB | 10.89 dB | slow_cold | 3.11 dB | 10.34 dB at fast_hot |
+| trim range at the IF port, -40 and 85 C (dac bench, project row) | at least 60 mV | @TR_W@ | @TR_WHERE@ | @TR_M@ | @TR_B@ |
+| smallest trim step (dac bench, project row) | above 0 mV | @TS_W@ | @TS_WHERE@ | @TS_W@ | |
+| DAC source headroom above vdsat (dac bench, project row) | above 0 mV | @TH_W@ | @TH_WHERE@ | @TH_W@ | @TH_B@ |
 | LO phases of the noise estimate (noise bench, project row) | at most 2 % error | 0.08 % | tt | 1.92 % | |
 
 The drawn core has a configuration of its own, signoff/mixer_core.toml,
@@ -86,9 +95,40 @@ bias mirror's schematic.
 | conversion gain (core_gain bench); project row core_gain_margin at 7 dB | at least 6 dB | 7.66 dB | ss, fast passives | 1.66 dB, 0.66 dB to the project row | 13.80 dB on ff, slow passives |
 | input reflection, 57 to 64 GHz (core_match bench); project row core_reflection_margin at -9 dB | at most -8 dB | -11.49 dB | ff, slow passives | 3.49 dB, 2.49 dB to the project row | -14.09 dB at tt |
 | the same at tt, stretch row core_reflection_stretch | at most -12 dB | -14.09 dB | tt | 2.09 dB | |
-| peak HBT collector-emitter voltage at 2.75 V and 85 C (core_headroom bench) | at most 1.5 V | 1.444 V | ss, fast passives (quad) | 56 mV | 1.327 V at slow_cold |
-| PMOS mirror output device's VDS less its saturation voltage (mirror_margin bench, project row) | at least 150 mV | 192 mV | slow_cold | 42 mV | 882 mV at fast_hot |
+| peak HBT collector-emitter voltage at 2.75 V and 85 C (core_headroom bench) | at most 1.5 V | 1.442 V | ss, fast passives (quad) | 58 mV | 1.327 V at slow_cold |
+| PMOS mirror output device's VDS less its saturation voltage (mirror_margin bench, project row) | at least 150 mV | 190 mV | slow_cold | 40 mV | 880 mV at fast_hot |
 | core area, reported | none | 21236 um2 | 100.0 by 212.4 um | | |
+
+The bias mirror, the trim DAC and the comparator each have a
+configuration of kind analog (signoff/bias_mirror.toml, trim_dac.toml and
+comparator.toml), which judges the block's DRC on the kit's deck, its LVS
+and one row on the block alone at tt, slow_cold and fast_hot, simulated on
+its extracted netlist. The table gives the six blocks as they are drawn,
+with the figures of the same clean-clone run. The blocks are not yet
+placed together, so the IP's area is the sum of the four cells' outlines,
+123859 um2.
+
+| cell (blocks) | outline | area | MOS extracted (schematic instances) | own row | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| mixer_core (pair, quad, loads and followers) | 100.0 by 212.4 um | 21236 um2 | 12 (2) | rows above, at five corners | | | |
+| bias_mirror | 142.9 by 463.4 um | 66238 um2 | 10 (7) | PMOS output VDS over saturation, at least 150 mV (bench replica of one xmp1 finger) | 533.7 mV | 189.9 mV | 880.4 mV |
+| trim_dac | 78.1 by 302.8 um | 23637 um2 | 82 (81) | trim range at the IF port into the schematic core's loads, at least 60 mV | 90.5 mV | 79.5 mV | 94.4 mV |
+| comparator | 104.3 by 122.2 um | 12748 um2 | 45 (45) | trip offset after offset storage, magnitude, at most 1.0 mV (comparator_trip bench) | 0.017 mV | 0.113 mV | 0.066 mV |
+
+Each block is drawn with as few fingers as its matching allows, because
+every MOS that extraction adds slows a whole-circuit run by about 1 %. The
+DAC draws each bit as one or two long source fingers in a common-centroid
+row (bit 5 as two 70.4 um fingers at either end, the single-finger bits
+and the reference nearest the centre), with the poly of a dummy finger at
+each end, and every steering, shifter and driver device as one finger. The
+bias mirror draws xmp1 as two 390 um fingers on either side of xmp2, xmp0
+and xmp3, and the nbias diode and its copy as a common-centroid pair of
+5 um fingers. The comparator draws every device as one finger, the pairs
+mirrored about one axis, with the hv and lv parts in their own wells.
+Drawn, the DAC's tails carry 25 to 36 fF of wiring each, which does not
+scale with the bit, so its rise drivers take a low-passed vcc (vsteer),
+and the mirror's vbp has 8 pF more filtering; design failures 53 and 54
+give the runs.
 
 The RF match that gives these margins is a 46 fF cmim shunt at each RF
 pin ahead of the base coil, with Lb 235 pH and Le 30 pH. It changed three
@@ -106,10 +146,10 @@ each corner (model bench), and its DC figures those of each mismatch draw
 
 | row | limit | worst | where | margin | best |
 |---|---|---|---|---|---|
-| IIP3, tones 60.0 and 59.9 GHz, LO 59.5 GHz (model bench, model) | at least -10 dBm | 0.75 dBm | slow_cold | 10.75 dB | 1.20 dBm at fast_hot |
-| model gain less transistor gain, magnitude (model bench) | at most 1 dB | 0.030 dB | slow_cold | 0.97 dB | 0.021 dB at fast_hot |
-| model's whole-chain IIP3 less the drawn core's two-tone IIP3 on transistors, magnitude (model bench, project row model_chain_iip3) | at most 1.5 dB | 0.29 dB | tt | 1.21 dB | |
-| residual IF offset after calibration, 30 draws at tt (trim bench, model) | at most 6 mV | 2.26 mV | draw 19 | 3.74 mV | 0.02 mV |
+| IIP3, tones 60.0 and 59.9 GHz, LO 59.5 GHz (model bench, model) | at least -10 dBm | 0.79 dBm | slow_cold | 10.79 dB | 1.26 dBm at fast_hot |
+| model gain less transistor gain, magnitude (model bench) | at most 1 dB | 0.026 dB | slow_cold | 0.97 dB | 0.017 dB at fast_hot |
+| model's whole-chain IIP3 less the drawn core's two-tone IIP3 on transistors, magnitude (model bench, project row model_chain_iip3) | at most 1.5 dB | 0.44 dB | tt | 1.06 dB | |
+| residual IF offset after calibration, 30 draws at tt (trim bench, model) | at most 6 mV | 2.18 mV | draw 9 | 3.82 mV | 0.01 mV |
 | logic bench failures, 320 searches (logic bench) | 0 | 0 | | | |
 | unknown outputs in the Icarus reset test (logic bench) | 0 | 0 | | | |
 | worst setup slack, slow and fast corners, 5 % derate (flow) | at least 0 ns | 0.361 ns | | 0.361 ns | |
@@ -120,11 +160,11 @@ IIP3 is that of the transconductance pair, as the specification defines
 it. The model also holds a second odd-order term for the quad, the loads
 and the followers, fitted by model/fit.py against the source EMF from a
 single-tone sweep of the extracted core's IF at each corner. Its two-tone
-run gives a whole-chain IIP3 of -2.63, -2.31 and -2.19 dBm at slow_cold,
+run gives a whole-chain IIP3 of -2.61, -2.28 and -2.18 dBm at slow_cold,
 tt and fast_hot. The model bench also runs the drawn core on transistors
 in two-tone runs at tt at -27 and -24 dBm a tone, whose third-order
-products rise 3.20 and 3.01 dB a dB, and takes -2.60 dBm from them,
-0.29 dB from the model. The datasheet (doc/datasheet.rst) gives every
+products rise 3.06 and 2.95 dB a dB, and takes -2.72 dBm from them,
+0.44 dB from the model. The datasheet (doc/datasheet.rst) gives every
 figure with its minimum, typical and maximum, and the main curves.
 
 Four planted faults run in CI, each a patch that signoff applies to a
@@ -134,31 +174,44 @@ the schematic and the layout alike, caught by the conversion gain
 base bus, caught by the isolation (34.9 dB at fast_hot); a
 search bit kept on the wrong decision, caught by the logic bench (155
 failures); and the trim DAC's MSB steering pair wired to the opposite
-loads, caught by the model's residual offset (34.9 mV in the worst of the
-30 draws, 13 of them over 6 mV).
+loads in the schematic and the layout alike, caught by the model's
+residual offset (34.8 mV in the worst of the
+30 draws, 14 of them over 6 mV).
 
-The system bench steps its 57 ns run by the trapezoidal rule at 0.6 ps,
-which gave the same codes, offsets within 0.05 mV and 0.05 dB more gain
-than Gear's rule at 0.4 ps on all nine draws in half the CPU time, and it
-lets ngspice keep its time-step tolerance with the d_cosim devices in place
-(set xtrtol=7). The isolation bench records one nanosecond after one of
-settling. The ripple bench takes half the difference of two runs of the
-same draw with the ripple's sign reversed, so the offset's settling
-cancels, and steps each by the trapezoidal rule at 1 ps (its deck gives
-the comparison with Gear's rule at 0.8 ps). The whole .ci/run on a clean
-clone, builds and both sign-off configurations included, took 179
-CPU-minutes (30 minutes on eight cores), 21 CPU-minutes under the 200
-CPU-minute budget. By the start and end times of each one-thread ngspice
-run, the system bench's nine runs took 57 of them, the ripple bench's 23
-runs 32, the trim bench's 30 runs 18, the MSB fault's 30 trim runs 18,
-the model bench 13, the isolation bench's 33 runs 12 and the headroom
-bench's 13 runs 9. Two clean-clone runs of the same design with the
-ripple bench on Gear's rule at 0.8 ps took 194 and 202 CPU-minutes
-(design failure 43). The drawn core is shown below (make
-layout-png), with the RF axis up the middle, the pair at the bottom, the
-quad above it, and the loads, followers and sinks at the top.
+The system bench steps its 57 ns run by Gear's rule at 0.6 ps, because
+the trapezoidal rule stopped at a clock edge in one draw once every block
+was drawn (design failure 57), and it lets ngspice keep its time-step
+tolerance with the d_cosim devices in place (set xtrtol=7). The isolation
+bench records one nanosecond after one of settling. The ripple bench takes
+half the difference of two runs of the same draw with the ripple's sign
+reversed, so the offset's settling cancels, and steps each by the
+trapezoidal rule at 1 ps (its deck gives the comparison with Gear's rule
+at 0.8 ps). The whole .ci/run on a clean clone, builds and all five
+sign-off configurations included, took @CPU@ CPU-minutes (@WALL@ minutes
+on eight cores, with nothing else running), under the 200 CPU-minute
+budget. By the start and end times of each one-thread ngspice run, the
+system bench's nine runs took @T_SYS@ of them, the ripple bench's 23 runs
+@T_RIP@, the MSB fault's 30 trim runs @T_FLT@, the trim bench's 30 runs
+@T_TRIM@, the isolation bench's 33 runs @T_ISO@, the model bench @T_MOD@
+and the headroom bench's 13 runs @T_HR@. The first clean-clone run with
+every block drawn took 197.6 CPU-minutes, and one made while other
+simulations shared the machine took 221.5 (design failure 55).
+
+The drawn blocks are shown below (make layout-png). The core has the RF axis up the middle, the pair at the bottom, the quad
+above it, and the loads, followers and sinks at the top. The bias mirror
+has the PMOS mirror on the left beside its column of filter capacitors,
+and the NMOS diodes, HBTs and resistors along the bottom. The DAC has its
+common-centroid source row at the bottom, the bias row and one mirrored
+row a bit above it, MSB lowest, and the steering supply's filter on top.
+The comparator has the hv input switches and level shifter at the bottom,
+the followers above them, the preamplifier with its storage capacitors in
+the middle and the lv latch at the top, each mirrored about the centre
+line.
 
 ![mixer_core layout](doc/mixer_core.png)
+![bias_mirror layout](doc/bias_mirror.png)
+![trim_dac layout](doc/trim_dac.png)
+![comparator layout](doc/comparator.png)
 
 ## 2 Ports
 
@@ -184,11 +237,11 @@ holds it, and the sinks' bias filter settles with an 80 ns time constant.
 Without LO the offset is several times larger than with it. To
 calibrate again with everything settled, rst_n must be low for at least
 10 ns (two clk periods). The synchronised reset then stays low for at least
-15 ns. In make recalibration at tt (schematic blocks, extracted core), a
-reset pulse of that width after the first search left cal_rst_n low for
-15.1 ns, the comparator's stored offset came within 0.09 mV of the first
-storage, and the second search ended on the same code, 31, with 0.67 mV
-of residual offset.
+15 ns. In make recalibration at tt (every block extracted), a reset pulse
+of that width after the first search left cal_rst_n low for 15.1 ns, the
+comparator's stored offset came within 0.21 mV of the first storage, and
+the second search ended on the same code, 31, with 0.75 mV of residual
+offset.
 
 Conversion gain is a voltage gain: the differential IF amplitude at 1 GHz
 into 2 kohm and 1 pF over the differential RF port voltage of a matched
@@ -234,9 +287,9 @@ the Python that holds the klayout module (PYTHON_EXE) by .ci/run.
 
 | command | what it does |
 |---|---|
-| `make` | builds the core's GDS and the logic for d_cosim, then runs the whole circuit at typical and prints the offset before and after calibration, the final code, done's time and the conversion gain |
-| `make layout`, `make layout-png` | the core's GDS under build/layout, and its picture doc/mixer_core.png |
-| `make rules`, `make rules-test` | the project's own measurement of LU.b and the wide-metal spacing rules on the core's GDS, and its tests |
+| `make` | builds the blocks' GDS and the logic for d_cosim, then runs the whole circuit at typical and prints the offset before and after calibration, the final code, done's time and the conversion gain |
+| `make layout`, `make layout-png` | the GDS of every drawn block under build/layout, and their pictures doc/BLOCK.png |
+| `make rules`, `make rules-test` | the project's own measurement of LU.b and the wide-metal spacing rules on every drawn block's GDS, and its tests |
 | `make crossings`, `make recalibration` | the benches at the corner crossings, and the recalibration run, outside CI (doc/crossings.rst) |
 | `make model-test` | the tests of the tone extraction and the fit (model/tones.py, model/fit.py) |
 | `make logic-bench`, `make flow` | the search's self-checking bench and Icarus reset test, and its OpenROAD flow, with the figures that signoff judges |
@@ -246,8 +299,10 @@ the Python that holds the klayout module (PYTHON_EXE) by .ci/run.
 
 The project needs `signoff`, the sign-off command of this machine. It runs
 the benches of signoff/downmixer.toml at the corners and mismatch draws of
-the locked limits, and those of signoff/mixer_core.toml, which also judges
-the core's DRC and LVS. Its last line is the verdict. Only SIGNOFF PASS is
+the locked limits on every block's extracted layout, and the configurations
+of the drawn blocks (signoff/mixer_core.toml, bias_mirror.toml,
+trim_dac.toml and comparator.toml), which also judge each block's DRC and
+LVS. Its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, the list of rows not met and parts not built yet, which CI
 prints.
@@ -257,12 +312,12 @@ prints.
 | path | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, the level cells mixer_core and downmixer, and the off-core coils |
-| layout/ | the core drawn in Magic Tcl, its kit PCells, its picture, and the own rule script |
+| layout/ | the four drawn blocks in Magic Tcl, one script each, their kit PCells, the picture script and the own rule script |
 | rtl/ | the search in SystemVerilog and its d_cosim wrapper |
 | model/ | the real-number model in SystemVerilog with its testbench, and the tone extraction and fit in numpy |
 | flow/ | the OpenROAD flow of the search: its settings, constraints and the script that runs it |
 | benches/ | plain ngspice benches, one a figure, their shared fixtures, the logic's d_cosim subcircuit, the model and trim command benches, and the logic's testbenches |
-| signoff/ | the configurations of the mixer and of the drawn core, the locked limits and the pending list |
+| signoff/ | the configurations of the mixer and of each drawn block, the locked limits and the pending list |
 | sweeps/ | the configurations of the crossings, the recalibration run and the datasheet's runs, which CI does not run, and the datasheet's plot script |
 | tests/ | the tests of the rule script, the tone extraction and the fit, their input cases, and planted faults, each a patch that a check must catch |
-| doc/ | the datasheet and its curves, the design review, the design failures, the crossing runs and the layout picture |
+| doc/ | the datasheet and its curves, the design review, the design failures, the crossing runs and the layout pictures |
