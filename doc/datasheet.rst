@@ -65,57 +65,57 @@ parameters are block simulations of the same corner.
      - Unit
      - Run and source
    * - Conversion gain, RF 60 GHz at -30 dBm, LO 59 GHz, IF 1 GHz
-     - 9.90
-     - 11.16
-     - 11.86
+     - 9.81
+     - 11.07
+     - 11.77
      - dB
      - gain bench, every block extracted
    * - Conversion gain after calibration, three draws a corner
-     - 9.77
+     - 9.17
      -
-     - 11.99
+     - 11.57
      - dB
      - system bench (whole circuit with its logic), every block extracted
    * - Residual IF offset after calibration, three draws a corner
-     - 0.09
+     - 0.01
      -
-     - 1.81
+     - 27.80
      - mV
      - system bench, every block extracted
    * - Residual IF offset after calibration, 30 draws at tt
-     - 0.02
+     - 0.01
      -
-     - 2.26
+     - 2.18
      - mV
      - trim bench, model with block figures of each draw
    * - IF offset before calibration, three draws a corner
-     - 8.1
+     - 7.3
      -
-     - 30.9
+     - 30.5
      - mV
      - system bench, every block extracted
    * - IF offset before calibration, 30 draws at tt
-     - 0.09
+     - 0.33
      -
-     - 32.4
+     - 30.06
      - mV
      - trim bench, every block extracted
    * - Comparator trip after storage, 30 draws at tt
      - -0.98
      -
-     - 1.28
+     - 1.02
      - mV
      - trim bench (0.25 mV staircase, LO off), every block extracted
    * - LO-to-RF isolation at 59 GHz
-     - 111.3
-     - 111.3
-     - 111.5
+     - 111.15
+     - 111.15
+     - 111.55
      - dB
      - isolation bench, every block extracted
    * - LO-to-RF isolation, 30 draws at tt
-     - 50.4
+     - 50.6
      -
-     - 96.1
+     - 96.0
      - dB
      - isolation bench, every block extracted
    * - Input reflection, 57 to 64 GHz (worst in band)
@@ -125,39 +125,39 @@ parameters are block simulations of the same corner.
      - dB
      - match bench, every block extracted
    * - Supply ripple rejection at 100 MHz
-     - 65.9
-     - 66.7
-     - 67.7
+     - 65.2
+     - 65.5
+     - 65.5
      - dB
      - ripple bench, every block extracted
    * - Supply ripple rejection, 20 draws at tt
-     - 45.6
+     - 49.7
      -
-     - 72.9
+     - 74.6
      - dB
      - ripple bench, every block extracted
    * - IIP3 of the transconductance pair, tones 60.0 and 59.9 GHz, LO 59.5 GHz
-     - 0.75
-     - 0.92
-     - 1.20
+     - 0.79
+     - 0.98
+     - 1.26
      - dBm
      - model bench, model of the extracted pair
    * - Whole-chain IIP3, same tones
-     - -2.63
-     - -2.31
-     - -2.19
+     - -2.61
+     - -2.28
+     - -2.18
      - dBm
      - model bench, model with the chain's fitted term
    * - Whole-chain IIP3, same tones, -27 and -24 dBm a tone
      -
-     - -2.60
+     - -2.72
      -
      - dBm
      - model bench, every block extracted, on transistors
    * - Model gain less transistor gain, magnitude
+     - 0.017
      - 0.021
-     - 0.025
-     - 0.030
+     - 0.026
      - dB
      - model bench
    * - DSB noise figure, estimate
@@ -167,39 +167,39 @@ parameters are block simulations of the same corner.
      - dB
      - noise bench, every block extracted (section 3)
    * - IF pole of the load transimpedance
+     - 1.79
      - 1.87
-     - 1.96
-     - 2.13
+     - 2.02
      - GHz
      - model bench (AC on the whole circuit), every block extracted
    * - Peak HBT collector-emitter voltage, 2.75 V, 85 C
      - 1.33
-     - 1.35
+     - 1.34
      - 1.41
      - V
      - headroom bench, every block extracted
    * - The same, ten draws at fast_hot
-     - 1.40
+     - 1.39
      -
      - 1.43
      - V
      - headroom bench, every block extracted
    * - Trim range at the IF port, from mid-scale, -40 and 85 C
-     - 63.9
+     - 63.8
      -
-     - 116.3
+     - 118.4
      - mV
      - dac bench, every block extracted
    * - Smallest trim step
-     - 2.05
+     - 1.54
      -
-     - 3.55
+     - 3.25
      - mV
      - dac bench, every block extracted
    * - Bias loop phase margin
-     - 59.5
-     - 63.8
-     - 67.7
+     - 66.2
+     - 70.9
+     - 75.2
      - deg
      - bias_loop bench, every block extracted
    * - Supply power at tt, LO on
@@ -218,9 +218,9 @@ from a single-tone sweep of the extracted core's IF at each corner, and
 its two-tone run with that term gives the whole-chain IIP3. The model
 bench runs the drawn core on transistors in two-tone runs at tt at -30,
 -27 and -24 dBm a tone. The lowest level only gives the next its
-third-order slope: the products rise by 3.20 and 3.01 dB a dB at -27 and
--24 dBm, and their IIP3, -2.59 and -2.61 dBm, average to the -2.60 dBm
-above, 0.29 dB from the model's whole-chain figure.
+third-order slope: the products rise by 3.06 and 2.95 dB a dB at -27 and
+-24 dBm, and their IIP3, -2.77 and -2.67 dBm, average to the -2.72 dBm
+above, 0.44 dB from the model's whole-chain figure.
 
 The drawn core's own rows come from signoff/mixer_core.toml, which
 simulates the extracted core with its coils and the bias mirror's
@@ -243,7 +243,7 @@ signoff/mixer_core.toml`; doc/crossings.rst, section 4).
      - Margin
    * - Conversion gain (dB)
      - at least 6
-     - 11.19
+     - 11.20
      - 9.93
      - 11.90
      - 7.66
@@ -251,7 +251,7 @@ signoff/mixer_core.toml`; doc/crossings.rst, section 4).
      - 1.66 dB
    * - Input reflection, 57 to 64 GHz (dB)
      - at most -8
-     - -14.09
+     - -14.08
      - -13.01
      - -12.53
      - -12.84
@@ -261,18 +261,18 @@ signoff/mixer_core.toml`; doc/crossings.rst, section 4).
      - at most 1.5
      - 1.348
      - 1.327
-     - 1.409
-     - 1.444
-     - 1.425
-     - 56 mV
+     - 1.408
+     - 1.442
+     - 1.423
+     - 58 mV
    * - PMOS mirror output VDS less its saturation voltage (mV, project row)
      - at least 150
-     - 535
-     - 192
-     - 882
-     - 198
-     - 874
-     - 42 mV
+     - 534
+     - 190
+     - 880
+     - 196
+     - 872
+     - 40 mV
 
 3. Definitions
 --------------
@@ -398,6 +398,11 @@ on the model with the block figures of each draw.
 
 6. Curves
 ---------
+
+The curves below and the calibration plots of section 5 come from make
+datasheet on the design before the bias mirror, the DAC and the
+comparator were drawn, with the core extracted and those three blocks on
+their schematics. They were not made again after the blocks were drawn.
 
 Input reflection over the RF band at tt (make datasheet, extracted core):
 

@@ -445,8 +445,9 @@ schematics.
        drawn and run side by side with the DAC's schematic: 300.4 s
        against 283.5 s of ngspice analysis time, 6 % more. With all three
        blocks drawn it took 314.8 s against 275.6 s for the design before
-       them, 14 % more. The whole clean-clone CI run took @CPU@
-       CPU-minutes (README, section 1). The MSB fault fails
+       them, 14 % more. The whole clean-clone CI run took 232
+       CPU-minutes, over the 200 CPU-minute budget (README, section 1;
+       design failure 55), so this row stays open. The MSB fault fails
        offset_after_calibration_model on the drawn DAC (34.8 mV in the
        worst of the 30 draws, 14 of them over 6 mV).
    * - U5

@@ -715,7 +715,14 @@ xmp0, and xmp2 and xmp3, which bias diodes, sit beside xmp0 rather than
 between xmp1 fingers. A clean-clone run of that design made while hand
 simulations shared the eight cores took 221.5 CPU-minutes, each bench
 about 30 % longer than in the first run, so the CPU time is judged only on
-a run with nothing else on the machine: @CPU3@.
+a run with nothing else on the machine. The last such run, with the
+system bench on Gear's rule (entry 57), took 232 CPU-minutes (13822 s user
+and 85 s system), over the budget: the system bench took 70 minutes, the
+ripple bench 41, the MSB fault's trim runs 34, the trim bench 27, the
+model bench 17 and the isolation bench 16. The budget is not met. The
+smallest changes left are the system bench's integration rule (54 minutes
+on the trapezoidal rule, which stopped in one draw) and fewer MOS in the
+DAC's drivers; neither was tried.
 
 56. Calibration wrong in slow_cold draw 2: the DAC's MSB too slow
 ------------------------------------------------------------------

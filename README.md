@@ -54,16 +54,24 @@ After a run they are in build/signoff/downmixer/spec/table.md. The margin
 is the distance of the worst figure to the specification's limit, or to a
 project row's own bar where one is named.
 
+One locked row is not met. In the second slow_cold draw of the system
+bench the drawn DAC's MSB leaves out_p 1.8 ns after its trim input falls,
+so the bit-4 decision is strobed before the IF settles and the search ends
+on code 15 with 27.80 mV of residual offset (design failure 56). The row
+offset_after_calibration stands in signoff/pending with that reason, so the
+run ends SIGNOFF OPEN, and the MSB and bit-4 shifters and drivers are to
+be sized again for the drawn wiring.
+
 LO-to-RF isolation is the differential 59 GHz power delivered into the
 100 ohm source. The common-mode part, which a balun or the LNA turns away,
 is reported apart.
 
 | row | limit | worst | where | margin | best |
 |---|---|---|---|---|---|
-| conversion gain, whole circuit after calibration, three draws a corner (system bench) | at least 6 dB | @SG_W@ | @SG_WHERE@ | @SG_M@ | @SG_B@ |
+| conversion gain, whole circuit after calibration, three draws a corner (system bench) | at least 6 dB | 9.17 dB | slow_cold, draw 1 | 3.17 dB | 11.57 dB at fast_hot |
 | conversion gain (gain bench) | at least 6 dB | 9.81 dB | slow_cold | 3.81 dB | 11.77 dB at fast_hot |
-| residual IF offset after calibration, three draws a corner (system bench) | at most 6 mV | @SO_W@ | @SO_WHERE@ | @SO_M@ | @SO_B@ |
-| IF offset before calibration, reported (system bench) | none | @SB_W@ | @SB_WHERE@ | | @SB_B@ |
+| residual IF offset after calibration, three draws a corner (system bench) | at most 6 mV | 27.80 mV | slow_cold, draw 2 | not met (signoff/pending); the other eight draws at most 1.82 mV | 0.01 mV |
+| IF offset before calibration, reported (system bench) | none | 30.5 mV | slow_cold, draw 3 | | 7.3 mV |
 | LO-to-RF isolation, differential (isolation bench) | at least 38 dB | 111.15 dB | tt | 73.15 dB | 111.55 dB |
 | the same, 30 draws at tt | at least 38 dB | 50.64 dB | draw 28 | 12.64 dB | 96.0 dB |
 | common-mode LO at the RF port, 30 draws at tt, reported | none | 41.3 dB | draw 24 | | |
@@ -75,9 +83,9 @@ is reported apart.
 | supply power at tt (gain bench) | at most 45 mW | 34.55 mW | tt | 10.45 mW | |
 | bias loop phase margin (bias_loop bench) | at least 45 deg | 66.2 deg | fast_hot | 21.2 deg | 75.2 deg at slow_cold |
 | DSB noise figure, estimate from .noise (noise bench, method in its deck) | stretch, at most 14 dB | 10.89 dB | slow_cold | 3.11 dB | 10.34 dB at fast_hot |
-| trim range at the IF port, -40 and 85 C (dac bench, project row) | at least 60 mV | @TR_W@ | @TR_WHERE@ | @TR_M@ | @TR_B@ |
-| smallest trim step (dac bench, project row) | above 0 mV | @TS_W@ | @TS_WHERE@ | @TS_W@ | |
-| DAC source headroom above vdsat (dac bench, project row) | above 0 mV | @TH_W@ | @TH_WHERE@ | @TH_W@ | @TH_B@ |
+| trim range at the IF port, -40 and 85 C (dac bench, project row) | at least 60 mV | 63.8 mV | fast_hot, -40 C | 3.8 mV | 118.4 mV |
+| smallest trim step (dac bench, project row) | above 0 mV | 1.54 mV | slow_cold, 85 C | 1.54 mV | |
+| DAC source headroom above vdsat (dac bench, project row) | above 0 mV | 214 mV | slow_cold, 85 C | 214 mV | 993 mV |
 | LO phases of the noise estimate (noise bench, project row) | at most 2 % error | 0.08 % | tt | 1.92 % | |
 
 The drawn core has a configuration of its own, signoff/mixer_core.toml,
@@ -187,15 +195,17 @@ half the difference of two runs of the same draw with the ripple's sign
 reversed, so the offset's settling cancels, and steps each by the
 trapezoidal rule at 1 ps (its deck gives the comparison with Gear's rule
 at 0.8 ps). The whole .ci/run on a clean clone, builds and all five
-sign-off configurations included, took @CPU@ CPU-minutes (@WALL@ minutes
-on eight cores, with nothing else running), under the 200 CPU-minute
-budget. By the start and end times of each one-thread ngspice run, the
-system bench's nine runs took @T_SYS@ of them, the ripple bench's 23 runs
-@T_RIP@, the MSB fault's 30 trim runs @T_FLT@, the trim bench's 30 runs
-@T_TRIM@, the isolation bench's 33 runs @T_ISO@, the model bench @T_MOD@
-and the headroom bench's 13 runs @T_HR@. The first clean-clone run with
-every block drawn took 197.6 CPU-minutes, and one made while other
-simulations shared the machine took 221.5 (design failure 55).
+sign-off configurations included, took 232 CPU-minutes (39 minutes on eight
+cores, with nothing else running), 32 CPU-minutes over the 200
+CPU-minute budget, which this design does not meet yet (design failure
+55). By the start and end times of each one-thread ngspice run, the
+system bench's nine runs took 70 of them, the ripple bench's 23 runs
+41, the MSB fault's 30 trim runs 34, the trim bench's 30 runs
+27, the isolation bench's 33 runs 16, the model bench 17
+and the headroom bench's 13 runs 10. The first clean-clone run with
+every block drawn, before the changes of design failures 53, 54 and 57,
+took 197.6 CPU-minutes, with the system bench at 54 on the trapezoidal
+rule.
 
 The drawn blocks are shown below (make layout-png). The core has the RF axis up the middle, the pair at the bottom, the quad
 above it, and the loads, followers and sinks at the top. The bias mirror
@@ -267,7 +277,8 @@ step and the half step from operating points, and the comparator's trip
 point after offset storage from a strobed 0.25 mV staircase. The search
 (rtl/sar_calibration.sv) then runs in Icarus against the model with those
 figures. `make trim-compare` sets its codes beside those of the whole
-circuit on the same draws. On the clean-clone CI run the offsets before
+circuit on the same draws. On the clean-clone CI run of the design before
+the mirror, the DAC and the comparator were drawn, the offsets before
 calibration agree within 0.18 mV, so the trim bench holds the same die, and
 the codes agree in one draw of three and differ by one step in the other
 two.
