@@ -44,7 +44,8 @@ xrf helper_out vbp vss rppd w=2u l=1.66u        $ 250 ohm
 xcf vbp vss cap_cmim w=36u l=36u                $ 2 pF, corner near 300 MHz
 * Supply ripple reaches vbp through the helper loop, and the pair's mismatch
 * turns its current ripple into differential IF. The second capacitor filters
-* vbp at 100 MHz, which lifted the worst ripple draw from 43.6 to 52.9 dB.
+* vbp at 100 MHz. In hand runs the worst draw then (11) rose from 43.6 to
+* 52.9 dB, and the worst of all 20 draws is now 49.7 dB.
 xcf2 vbp vss cap_cmim w=73u l=73u               $ 8 pF more, corner near 60 MHz
 
 * LO common mode, vcc/3 + VBE + 0.31 V (100 uA into lo_mid and 50 uA into the tap)
