@@ -2,7 +2,7 @@ fogfree-downmixer trim DAC code sweep
 * ----------------------------------------------------------------------------
 * dac.sp  trim DAC range, steps, settling and headroom
 * ----------------------------------------------------------------------------
-.param vdd=2.5 vlogic=1.2
+* vdd and vlogic are the corner's, set by the run's header
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../cells/gm_pair.spice
 .include ../cells/switching_quad.spice

@@ -30,7 +30,12 @@ from bench_runs import (BenchError, compile_model, deck_head, environment,  # no
 # ----------------------------------------------------------------------------
 LO_HZ          = 59e9
 LO_EMF_SIDE    = math.sqrt(8 * 100 * 1e-3) / 2
-STEP_S         = 0.4e-12
+# The transients take a relative tolerance of 1e-3 and 0.5 ps steps (the
+# operating points keep the run's 1e-4). Against 1e-4 and 0.4 ps, draws 1, 7
+# and 12 at tt gave offsets within 0.004 mV and the same trip decisions at
+# every level, in three quarters of the CPU time.
+STEP_S         = 0.5e-12
+TRAN_RELTOL    = 1e-3
 
 # offset with the LO on: settle, then 59 whole LO periods
 OFFSET_SETTLE  = 1.5e-9
@@ -123,6 +128,7 @@ def bench_deck(settings, vlogic):
               "* offset at mid-scale with the LO on, RF terminated",
               f"alter @vlo_p[sin] = [ 0 {LO_EMF_SIDE:.9g} {LO_HZ:.6g} ]",
               f"alter @vlo_n[sin] = [ 0 {-LO_EMF_SIDE:.9g} {LO_HZ:.6g} ]",
+              f"option reltol={TRAN_RELTOL:.6g}",
               f"tran {STEP_S:.6g} {OFFSET_SETTLE + OFFSET_RECORD:.6g} {OFFSET_SETTLE:.6g} {STEP_S:.6g}",
               "let diff = v(if_p) - v(if_n)",
               "linearize diff",

@@ -95,21 +95,39 @@ out += [
 "* steering gate that rises leads the one that falls and both sides conduct",
 "* for a moment. A tail that collapsed between the two would kick unit_bias",
 "* through the source overlap, and unit_bias takes tens of ns to recover.",
+"*",
+"* Bits 5 and 4 move most charge, and their steering gates are the largest.",
+"* Their hold devices are sized apart. xhold_n, which raises shift_n when",
+"* the input falls, is 1.2 um, so the p side lets go of its current sooner.",
+"* In bit 5, xpull_p5 is 6 um against a 0.45 um xhold_p5, so shift5 falls",
+"* sooner when trim5 falls, and xpull_n5 is 6 um, so the flip against the",
+"* larger xhold_n5 at reset is little slower (2.2 ns against 1.9 ns at ss,",
+"* 2.25 V and -40 C, to 2 mV at the IF). At ss, 2.25 V and -40 C",
+"* with the drawn wiring, the IF then settles within 2 mV in 1.3 ns when",
+"* bit 5 is dropped and bit 4 tried (2.2 ns with 4 um pulls and 0.6 um",
+"* holds), within the half clock before the next strobe, and the trial of",
+"* bit 4 alone takes 1.6 ns. At ss, 2.25 V and 85 C the code sweep then",
+"* steps up by at least 1.8 mV at 2.5 ns. At 1.8 um xhold_n4 still flips,",
+"* in 2.9 ns; at 2.4 um it no longer does.",
 ]
 bits = ["0", "1", "2", "3", "4", "5", "_half"]
-shift = {"4": (4, 1, 0.6, 1), "5": (4, 1, 0.6, 1)}
+# bit: (pull width, pull fingers, xhold_p width, xhold_n width)
+shift = {"4": (4, 1, 0.6, 1.2), "5": (6, 1, 0.45, 1.2)}
 drive = {"3": (0.6, 1, 0.3, 1), "4": (1.2, 1, 0.6, 1), "5": (2.4, 1, 1.2, 1)}
 for b in bits:
     inp = "done" if b == "_half" else "trim" + b
-    nw, nng, pw, png = shift.get(b, (2, 1, 0.3, 1))
+    nw, nng, hpw, hnw = shift.get(b, (2, 1, 0.3, 0.3))
     rw, rng, fw, fng = drive.get(b, (0.3, 1, 0.3, 1))
     big = b in shift
     out.append(dev(f"xpull_n{b}", f"shift_n{b}", inp, "vss", "vss", "sg13_hv_nmos", nw, 0.45, nng,
                    "drives the larger driver gates" if big else "beats xhold at 1.08 V, -40 C"))
     out.append(dev(f"xpull_p{b}", f"shift{b}", "vlogic", inp, "vss", "sg13_hv_nmos", nw, 0.45, nng, f"as xpull_n{b}"))
-    out.append(dev(f"xhold_n{b}", f"shift_n{b}", f"shift{b}", "vcc", "vcc", "sg13_hv_pmos", pw, 0.4, png,
-                   "weak, loses to xpull" if not big else "ratio to xpull as in bit 0"))
-    out.append(dev(f"xhold_p{b}", f"shift{b}", f"shift_n{b}", "vcc", "vcc", "sg13_hv_pmos", pw, 0.4, png, f"as xhold_n{b}"))
+    hnote = {"4": "raises shift_n4 fast, still loses to xpull_n4", "5": "raises shift_n5 fast, still loses to xpull_n5"}
+    pnote = {"4": "ratio to xpull_p4 as in bit 0", "5": "ratio to xpull_p5 twice bit 0's, wins sooner"}
+    out.append(dev(f"xhold_n{b}", f"shift_n{b}", f"shift{b}", "vcc", "vcc", "sg13_hv_pmos", hnw, 0.4, 1,
+                   hnote.get(b, "weak, loses to xpull")))
+    out.append(dev(f"xhold_p{b}", f"shift{b}", f"shift_n{b}", "vcc", "vcc", "sg13_hv_pmos", hpw, 0.4, 1,
+                   pnote.get(b, f"as xhold_n{b}")))
     rnote = "minimum" if rw == 0.3 else "scaled with the steering gate"
     out.append(dev(f"xrise_p{b}", f"steer_p{b}", f"shift_n{b}", "vsteer", "vcc", "sg13_hv_pmos", rw, 0.4, rng, rnote))
     out.append(dev(f"xfall_p{b}", f"steer_p{b}", f"shift_n{b}", "vss", "vss", "sg13_hv_nmos", fw, 0.45, fng, "minimum" if fw == 0.3 else "half of xrise"))

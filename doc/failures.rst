@@ -741,9 +741,25 @@ wrong sign. The slow edge is shift_n5 rising through the 0.6 um hold PMOS
 against the drawn wiring, which then lowers steer_p5 (entry 46 names the
 same path at 85 C). Feeding the rise drivers from vcc directly (vsteer
 shorted) gave the same code, so the steering supply filter is not the
-cause. This stays open and is listed in signoff/pending: the MSB and
-bit-4 shifters and drivers are to be sized again for the drawn wiring, and
-the system bench's draws at slow_cold rerun.
+cause.
+
+A hand bench of the extracted DAC alone (the dac bench's deck with bit 5
+cleared and bit 4 set at 5 ns, then the reverse, at ss, 2.25 V and -40 C)
+put the IF within 2 mV of its final value 2.2 ns after trim5 fell: shift5
+fell 0.76 ns after trim5, because xpull_p5 at a gate drive of 1.08 V
+fought the 0.6 um xhold_p5, and shift_n5 rose 1.07 ns after that. Widths
+were changed in copies of the extracted netlist first. Both hold devices
+at 1.2 um stopped the latch from flipping at all; 8 um pulls with 1.2 um
+holds left trim5 at 75 mV under the pull's current and shift5 stuck at
+1.47 V. Skewing the drivers (narrower rise, wider fall) made the edge
+slower. The hold devices of bits 5 and 4 are now sized apart: xhold_n5
+and xhold_n4 1.2 um, xhold_p5 0.45 um with xpull_p5 and xpull_n5 6 um.
+The IF now settles within 2 mV in 1.27 ns at that corner with no dip
+(1.50 ns when bit 4 is dropped and bit 3 tried, 1.61 ns for the trial of
+bit 4 alone), 0.73 ns at ff, 2.75 V and 85 C. The layout draws the two
+hold devices of a pair at their own widths. signoff sim of the system
+bench at slow_cold on the redrawn DAC: the three draws end at 0.66 to
+1.29 mV, draw 2 on code 25 at 1.29 mV.
 
 57. System bench stopped at a clock edge on the trapezoidal rule
 ----------------------------------------------------------------
@@ -757,3 +773,23 @@ against 181 s to 28.5 ns) and ended on code 34 with 0.71 mV. On the first
 tt draw Gear's rule gave the same code, an offset 0.02 mV apart and a
 gain 0.19 dB lower (10.34 against 10.53 dB), so the system bench now
 steps by Gear's rule.
+
+58. DAC bench ran at 2.5 V at every corner
+------------------------------------------
+
+The dac bench's deck set its own vdd and vlogic after the run's header, and
+ngspice keeps the last value of a parameter, so the code sweep ran at
+2.5 V and 1.2 V at slow_cold and fast_hot as well as at tt. The hand
+bench of entry 56, built from that deck, showed the supply at 2.5 V. The
+line is gone, and the rows trim_range, trim_monotonic and trim_saturation
+now see 2.25 and 2.75 V. With the DAC of entry 56 first drawn with a
+0.3 um xhold_p5 and 4 um pulls, the sweep at ss, 2.25 V and 85 C stepped
+down by 1.67 mV from code 31 to code 32: every lower bit leaves and bit 5
+arrives, the slower flip of bit 5's latch kept both sides of bit 5 on
+longer, and the sweep reads each level 2.5 ns into its window. The sizes
+of entry 56 (xhold_p5 0.45 um, both bit-5 pulls 6 um) step up by at
+least 1.82 mV there (1.54 mV with the DAC as it was before entry 56). At
+that corner the level at mid-scale after code 63 still differs from the
+one after code 31 by 7.2 mV: unit_bias, a diode node of several pF at
+10.7 uA, takes tens of ns to recover from the kick of a transition that
+moves every bit, which the search never makes.

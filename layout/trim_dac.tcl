@@ -13,8 +13,9 @@
 gds readonly true
 foreach device {dac_src_2u2 dac_src_4u4 dac_src_8u8 dac_src_17u6 dac_src_22u
                 dac_src_35u2 dac_src_70u4 dac_copy dac_n_0u3 dac_n_0u6
-                dac_n_1u2 dac_n_2u dac_n_2u4 dac_n_4u dac_n_4u8 dac_n_9u6
-                dac_p_0u3 dac_p_0u6 dac_p_1u2 dac_p_2u4 dac_p_10u
+                dac_n_1u2 dac_n_2u dac_n_2u4 dac_n_4u dac_n_6u dac_n_4u8
+                dac_n_9u6 dac_p_0u3 dac_p_0u45 dac_p_0u6 dac_p_1u2 dac_p_2u4
+                dac_p_10u
                 dac_rppd_steer dac_cmim_steer} {
     gds read $device.gds
 }
@@ -266,13 +267,16 @@ proc mos {cell name x length width side gate near far} {
 }
 
 # Mirrored pair: the first device at x on the right, its twin at -x on the
-# left. Returns the right device's active edge away from the centre line.
-proc mpair {cell length width x right left} {
+# left, of the same length. The twin may be of another width (left_cell), as
+# the hold pairs of bits 5 and 4 are. Returns the right device's active edge
+# away from the centre line.
+proc mpair {cell length width x right left {left_cell ""}} {
     set active [expr {$length + 0.68}]
     lassign $right name gate near far
     set end [mos $cell $name $x $length $width 1 $gate $near $far]
+    if {$left_cell eq ""} { set left_cell $cell }
     lassign $left name gate near far
-    mos $cell $name [expr {-$x - $active}] $length $width -1 $gate $near $far
+    mos $left_cell $name [expr {-$x - $active}] $length $width -1 $gate $near $far
     return $end
 }
 
@@ -342,17 +346,19 @@ set bits {5 4 3 2 1 0 _half}
 array set steer_cell {5 dac_n_9u6 4 dac_n_4u8 3 dac_n_2u4 2 dac_n_1u2 1 dac_n_0u6 0 dac_n_0u3 _half dac_n_0u3}
 array set fall_cell  {5 dac_n_1u2 4 dac_n_0u6 3 dac_n_0u3 2 dac_n_0u3 1 dac_n_0u3 0 dac_n_0u3 _half dac_n_0u3}
 array set rise_cell  {5 dac_p_2u4 4 dac_p_1u2 3 dac_p_0u6 2 dac_p_0u3 1 dac_p_0u3 0 dac_p_0u3 _half dac_p_0u3}
-array set hold_cell  {5 dac_p_0u6 4 dac_p_0u6 3 dac_p_0u3 2 dac_p_0u3 1 dac_p_0u3 0 dac_p_0u3 _half dac_p_0u3}
-array set pull_cell  {5 dac_n_4u 4 dac_n_4u 3 dac_n_2u 2 dac_n_2u 1 dac_n_2u 0 dac_n_2u _half dac_n_2u}
+array set hold_cell  {5 dac_p_0u45 4 dac_p_0u6 3 dac_p_0u3 2 dac_p_0u3 1 dac_p_0u3 0 dac_p_0u3 _half dac_p_0u3}
+array set hold_n_cell {5 dac_p_1u2 4 dac_p_1u2 3 dac_p_0u3 2 dac_p_0u3 1 dac_p_0u3 0 dac_p_0u3 _half dac_p_0u3}
+array set pull_cell  {5 dac_n_6u 4 dac_n_4u 3 dac_n_2u 2 dac_n_2u 1 dac_n_2u 0 dac_n_2u _half dac_n_2u}
 array set cell_width {
     dac_n_0u3 0.3 dac_n_0u6 0.6 dac_n_1u2 1.2 dac_n_2u 2.0 dac_n_2u4 2.4 dac_n_4u 4.0
-    dac_n_4u8 4.8 dac_n_9u6 9.6 dac_p_0u3 0.3 dac_p_0u6 0.6 dac_p_1u2 1.2 dac_p_2u4 2.4
+    dac_n_6u 6.0 dac_n_4u8 4.8 dac_n_9u6 9.6 dac_p_0u3 0.3 dac_p_0u45 0.45 dac_p_0u6 0.6
+    dac_p_1u2 1.2 dac_p_2u4 2.4
 }
 
 foreach bit $bits {
     set input [expr {$bit eq "_half" ? "done" : "trim$bit"}]
     set tallest 0.0
-    foreach kind {steer fall rise hold pull} {
+    foreach kind {steer fall rise hold hold_n pull} {
         set tallest [expr {max($tallest, $cell_width([set ${kind}_cell($bit)]))}]
     }
     start_row bit$bit $tallest [list shift$bit vss shift_n$bit vcc vsteer [list steer_p$bit steer_n$bit] \
@@ -361,7 +367,7 @@ foreach bit $bits {
     set well_x 1.8
     set end [mpair $hold_cell($bit) 0.4 $cell_width($hold_cell($bit)) $well_x \
         [list xhold_p$bit shift_n$bit vcc shift$bit] \
-        [list xhold_n$bit shift$bit vcc shift_n$bit]]
+        [list xhold_n$bit shift$bit vcc shift_n$bit] $hold_n_cell($bit)]
 
     set x [expr {$end + 2.2}]
     set end [mpair $rise_cell($bit) 0.4 $cell_width($rise_cell($bit)) $x \
