@@ -79,13 +79,13 @@ parameters are block simulations of the same corner.
    * - Residual IF offset after calibration, three draws a corner
      - 0.01
      -
-     - 27.80
+     - 1.81
      - mV
      - system bench, every block extracted
    * - Residual IF offset after calibration, 30 draws at tt
      - 0.01
      -
-     - 2.18
+     - 2.19
      - mV
      - trim bench, model with block figures of each draw
    * - IF offset before calibration, three draws a corner
@@ -97,7 +97,7 @@ parameters are block simulations of the same corner.
    * - IF offset before calibration, 30 draws at tt
      - 0.33
      -
-     - 30.06
+     - 30.05
      - mV
      - trim bench, every block extracted
    * - Comparator trip after storage, 30 draws at tt
@@ -125,7 +125,7 @@ parameters are block simulations of the same corner.
      - dB
      - match bench, every block extracted
    * - Supply ripple rejection at 100 MHz
-     - 65.2
+     - 65.3
      - 65.5
      - 65.5
      - dB
@@ -187,13 +187,13 @@ parameters are block simulations of the same corner.
    * - Trim range at the IF port, from mid-scale, -40 and 85 C
      - 63.8
      -
-     - 118.4
+     - 117.9
      - mV
      - dac bench, every block extracted
    * - Smallest trim step
-     - 1.54
+     - 1.82
      -
-     - 3.25
+     - 3.29
      - mV
      - dac bench, every block extracted
    * - Bias loop phase margin
@@ -547,7 +547,7 @@ of the four outlines, 123859 um2.
      - 23637
      - 82 against 81
      - Trim range at the IF port into the core's loads, at least 60 mV:
-       90.5, 79.5, 94.4 mV
+       90.4, 79.4, 94.4 mV
    * - comparator
      - 104.3 by 122.2
      - 12748

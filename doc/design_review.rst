@@ -438,7 +438,8 @@ schematics.
        70.4 um, bit 4 one of 70.4 um, down to 4.4 um for bit 0), in a
        common-centroid row with a dummy finger at each end, and every
        steering, shifter and driver device as one finger. The extracted
-       DAC has 84 MOS against 81 schematic instances. The MSB fault's
+       DAC has 82 MOS against 81 schematic instances (the end dummies
+       are poly over field, which extraction does not count). The MSB fault's
        patch swaps the pair's drains in layout/trim_dac.tcl as well, and
        its entry rebuilds the layout.
      - One extracted system run at tt, timed before the comparator was
@@ -446,10 +447,12 @@ schematics.
        against 283.5 s of ngspice analysis time, 6 % more. With all three
        blocks drawn it took 314.8 s against 275.6 s for the design before
        them, 14 % more. The whole clean-clone CI run took 232
-       CPU-minutes, over the 200 CPU-minute budget (README, section 1;
-       design failure 55), so this row stays open. The MSB fault fails
-       offset_after_calibration_model on the drawn DAC (34.8 mV in the
-       worst of the 30 draws, 14 of them over 6 mV).
+       CPU-minutes in the run of design failure 55, and 184 once the trim
+       bench's transients took a relative tolerance of 1e-3 (README,
+       section 1; design failure 59), under the 200 CPU-minute budget by
+       16, a thin margin against runs that differ by up to a fifth. The MSB fault
+       fails offset_after_calibration_model on the drawn DAC (34.8 mV in
+       the worst of the 30 draws, 14 of them over 6 mV).
    * - U5
      - The ripple bench started from the LO-off operating point and read a
        window in which the offset still settled, so a decaying tail read

@@ -793,3 +793,43 @@ that corner the level at mid-scale after code 63 still differs from the
 one after code 31 by 7.2 mV: unit_bias, a diode node of several pF at
 10.7 uA, takes tens of ns to recover from the kick of a transition that
 moves every bit, which the search never makes.
+
+59. CPU time over budget, and how far runs spread
+-------------------------------------------------
+
+Entry 55 left the CI at 232 CPU-minutes. Four cuts were tried by hand,
+each weighed by its CPU time and by what it does to the figures.
+
+- The system bench on the trapezoidal rule. A hand copy of the first
+  fast_hot draw with the DAC of entry 56 still stopped at 27.49 ns, and at
+  tt the first draw took 356 s on the trapezoidal rule against 368 s on
+  Gear's rule, run side by side, with the same code. The 54 and 70
+  minutes of entries 55 and 57 came from different runs of different
+  designs, not from the rule. Kept on Gear's rule.
+- Gear's rule at 0.8 ps in place of 0.6 ps, same two draws: 78455 time
+  points against 95410, but 357 against 368 s of CPU time, since each
+  point took more Newton iterations; the gain read 0.14 and 0.13 dB
+  lower. Not taken.
+- The ripple bench over the first half period of its 100 MHz window (2 to
+  7 ns) in place of the whole (2 to 12 ns), from saved waveforms of four
+  draws: 0.2 to 1.3 dB apart, three of the four higher, because a slow part of the
+  response follows the ripple's sign and cancels only over a whole period.
+  Not taken, as it would read the ripple rejection high.
+- The trim bench's two transients at a relative tolerance of 1e-3 with
+  0.5 ps steps, in place of the run's 1e-4 with 0.4 ps (its operating
+  points keep 1e-4). Draws 1, 7 and 12 at tt gave offsets at mid-scale
+  within 0.004 mV of the old ones and the same comparator decision at
+  every level of the trip staircase; the LO-on transient took 18 s in
+  place of 26 s and the staircase 8 s in place of 11 s. Taken.
+
+The clean-clone run of the design with entries 56 and 58 and the trim
+bench's new tolerance took 184 CPU-minutes (10957 s user and 68 s
+system): system bench 57, ripple 32, the MSB fault's trim runs 26, trim
+bench 16, isolation 15, model 14, headroom 10. The ripple bench's deck did
+not change between the two runs and its circuit only in five shifter
+devices of the DAC, yet it took 41 minutes in the earlier run and 32 in
+this one, and the model bench, whose deck did not change either, 17 and 14;
+the isolation and headroom benches took about the same in both (16 and
+15, 10 and 10). Single benches therefore differ by up to a fifth between
+runs on this machine, and 16 CPU-minutes under the budget is a margin
+that one slow run could use up.

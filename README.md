@@ -54,13 +54,14 @@ After a run they are in build/signoff/downmixer/spec/table.md. The margin
 is the distance of the worst figure to the specification's limit, or to a
 project row's own bar where one is named.
 
-One locked row is not met. In the second slow_cold draw of the system
-bench the drawn DAC's MSB leaves out_p 1.8 ns after its trim input falls,
-so the bit-4 decision is strobed before the IF settles and the search ends
-on code 15 with 27.80 mV of residual offset (design failure 56). The row
-offset_after_calibration stands in signoff/pending with that reason, so the
-run ends SIGNOFF OPEN, and the MSB and bit-4 shifters and drivers are to
-be sized again for the drawn wiring.
+Every row is met, and the run ends SIGNOFF PASS. In the run before this
+one, the drawn DAC's MSB left out_p 1.8 ns after its trim input fell at
+slow_cold, so the second slow_cold draw ended on code 15 with 27.80 mV;
+the level shifters of bits 5 and 4 now have their hold devices sized
+apart and wider bit-5 pulls, and that draw ends on code 25 with 1.29 mV
+(design failure 56). The dac bench's rows (trim range, smallest step and
+DAC headroom) now see each corner's own supply; until design failure 58
+the bench's deck held it at 2.5 V at every corner.
 
 LO-to-RF isolation is the differential 59 GHz power delivered into the
 100 ohm source. The common-mode part, which a balun or the LNA turns away,
@@ -70,21 +71,21 @@ is reported apart.
 |---|---|---|---|---|---|
 | conversion gain, whole circuit after calibration, three draws a corner (system bench) | at least 6 dB | 9.17 dB | slow_cold, draw 1 | 3.17 dB | 11.57 dB at fast_hot |
 | conversion gain (gain bench) | at least 6 dB | 9.81 dB | slow_cold | 3.81 dB | 11.77 dB at fast_hot |
-| residual IF offset after calibration, three draws a corner (system bench) | at most 6 mV | 27.80 mV | slow_cold, draw 2 | not met (signoff/pending); the other eight draws at most 1.82 mV | 0.01 mV |
+| residual IF offset after calibration, three draws a corner (system bench) | at most 6 mV | 1.81 mV | tt, draw 2 | 4.19 mV | 0.01 mV |
 | IF offset before calibration, reported (system bench) | none | 30.5 mV | slow_cold, draw 3 | | 7.3 mV |
 | LO-to-RF isolation, differential (isolation bench) | at least 38 dB | 111.15 dB | tt | 73.15 dB | 111.55 dB |
 | the same, 30 draws at tt | at least 38 dB | 50.64 dB | draw 28 | 12.64 dB | 96.0 dB |
 | common-mode LO at the RF port, 30 draws at tt, reported | none | 41.3 dB | draw 24 | | |
 | input reflection, 57 to 64 GHz (match bench) | at most -8 dB, stretch -12 dB | -12.53 dB | fast_hot | 4.53 dB, stretch 0.53 dB | -14.08 dB at tt |
-| ripple rejection, 100 MHz (ripple bench) | at least 35 dB | 65.19 dB | slow_cold | 30.19 dB | 65.51 dB at tt |
+| ripple rejection, 100 MHz (ripple bench) | at least 35 dB | 65.26 dB | fast_hot | 30.26 dB | 65.50 dB at tt |
 | the same, 20 draws at tt; project row ripple_rejection_margin at 45 dB | at least 35 dB | 49.70 dB | draw 16 | 14.70 dB, 4.70 dB to the project row | 74.6 dB |
 | peak HBT collector-emitter voltage at 2.75 V and 85 C (headroom bench) | at most 1.5 V | 1.407 V | fast_hot | 93 mV | 1.327 V at slow_cold |
 | the same, ten draws at fast_hot (project row vce_limit_mismatch) | at most 1.5 V | 1.430 V | draw 5 | 70 mV | 1.391 V |
 | supply power at tt (gain bench) | at most 45 mW | 34.55 mW | tt | 10.45 mW | |
 | bias loop phase margin (bias_loop bench) | at least 45 deg | 66.2 deg | fast_hot | 21.2 deg | 75.2 deg at slow_cold |
 | DSB noise figure, estimate from .noise (noise bench, method in its deck) | stretch, at most 14 dB | 10.89 dB | slow_cold | 3.11 dB | 10.34 dB at fast_hot |
-| trim range at the IF port, -40 and 85 C (dac bench, project row) | at least 60 mV | 63.8 mV | fast_hot, -40 C | 3.8 mV | 118.4 mV |
-| smallest trim step (dac bench, project row) | above 0 mV | 1.54 mV | slow_cold, 85 C | 1.54 mV | |
+| trim range at the IF port, -40 and 85 C (dac bench, project row) | at least 60 mV | 63.8 mV | fast_hot, -40 C | 3.8 mV | 117.9 mV |
+| smallest trim step (dac bench, project row) | above 0 mV | 1.82 mV | slow_cold, 85 C | 1.82 mV | |
 | DAC source headroom above vdsat (dac bench, project row) | above 0 mV | 214 mV | slow_cold, 85 C | 214 mV | 993 mV |
 | LO phases of the noise estimate (noise bench, project row) | at most 2 % error | 0.08 % | tt | 1.92 % | |
 
@@ -120,7 +121,7 @@ placed together, so the IP's area is the sum of the four cells' outlines,
 |---|---|---|---|---|---|---|---|
 | mixer_core (pair, quad, loads and followers) | 100.0 by 212.4 um | 21236 um2 | 12 (2) | rows above, at five corners | | | |
 | bias_mirror | 142.9 by 463.4 um | 66238 um2 | 10 (7) | PMOS output VDS over saturation, at least 150 mV (bench replica of one xmp1 finger) | 533.7 mV | 189.9 mV | 880.4 mV |
-| trim_dac | 78.1 by 302.8 um | 23637 um2 | 82 (81) | trim range at the IF port into the schematic core's loads, at least 60 mV | 90.5 mV | 79.5 mV | 94.4 mV |
+| trim_dac | 78.1 by 302.8 um | 23637 um2 | 82 (81) | trim range at the IF port into the schematic core's loads, at least 60 mV | 90.4 mV | 79.4 mV | 94.4 mV |
 | comparator | 104.3 by 122.2 um | 12748 um2 | 45 (45) | trip offset after offset storage, magnitude, at most 1.0 mV (comparator_trip bench) | 0.017 mV | 0.113 mV | 0.066 mV |
 
 Each block is drawn with as few fingers as its matching allows, because
@@ -157,7 +158,7 @@ each corner (model bench), and its DC figures those of each mismatch draw
 | IIP3, tones 60.0 and 59.9 GHz, LO 59.5 GHz (model bench, model) | at least -10 dBm | 0.79 dBm | slow_cold | 10.79 dB | 1.26 dBm at fast_hot |
 | model gain less transistor gain, magnitude (model bench) | at most 1 dB | 0.026 dB | slow_cold | 0.97 dB | 0.017 dB at fast_hot |
 | model's whole-chain IIP3 less the drawn core's two-tone IIP3 on transistors, magnitude (model bench, project row model_chain_iip3) | at most 1.5 dB | 0.44 dB | tt | 1.06 dB | |
-| residual IF offset after calibration, 30 draws at tt (trim bench, model) | at most 6 mV | 2.18 mV | draw 9 | 3.82 mV | 0.01 mV |
+| residual IF offset after calibration, 30 draws at tt (trim bench, model) | at most 6 mV | 2.19 mV | draw 9 | 3.81 mV | 0.01 mV |
 | logic bench failures, 320 searches (logic bench) | 0 | 0 | | | |
 | unknown outputs in the Icarus reset test (logic bench) | 0 | 0 | | | |
 | worst setup slack, slow and fast corners, 5 % derate (flow) | at least 0 ns | 0.361 ns | | 0.361 ns | |
@@ -178,7 +179,7 @@ figure with its minimum, typical and maximum, and the main curves.
 Four planted faults run in CI, each a patch that signoff applies to a
 copy (tests/faults/): the LO wires of the quad's second pair swapped in
 the schematic and the layout alike, caught by the conversion gain
-(-46.7 dB at worst); an LO route in the layout with a spur beside an RF
+(-46.8 dB at worst); an LO route in the layout with a spur beside an RF
 base bus, caught by the isolation (34.9 dB at fast_hot); a
 search bit kept on the wrong decision, caught by the logic bench (155
 failures); and the trim DAC's MSB steering pair wired to the opposite
@@ -188,24 +189,31 @@ residual offset (34.8 mV in the worst of the
 
 The system bench steps its 57 ns run by Gear's rule at 0.6 ps, because
 the trapezoidal rule stopped at a clock edge in one draw once every block
-was drawn (design failure 57), and it lets ngspice keep its time-step
-tolerance with the d_cosim devices in place (set xtrtol=7). The isolation
-bench records one nanosecond after one of settling. The ripple bench takes
-half the difference of two runs of the same draw with the ripple's sign
-reversed, so the offset's settling cancels, and steps each by the
-trapezoidal rule at 1 ps (its deck gives the comparison with Gear's rule
-at 0.8 ps). The whole .ci/run on a clean clone, builds and all five
-sign-off configurations included, took 232 CPU-minutes (39 minutes on eight
-cores, with nothing else running), 32 CPU-minutes over the 200
-CPU-minute budget, which this design does not meet yet (design failure
-55). By the start and end times of each one-thread ngspice run, the
-system bench's nine runs took 70 of them, the ripple bench's 23 runs
-41, the MSB fault's 30 trim runs 34, the trim bench's 30 runs
-27, the isolation bench's 33 runs 16, the model bench 17
-and the headroom bench's 13 runs 10. The first clean-clone run with
-every block drawn, before the changes of design failures 53, 54 and 57,
-took 197.6 CPU-minutes, with the system bench at 54 on the trapezoidal
-rule.
+was drawn (design failure 57; a hand copy of that fast_hot draw with the
+present DAC stops at the same 27.49 ns), and it lets ngspice keep its
+time-step tolerance with the d_cosim devices in place (set xtrtol=7). At
+tt the two rules took the same CPU time within 4 % in hand runs side by
+side (368 and 356 s), and Gear's rule at 0.8 ps took 18 % fewer time
+points but about as much CPU time. The isolation bench records one
+nanosecond after one of settling. The ripple bench takes half the
+difference of two runs of the same draw with the ripple's sign reversed,
+so the offset's settling cancels, and steps each by the trapezoidal rule
+at 1 ps (its deck gives the comparison with Gear's rule at 0.8 ps). The
+trim bench's transients take a relative tolerance of 1e-3 and 0.5 ps
+steps, which cut a draw's CPU time by a quarter (design failure 59). The
+whole .ci/run on a clean clone, builds and all five sign-off
+configurations included, took 184 CPU-minutes (10957 s user and 68 s
+system; 30.5 minutes on eight cores, with nothing else running), under
+the 200 CPU-minute budget. By the start and end times of each one-thread
+ngspice run, the system bench's nine runs took 57 of them, the ripple
+bench's 23 runs 32, the MSB fault's 30 trim runs 26, the trim bench's 30
+runs 16, the isolation bench's 33 runs 15, the model bench 14 and the
+headroom bench's 13 runs 10. The clean-clone run before it took 232
+CPU-minutes; its ripple bench, whose deck is the same and whose circuit
+differs only in five shifter devices of the DAC, took 41 minutes there
+against 32 here (the model bench 17 and 14), so single benches differ by
+up to a fifth between runs on this machine, and 16 CPU-minutes under the
+budget is a thin margin (design failure 59).
 
 The drawn blocks are shown below (make layout-png). The core has the RF axis up the middle, the pair at the bottom, the quad
 above it, and the loads, followers and sinks at the top. The bias mirror
