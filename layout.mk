@@ -34,7 +34,7 @@ $(LAYOUT_BUILD)/devices.done: layout/devices.py layout.mk
 # verdict. Stale .mag files would be loaded in place of a fresh cell, so the
 # blocks are drawn one at a time.
 .NOTPARALLEL: $(LAYOUT_GDS)
-$(LAYOUT_BUILD)/%.gds: $(LAYOUT_BUILD)/devices.done layout/%.tcl
+$(LAYOUT_BUILD)/%.gds: $(LAYOUT_BUILD)/devices.done layout/%.tcl layout/procs/drawing.tcl
 	rm -f $@ $(LAYOUT_BUILD)/*.mag
 	cd $(LAYOUT_BUILD) && $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) \
 	    $(abspath layout/$*.tcl) < /dev/null > $*.magic.log 2>&1

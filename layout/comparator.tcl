@@ -26,26 +26,11 @@ select top cell
 # ----------------------------------------------------------------------------
 # Drawing procedures
 # ----------------------------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
+source [file join [file dirname [info script]] procs drawing.tcl]
 
-proc mrect {layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    rect $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
-}
-
-proc hwire {layer y x1 x2 {width 0.32}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.32}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
+# This cell's wires and label pads are narrower than the shared default
+set wire_width 0.32
+set tag_size   0.3
 
 proc mhwire {layer y x1 x2 {width 0.32}} {
     hwire $layer $y $x1 $x2 $width
@@ -60,48 +45,6 @@ proc via {level x y} {
 # Pad on a metal that only passes a via on, large enough for M2.d to M5.d
 proc pad {layer x y} {
     rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-# Via stack from metal `from` up to metal `to` (6 is TopMetal1)
-# Magic cuts TopVia1 only 0.1 um inside its area, so the TopMetal1 pad is
-# painted apart to reach the 0.42 um enclosure of TV1.d.
-proc stack {from to x y} {
-    array set size {1 0.6 2 0.6 3 0.6 4 0.6 5 0.7}
-    for {set level $from} {$level < $to} {incr level} {
-        set half [expr {$size($level) / 2.0}]
-        rect via$level [expr {$x - $half}] [expr {$y - $half}] \
-                       [expr {$x + $half}] [expr {$y + $half}]
-        if {$level == 5} {
-            rect metal6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
-        }
-    }
-}
-
-proc place {cell name x y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent $x $y
-    identify $name
-}
-
-# Label on a pad of the top cell, so that extraction names the net
-proc tag {name layer x y {size 0.3}} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-                [expr {$x + $half}] [expr {$y + $half}]
-    box $x $y $x $y
-    label $name c $layer
-}
-
-proc ptap {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect metal1 $x1 $y1 $x2 $y2
-}
-
-proc ntap {x1 y1 x2 y2} {
-    rect nsd $x1 $y1 $x2 $y2
-    rect nsc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect metal1 $x1 $y1 $x2 $y2
 }
 
 # ----------------------------------------------------------------------------

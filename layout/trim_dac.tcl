@@ -25,56 +25,17 @@ select top cell
 # ----------------------------------------------------------------------------
 # Drawing procedures
 # ----------------------------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc mrect {layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    rect $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
-}
-
-proc hwire {layer y x1 x2 {width 0.6}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.6}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
+source [file join [file dirname [info script]] procs drawing.tcl]
 
 # Via stack from metal `from` up to metal `to`, one 0.4 um cut area a level
-proc stack {from to x y} {
+proc cut_stack {from to x y} {
     for {set level $from} {$level < $to} {incr level} {
         rect via$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
 }
 
-proc place {cell name x y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent $x $y
-    identify $name
-}
-
-# Label on a pad of the top cell, so that extraction names the net
-proc tag {name layer x y {size 0.6}} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-                [expr {$x + $half}] [expr {$y + $half}]
-    box $x $y $x $y
-    label $name c $layer
-}
-
-proc ptap {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect metal1 $x1 $y1 $x2 $y2
-}
-
-proc ntap {x1 y1 x2 y2} {
+# N-well tie with its contact cut 0.15 um inside the diffusion
+proc ntap_inset {x1 y1 x2 y2} {
     rect nsd $x1 $y1 $x2 $y2
     rect nsc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
     rect metal1 $x1 $y1 $x2 $y2
@@ -127,14 +88,14 @@ proc track_y {channel net} {
 proc stripe_stub {channel net x y1 {width 0.3}} {
     set y [track_y $channel $net]
     vwire metal1 $x $y1 [expr {$y + 0.2}] $width
-    stack 1 3 $x $y
+    cut_stack 1 3 $x $y
     reach $channel $net $x
 }
 
 proc gate_stub {channel net x y1} {
     set y [track_y $channel $net]
     vwire metal2 $x $y1 [expr {$y + 0.2}] 0.4
-    stack 2 3 $x $y
+    cut_stack 2 3 $x $y
     reach $channel $net $x
 }
 
@@ -206,7 +167,7 @@ foreach slot $source_slots {
 rect poly [expr {-4 * $source_pitch - 2.0}] -1.7 [expr {4 * $source_pitch + 2.0}] -0.9
 gate_contact -7.0 -1.3
 rect metal1 -7.35 -2.6 -6.65 -1.3
-stack 1 2 -7.0 -2.3
+cut_stack 1 2 -7.0 -2.3
 gate_stub A unit_bias -7.0 -2.5
 
 # dummies: gates to the outer ties
@@ -258,7 +219,7 @@ proc mos {cell name x length width side gate near far} {
     }
     gate_contact $gate_x [expr {$row_y - 1.0}]
     rect metal1 [expr {$gate_x - 0.35}] [expr {$row_y - 2.6}] [expr {$gate_x + 0.35}] [expr {$row_y - 1.0}]
-    stack 1 2 $gate_x [expr {$row_y - 2.3}]
+    cut_stack 1 2 $gate_x [expr {$row_y - 2.3}]
     gate_stub $channel $gate $gate_x [expr {$row_y - 2.5}]
 
     stripe_stub $channel $near $near_x $row_y 0.2
@@ -290,7 +251,7 @@ proc mwell {x1 x2 height} {
     if {$inner < 0.62} { set inner [expr {-$edge}] }
     mrect nwell $inner [expr {$row_y - 1.0}] $edge [expr {$row_y + $height + 1.0}]
     foreach sign {1 -1} {
-        ntap [expr {$sign * $tie1}] $row_y [expr {$sign * $tie2}] [expr {$row_y + 2.0}]
+        ntap_inset [expr {$sign * $tie1}] $row_y [expr {$sign * $tie2}] [expr {$row_y + 2.0}]
         stripe_stub $channel vcc [expr {$sign * ($tie1 + $tie2) / 2.0}] [expr {$row_y + 1.0}]
     }
     return $edge
@@ -405,10 +366,10 @@ place dac_rppd_steer xrsteer 32.5 $filter_y
 set vsteer_y [track_y $top_row vsteer]
 set lower_y  [expr {$filter_y - 0.28}]
 vwire metal1 33.0 $vsteer_y $lower_y 0.4
-stack 1 3 33.0 $vsteer_y
+cut_stack 1 3 33.0 $vsteer_y
 reach $top_row vsteer 33.0
 
-stack 3 5 29.5 $vsteer_y
+cut_stack 3 5 29.5 $vsteer_y
 rect via5 29.15 [expr {$vsteer_y - 0.35}] 29.85 [expr {$vsteer_y + 0.35}]
 rect metal6 28.6 [expr {$vsteer_y - 0.9}] 30.4 [expr {$filter_y + 10.0}]
 rect metal6 24.0 [expr {$filter_y + 8.2}] 30.4 [expr {$filter_y + 10.0}]
@@ -417,13 +378,13 @@ reach $top_row vsteer 29.5
 set vcc_y   [track_y $top_row vcc]
 set upper_y [expr {$filter_y + 9.6 + 0.28}]
 hwire metal1 $upper_y 33.0 35.5 0.5
-stack 1 2 35.5 $upper_y
+cut_stack 1 2 35.5 $upper_y
 vwire metal2 35.5 $vcc_y $upper_y 0.4
-stack 2 3 35.5 $vcc_y
+cut_stack 2 3 35.5 $vcc_y
 reach $top_row vcc 35.5
 
 set vss_y [track_y $top_row vss]
-stack 3 5 -29.5 $vss_y
+cut_stack 3 5 -29.5 $vss_y
 reach $top_row vss -29.5
 vwire metal5 -29.5 $vss_y [expr {$filter_y + 10.0}] 0.6
 rect metal5 -29.8 [expr {$filter_y + 9.0}] -26.0 [expr {$filter_y + 11.0}]
@@ -437,7 +398,7 @@ foreach row [array names row_tie] {
     set half [expr {max($row_edge($row) + 1.5, abs($vss_column) + 1.0)}]
     if {$row eq "bias"} { set half [expr {max($half, 39.0)}] }
     ptap [expr {-$half}] [expr {$row_tie($row) - 0.4}] $half [expr {$row_tie($row) + 0.4}]
-    stack 1 4 $vss_column $row_tie($row)
+    cut_stack 1 4 $vss_column $row_tie($row)
 }
 
 # ----------------------------------------------------------------------------
@@ -477,7 +438,7 @@ foreach {net x} $columns {
     foreach row $rows {
         if {[info exists track($row,$net)]} {
             set y $track($row,$net)
-            stack 3 4 $x $y
+            cut_stack 3 4 $x $y
             reach $row $net $x
             if {$low eq "" || $y < $low} { set low $y }
             if {$high eq "" || $y > $high} { set high $y }

@@ -323,7 +323,7 @@ prints.
 | path | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, the level cells mixer_core and downmixer, and the off-core coils |
-| layout/ | the four drawn blocks in Magic Tcl, one script each, their kit PCells, the picture script and the own rule script |
+| layout/ | the four drawn blocks in Magic Tcl, one script each, with the drawing procedures that they share (layout/procs/drawing.tcl), their kit PCells, the picture script and the own rule script |
 | rtl/ | the search in SystemVerilog and its d_cosim wrapper |
 | model/ | the real-number model in SystemVerilog with its testbench, and the tone extraction and fit in numpy |
 | flow/ | the OpenROAD flow of the search: its settings, constraints and the script that runs it |
