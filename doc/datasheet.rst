@@ -384,14 +384,14 @@ clk rising at 2.5 ns + 5 ns k.
      - 8.5
 
 The calibration of the nominal circuit at tt is shown below (make
-datasheet, whole circuit with its logic, extracted core). The IF offset is
+datasheet, whole circuit with its logic, every block extracted). The IF offset is
 the mean over each nanosecond, which holds 59 LO periods.
 
 .. image:: datasheet_calibration.png
 
 The offset before and after calibration over the 30 draws of the trim bench
 at tt follows (make datasheet). The offset before is the whole circuit's on
-transistors with the extracted core, the offset after comes from the search
+transistors with every block extracted, the offset after comes from the search
 on the model with the block figures of each draw.
 
 .. image:: datasheet_offsets.png
@@ -400,11 +400,10 @@ on the model with the block figures of each draw.
 ---------
 
 The curves below and the calibration plots of section 5 come from make
-datasheet on the design before the bias mirror, the DAC and the
-comparator were drawn, with the core extracted and those three blocks on
-their schematics. They were not made again after the blocks were drawn.
+datasheet on the design of section 1's run, every block extracted.
 
-Input reflection over the RF band at tt (make datasheet, extracted core):
+Input reflection over the RF band at tt (make datasheet, every block
+extracted):
 
 .. image:: datasheet_s11.png
 

@@ -63,7 +63,7 @@ def calibration():
     code_axis = offset_axis.twinx()
     code_axis.step(data[:, 0] * 1e9, data[:, 2], where="post", color="tab:red")
     code_axis.set_ylabel("trim code", color="tab:red")
-    offset_axis.set_title("Calibration at tt, extracted core", fontsize=9)
+    offset_axis.set_title("Calibration at tt, every block extracted", fontsize=9)
     save(figure, "calibration")
 
 
@@ -74,7 +74,7 @@ def reflection():
     axis.axhline(-8, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("differential S11 (dB)")
-    axis.set_title("Input reflection at tt, extracted core", fontsize=9)
+    axis.set_title("Input reflection at tt, every block extracted", fontsize=9)
     save(figure, "s11")
 
 
