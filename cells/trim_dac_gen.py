@@ -114,6 +114,8 @@ bits = ["0", "1", "2", "3", "4", "5", "_half"]
 # bit: (pull width, pull fingers, xhold_p width, xhold_n width)
 shift = {"4": (4, 1, 0.6, 1.2), "5": (6, 1, 0.45, 1.2)}
 drive = {"3": (0.6, 1, 0.3, 1), "4": (1.2, 1, 0.6, 1), "5": (2.4, 1, 1.2, 1)}
+hnote = {"4": "raises shift_n4 fast, still loses to xpull_n4", "5": "raises shift_n5 fast, still loses to xpull_n5"}
+pnote = {"4": "ratio to xpull_p4 as in bit 0", "5": "ratio to xpull_p5 twice bit 0's, wins sooner"}
 for b in bits:
     inp = "done" if b == "_half" else "trim" + b
     nw, nng, hpw, hnw = shift.get(b, (2, 1, 0.3, 0.3))
@@ -122,8 +124,6 @@ for b in bits:
     out.append(dev(f"xpull_n{b}", f"shift_n{b}", inp, "vss", "vss", "sg13_hv_nmos", nw, 0.45, nng,
                    "drives the larger driver gates" if big else "beats xhold at 1.08 V, -40 C"))
     out.append(dev(f"xpull_p{b}", f"shift{b}", "vlogic", inp, "vss", "sg13_hv_nmos", nw, 0.45, nng, f"as xpull_n{b}"))
-    hnote = {"4": "raises shift_n4 fast, still loses to xpull_n4", "5": "raises shift_n5 fast, still loses to xpull_n5"}
-    pnote = {"4": "ratio to xpull_p4 as in bit 0", "5": "ratio to xpull_p5 twice bit 0's, wins sooner"}
     out.append(dev(f"xhold_n{b}", f"shift_n{b}", f"shift{b}", "vcc", "vcc", "sg13_hv_pmos", hnw, 0.4, 1,
                    hnote.get(b, "weak, loses to xpull")))
     out.append(dev(f"xhold_p{b}", f"shift{b}", f"shift_n{b}", "vcc", "vcc", "sg13_hv_pmos", hpw, 0.4, 1,
