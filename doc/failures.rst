@@ -830,6 +830,13 @@ not change between the two runs and its circuit only in five shifter
 devices of the DAC, yet it took 41 minutes in the earlier run and 32 in
 this one, and the model bench, whose deck did not change either, 17 and 14;
 the isolation and headroom benches took about the same in both (16 and
-15, 10 and 10). Single benches therefore differ by up to a fifth between
-runs on this machine, and 16 CPU-minutes under the budget is a margin
-that one slow run could use up.
+15, 10 and 10). A second clean-clone run of the same circuits and benches
+(the layout scripts' shared procedures and the docs aside) took 197.5
+CPU-minutes (11776 s user and 75 s system): system bench 56, ripple 37.5,
+the MSB fault's trim runs 27.5, trim bench 18, model 16, isolation 15,
+headroom 11.5. Single benches therefore differ by up to a fifth between
+runs on this machine and whole runs by 7 %, and the budget is met with a
+margin that one slow run could use up. Cuts not yet tried: a shorter
+settling time in the trim bench's LO-on transient (its mean still drifts
+by 0.015 mV each 0.5 ns at 1.5 ns, draws 1, 7 and 12) and fewer MOS in
+the DAC's drivers for the smallest bits.

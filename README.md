@@ -201,19 +201,20 @@ so the offset's settling cancels, and steps each by the trapezoidal rule
 at 1 ps (its deck gives the comparison with Gear's rule at 0.8 ps). The
 trim bench's transients take a relative tolerance of 1e-3 and 0.5 ps
 steps, which cut a draw's CPU time by a quarter (design failure 59). The
-whole .ci/run on a clean clone, builds and all five sign-off
-configurations included, took 184 CPU-minutes (10957 s user and 68 s
-system; 30.5 minutes on eight cores, with nothing else running), under
-the 200 CPU-minute budget. By the start and end times of each one-thread
-ngspice run, the system bench's nine runs took 57 of them, the ripple
-bench's 23 runs 32, the MSB fault's 30 trim runs 26, the trim bench's 30
-runs 16, the isolation bench's 33 runs 15, the model bench 14 and the
-headroom bench's 13 runs 10. The clean-clone run before it took 232
-CPU-minutes; its ripple bench, whose deck is the same and whose circuit
-differs only in five shifter devices of the DAC, took 41 minutes there
-against 32 here (the model bench 17 and 14), so single benches differ by
-up to a fifth between runs on this machine, and 16 CPU-minutes under the
-budget is a thin margin (design failure 59).
+whole .ci/run on a clean clone of the design as it stands, builds and all
+five sign-off configurations included, took 197.5 CPU-minutes (11776 s
+user and 75 s system; 32.6 minutes on eight cores, with nothing else
+running), under the 200 CPU-minute budget by 2.5. By the start and end
+times of each one-thread ngspice run, the system bench's nine runs took
+56 of them, the ripple bench's 23 runs 37.5, the MSB fault's 30 trim runs
+27.5, the trim bench's 30 runs 18, the model bench 16, the isolation
+bench's 33 runs 15 and the headroom bench's 13 runs 11.5. The clean-clone
+run just before it, of the same circuits and benches, took 184
+CPU-minutes (ripple bench 32, model bench 14), and the run of the design
+before, with the slow MSB and the trim bench at 1e-4, 232 (ripple bench
+41). Runs of one design thus differ
+by up to a fifth in single benches and by 7 % in the whole, so the budget
+is met with a margin that one slow run could use up (design failure 59).
 
 The drawn blocks are shown below (make layout-png). The core has the RF axis up the middle, the pair at the bottom, the quad
 above it, and the loads, followers and sinks at the top. The bias mirror
