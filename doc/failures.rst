@@ -834,9 +834,12 @@ the isolation and headroom benches took about the same in both (16 and
 (the layout scripts' shared procedures and the docs aside) took 197.5
 CPU-minutes (11776 s user and 75 s system): system bench 56, ripple 37.5,
 the MSB fault's trim runs 27.5, trim bench 18, model 16, isolation 15,
-headroom 11.5. Single benches therefore differ by up to a fifth between
-runs on this machine and whole runs by 7 %, and the budget is met with a
-margin that one slow run could use up. Cuts not yet tried: a shorter
+headroom 11.5. A third, of the same design with docs changed only, took
+207.5 CPU-minutes (12372 s user and 78 s system): system bench 58,
+ripple 40.5, the MSB fault's trim runs 28, trim bench 19.5, isolation 18,
+model 16.5, headroom 11. Single benches therefore differ by up to a fifth
+between runs on this machine and whole runs by 13 %, and the budget is
+not met in every run. It stays in signoff/pending as ci_cpu_time. Cuts not yet tried: a shorter
 settling time in the trim bench's LO-on transient (its mean still drifts
 by 0.015 mV each 0.5 ns at 1.5 ns, draws 1, 7 and 12) and fewer MOS in
 the DAC's drivers for the smallest bits.

@@ -202,19 +202,19 @@ at 1 ps (its deck gives the comparison with Gear's rule at 0.8 ps). The
 trim bench's transients take a relative tolerance of 1e-3 and 0.5 ps
 steps, which cut a draw's CPU time by a quarter (design failure 59). The
 whole .ci/run on a clean clone of the design as it stands, builds and all
-five sign-off configurations included, took 197.5 CPU-minutes (11776 s
-user and 75 s system; 32.6 minutes on eight cores, with nothing else
-running), under the 200 CPU-minute budget by 2.5. By the start and end
-times of each one-thread ngspice run, the system bench's nine runs took
-56 of them, the ripple bench's 23 runs 37.5, the MSB fault's 30 trim runs
-27.5, the trim bench's 30 runs 18, the model bench 16, the isolation
-bench's 33 runs 15 and the headroom bench's 13 runs 11.5. The clean-clone
-run just before it, of the same circuits and benches, took 184
-CPU-minutes (ripple bench 32, model bench 14), and the run of the design
-before, with the slow MSB and the trim bench at 1e-4, 232 (ripple bench
-41). Runs of one design thus differ
-by up to a fifth in single benches and by 7 % in the whole, so the budget
-is met with a margin that one slow run could use up (design failure 59).
+five sign-off configurations included, took 207.5 CPU-minutes (12372 s
+user and 78 s system; 34.2 minutes on eight cores, with nothing else
+running), 7.5 over the 200 CPU-minute budget. By the start and end times
+of each one-thread ngspice run, the system bench's nine runs took 58 of
+them, the ripple bench's 23 runs 40.5, the MSB fault's 30 trim runs 28,
+the trim bench's 30 runs 19.5, the isolation bench's 33 runs 18, the
+model bench 16.5 and the headroom bench's 13 runs 11. Two clean-clone
+runs just before it, of the same circuits and benches, took 184 and
+197.5 CPU-minutes (ripple bench 32 and 37.5), and the run of the design
+before, with the slow MSB and the trim bench at 1e-4, 232. Runs of one
+design thus differ by up to a fifth in single benches and by 13 % in the
+whole, and the budget is not met in every run: it stands in
+signoff/pending as ci_cpu_time (design failure 59).
 
 The drawn blocks are shown below (make layout-png). The core has the RF axis up the middle, the pair at the bottom, the quad
 above it, and the loads, followers and sinks at the top. The bias mirror
