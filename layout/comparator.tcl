@@ -32,11 +32,6 @@ source [file join [file dirname [info script]] procs drawing.tcl]
 set wire_width 0.32
 set tag_size   0.3
 
-proc mhwire {layer y x1 x2 {width 0.32}} {
-    hwire $layer $y $x1 $x2 $width
-    hwire $layer $y [expr {-$x1}] [expr {-$x2}] $width
-}
-
 # Single cut between two metals, the metals drawn at its own 0.32 um
 proc via {level x y} {
     rect via$level [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]

@@ -23,16 +23,6 @@ select top cell
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] procs drawing.tcl]
 
-proc mhwire {layer y x1 x2 {width 0.6}} {
-    hwire $layer $y $x1 $x2 $width
-    hwire $layer $y [expr {-$x1}] [expr {-$x2}] $width
-}
-
-proc mvwire {layer x y1 y2 {width 0.6}} {
-    vwire $layer $x $y1 $y2 $width
-    vwire $layer [expr {-$x}] $y1 $y2 $width
-}
-
 proc mstack {from to x y} {
     stack $from $to $x $y
     stack $from $to [expr {-$x}] $y

@@ -32,6 +32,17 @@ proc vwire {layer x y1 y2 {width {}}} {
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
+# Wires and their mirror images about x = 0
+proc mhwire {layer y x1 x2 {width {}}} {
+    hwire $layer $y $x1 $x2 $width
+    hwire $layer $y [expr {-$x1}] [expr {-$x2}] $width
+}
+
+proc mvwire {layer x y1 y2 {width {}}} {
+    vwire $layer $x $y1 $y2 $width
+    vwire $layer [expr {-$x}] $y1 $y2 $width
+}
+
 # Via stack from metal `from` up to metal `to` (1 to 7, 6 and 7 the top metals)
 # Magic cuts TopVia1 only 0.1 um inside its area, so the TopMetal1 pad is
 # painted apart to reach the 0.42 um enclosure of TV1.d.
