@@ -447,8 +447,8 @@ schematics.
        against 283.5 s of ngspice analysis time, 6 % more. With all three
        blocks drawn it took 314.8 s against 275.6 s for the design before
        them, 14 % more. The whole clean-clone CI run took 232
-       CPU-minutes in the run of design failure 55, and 184, 197.5 and
-       207.5 in three runs of the present design, whose trim bench's
+       CPU-minutes in the run of design failure 55, and 184, 197.5, 207.5
+       and 187.5 in four runs of the present design, whose trim bench's
        transients take a relative tolerance of 1e-3 (README, section 1;
        design failure 59). The 200 CPU-minute budget is not met in every
        run, so this row stays open. The MSB fault

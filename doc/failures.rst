@@ -839,7 +839,10 @@ headroom 11.5. A third, of the same design with docs changed only, took
 ripple 40.5, the MSB fault's trim runs 28, trim bench 19.5, isolation 18,
 model 16.5, headroom 11. Single benches therefore differ by up to a fifth
 between runs on this machine and whole runs by 13 %, and the budget is
-not met in every run. It stays in signoff/pending as ci_cpu_time. Cuts not yet tried: a shorter
+not met in every run. A fourth, after the layout scripts' mirrored wire
+procedures joined the shared file (every GDS unchanged), took 187.5
+CPU-minutes (11182 s user and 69 s system), ripple 32. It stays in
+signoff/pending as ci_cpu_time. Cuts not yet tried: a shorter
 settling time in the trim bench's LO-on transient (its mean still drifts
 by 0.015 mV each 0.5 ns at 1.5 ns, draws 1, 7 and 12) and fewer MOS in
 the DAC's drivers for the smallest bits.

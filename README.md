@@ -202,16 +202,16 @@ at 1 ps (its deck gives the comparison with Gear's rule at 0.8 ps). The
 trim bench's transients take a relative tolerance of 1e-3 and 0.5 ps
 steps, which cut a draw's CPU time by a quarter (design failure 59). The
 whole .ci/run on a clean clone of the design as it stands, builds and all
-five sign-off configurations included, took 207.5 CPU-minutes (12372 s
-user and 78 s system; 34.2 minutes on eight cores, with nothing else
-running), 7.5 over the 200 CPU-minute budget. By the start and end times
+five sign-off configurations included, took 207.5 CPU-minutes in the
+slowest of four runs (12372 s user and 78 s system; 34.2 minutes on eight
+cores, with nothing else running), 7.5 over the 200 CPU-minute budget. By the start and end times
 of each one-thread ngspice run, the system bench's nine runs took 58 of
 them, the ripple bench's 23 runs 40.5, the MSB fault's 30 trim runs 28,
 the trim bench's 30 runs 19.5, the isolation bench's 33 runs 18, the
-model bench 16.5 and the headroom bench's 13 runs 11. Two clean-clone
-runs just before it, of the same circuits and benches, took 184 and
-197.5 CPU-minutes (ripple bench 32 and 37.5), and the run of the design
-before, with the slow MSB and the trim bench at 1e-4, 232. Runs of one
+model bench 16.5 and the headroom bench's 13 runs 11. Three other
+clean-clone runs of the same circuits and benches took 184, 197.5 and,
+after it, 187.5 CPU-minutes (ripple bench 32, 37.5 and 32), with the
+same figures, and the run of the design before, with the slow MSB and the trim bench at 1e-4, 232. Runs of one
 design thus differ by up to a fifth in single benches and by 13 % in the
 whole, and the budget is not met in every run: it stands in
 signoff/pending as ci_cpu_time (design failure 59).
