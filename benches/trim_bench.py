@@ -226,13 +226,15 @@ def main():
     output = run_model(work, compile_model(work), "model_search", arguments)
 
     found = dict(re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE))
-    for name in ("final_code", "offset_after_mv", "done_ns"):
+    for name in ("final_code", "offset_after_mv", "done_ns", "code_step_min_mv", "code_step_min_at"):
         if name not in found:
             raise BenchError(f"the model's search printed no {name}")
 
     print(f"offset_after_mv = {abs(float(found['offset_after_mv'])):.4f}")
     print(f"final_code = {int(found['final_code'])}")
     print(f"done_ns = {float(found['done_ns']):.3f}")
+    print(f"code_step_min_mv = {float(found['code_step_min_mv']):.4f}")
+    print(f"code_step_min_at = {int(found['code_step_min_at'])}")
     print(f"offset_before_mv = {abs(figures['offset_mid_mv']):.4f}")
     print(f"offset_lo_off_mv = {figures['offset_lo_off_mv']:.4f}")
     for bit, step in enumerate(figures["steps_mv"]):

@@ -198,6 +198,51 @@ module model_tb;
         $display("offset_after_mv = %.6f", if_v * 1e3);
     endtask
 
+    // ------------------------------------------------------------------------
+    // Code steps: the DAC's shift at each code, done low
+    // ------------------------------------------------------------------------
+    // A higher code lowers if_p minus if_n, so each of the 63 steps is taken
+    // as the fall of the shift from one code to the next. A bit wired to the
+    // wrong loads shows as a negative step.
+    logic [5:0] sweep_code = 6'd0;
+    real        sweep_shift_mv;
+    real        previous_shift_mv;
+    real        code_step_mv;
+    real        code_step_min_mv;
+    int         code_step_min_at;
+
+    trim_dac_model sweep_dac (
+        .trim         (sweep_code),
+        .done         (1'b0),
+        .step0_mv     (step_mv[0]),
+        .step1_mv     (step_mv[1]),
+        .step2_mv     (step_mv[2]),
+        .step3_mv     (step_mv[3]),
+        .step4_mv     (step_mv[4]),
+        .step5_mv     (step_mv[5]),
+        .half_step_mv (half_step_mv),
+        .shift_mv     (sweep_shift_mv)
+    );
+
+    task automatic code_step_run;
+        sweep_code = 6'd0;
+        #1ps;
+        previous_shift_mv = sweep_shift_mv;
+        code_step_min_mv  = 1.0e9;
+        for (int code = 1; code < 64; code++) begin
+            sweep_code = code[5:0];
+            #1ps;
+            code_step_mv = previous_shift_mv - sweep_shift_mv;
+            if (code_step_mv < code_step_min_mv) begin
+                code_step_min_mv = code_step_mv;
+                code_step_min_at = code;
+            end
+            previous_shift_mv = sweep_shift_mv;
+        end
+        $display("code_step_min_mv = %.6f", code_step_min_mv);
+        $display("code_step_min_at = %0d", code_step_min_at);
+    endtask
+
     // rst_n falls at time zero, so the search clears as it does at power-up
     initial begin
         rst_n = 1'b0;
@@ -207,6 +252,7 @@ module model_tb;
         end else if ($test$plusargs("search")) begin
             read_dc_figures();
             search_run();
+            code_step_run();
         end
         else begin
             $display("model_tb: give +tones or +search");
