@@ -13,7 +13,7 @@ for tool in iverilog vvp; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 
-sources="model/trim_dac_model.sv model/comparator_model.sv rtl/sar_calibration.sv"
+sources="model/trim_dac_model.sv model/comparator_model.sv rtl/sar_calibration.sv rtl/sar_iq.sv"
 
 run_bench() {
     bench=$1

@@ -101,6 +101,60 @@ module logic_tb;
 
     always @* if_mv = offset_mv + shift_mv;
 
+    // ------------------------------------------------------------------------
+    // Two-channel search
+    // ------------------------------------------------------------------------
+    // Channel I takes the single search's comparator, so it must step exactly
+    // as that search does. Channel Q sees an offset and trip point of its
+    // own, opposite to channel I's in the fixed searches, so the two channels
+    // decide differently in both orders.
+    logic [5:0] trim_i;
+    logic [5:0] trim_q;
+    logic       cmp_q;
+    logic       strobe_pair;
+    logic       done_pair;
+    logic       cal_rst_n_pair;
+
+    real        offset_q_mv;
+    real        trip_q_mv;
+    real        shift_q_mv;
+    real        if_q_mv;
+
+    sar_iq pair (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .cmp_i     (cmp),
+        .cmp_q     (cmp_q),
+        .trim_i    (trim_i),
+        .trim_q    (trim_q),
+        .strobe    (strobe_pair),
+        .done      (done_pair),
+        .cal_rst_n (cal_rst_n_pair)
+    );
+
+    trim_dac_model dac_q (
+        .trim         (trim_q),
+        .done         (done_pair),
+        .step0_mv     (step_mv[0]),
+        .step1_mv     (step_mv[1]),
+        .step2_mv     (step_mv[2]),
+        .step3_mv     (step_mv[3]),
+        .step4_mv     (step_mv[4]),
+        .step5_mv     (step_mv[5]),
+        .half_step_mv (half_step_mv),
+        .shift_mv     (shift_q_mv)
+    );
+
+    always @* if_q_mv = offset_q_mv + shift_q_mv;
+
+    comparator_model comparator_q (
+        .strobe  (strobe_pair),
+        .rst_n   (cal_rst_n_pair),
+        .in_mv   (if_q_mv),
+        .trip_mv (trip_q_mv),
+        .cmp     (cmp_q)
+    );
+
     comparator_model comparator (
         .strobe  (strobe),
         .rst_n   (cal_rst_n),
@@ -138,9 +192,19 @@ module logic_tb;
         end
     end
 
-    always @(trim or done) if (holding) hold_changes++;
+    always @(trim or trim_q or done) if (holding) hold_changes++;
 
     always @(posedge dac.unknown_input) if (window) fail("trim or done unknown at the DAC");
+    always @(posedge dac_q.unknown_input) if (window) fail("trim or done unknown at the Q channel's DAC");
+
+    // Checked 1 ps after each change, so both searches have taken the edge
+    int pair_differences;
+
+    always @(trim or trim_i or strobe or strobe_pair or done or done_pair or cal_rst_n or cal_rst_n_pair) begin
+        #1;
+        if (trim_i !== trim || strobe_pair !== strobe || done_pair !== done || cal_rst_n_pair !== cal_rst_n)
+            pair_differences++;
+    end
 
     // ------------------------------------------------------------------------
     // Helpers
@@ -156,23 +220,23 @@ module logic_tb;
     endfunction
 
     // Differential IF at a code, as the comparator sees it
-    function automatic real if_at(input logic [5:0] code, input logic done_level);
+    function automatic real if_at(input logic [5:0] code, input logic done_level, input real offset);
         real level;
-        level = offset_mv + (done_level ? half_step_mv : 0.0);
+        level = offset + (done_level ? half_step_mv : 0.0);
         for (int k = 0; k < 6; k++)
             level += (real'(code[k]) - real'(MIDSCALE[k])) * step_mv[k];
         return level;
     endfunction
 
     // Code whose residual after done lies nearest the trip point
-    function automatic logic [5:0] ideal_code();
+    function automatic logic [5:0] ideal_code(input real offset, input real trip);
         logic [5:0] best;
         real        best_error;
         real        error;
         best       = MIDSCALE;
         best_error = 1.0e9;
         for (int code = 0; code < 64; code++) begin
-            error = if_at(code[5:0], 1'b1) - trip_mv;
+            error = if_at(code[5:0], 1'b1, offset) - trip;
             if (error < 0.0) error = -error;
             if (error < best_error) begin
                 best       = code[5:0];
@@ -206,9 +270,9 @@ module logic_tb;
         window  = 1'b0;
         rst_n   = 1'b0;
         #1;
-        if (cal_rst_n !== 1'b0 || strobe !== 1'b0 || done !== 1'b0 || trim !== MIDSCALE)
-            fail($sformatf("under reset cal_rst_n %b, strobe %b, done %b and code %0d, expected 0, 0, 0 and 32",
-                           cal_rst_n, strobe, done, trim));
+        if (cal_rst_n !== 1'b0 || strobe !== 1'b0 || done !== 1'b0 || trim !== MIDSCALE || trim_q !== MIDSCALE)
+            fail($sformatf("under reset cal_rst_n %b, strobe %b, done %b and codes %0d and %0d, expected 0, 0, 0, 32 and 32",
+                           cal_rst_n, strobe, done, trim, trim_q));
     endtask
 
     task automatic release_reset(input int phase_ps);
@@ -259,6 +323,9 @@ module logic_tb;
             step_mv[k] = -lsb_mv * (2.0 ** k) * (1.0 + uniform(-MISMATCH, MISMATCH));
         half_step_mv = -0.5 * lsb_mv * (1.0 + uniform(-MISMATCH, MISMATCH));
         trip_mv      = uniform(-TRIP_SPREAD_MV, TRIP_SPREAD_MV);
+        offset_q_mv  = index < FIXED_SEARCHES ? -offset_mv : uniform(-OFFSET_SPAN_MV, OFFSET_SPAN_MV);
+        trip_q_mv    = uniform(-TRIP_SPREAD_MV, TRIP_SPREAD_MV);
+        pair_differences = 0;
 
         // Release
         pulse_reset(phase_ps[(index * 5 + 3) % PHASES], low_edges[(index / PHASES) % 3],
@@ -289,15 +356,34 @@ module logic_tb;
             check_search(index);
     endtask
 
+    // Past either end of the range every decision goes one way, and inside
+    // it the code lies within one step of the ideal one
+    task automatic check_code(input string channel, input logic [5:0] final_code,
+                              input real offset, input real trip);
+        bit         out_of_range;
+        logic [5:0] expected;
+        out_of_range = 1'b1;
+        if (if_at(6'b111111, 1'b0, offset) > trip)
+            expected = 6'b111111;
+        else if (if_at(6'b000000, 1'b0, offset) <= trip)
+            expected = 6'b000000;
+        else begin
+            out_of_range = 1'b0;
+            expected     = ideal_code(offset, trip);
+        end
+        if (out_of_range ? final_code !== expected
+                         : $isunknown(final_code) || final_code > expected + 1 || final_code + 1 < expected)
+            fail($sformatf("%sfinal code %0d, ideal %0d, residual %.3f mV", channel, final_code, expected,
+                           if_at(final_code, 1'b1, offset) - trip));
+    endtask
+
     // ------------------------------------------------------------------------
     // Hold and checks after done
     // ------------------------------------------------------------------------
     task automatic check_search(input int index);
         longint     done_edge;
         bit         release_on_edge;
-        bit         out_of_range;
         logic [5:0] final_code;
-        logic [5:0] expected;
 
         // Hold
         final_code = trim;
@@ -316,20 +402,11 @@ module logic_tb;
         else if (!(done_edge == DONE_EDGE || (release_on_edge && done_edge == DONE_EDGE - 1)))
             fail($sformatf("done rose on rising edge %0d after release, expected %0d", done_edge, DONE_EDGE));
 
-        // Past either end of the range every decision goes one way
-        out_of_range = 1'b1;
-        if (if_at(6'b111111, 1'b0) > trip_mv)
-            expected = 6'b111111;
-        else if (if_at(6'b000000, 1'b0) <= trip_mv)
-            expected = 6'b000000;
-        else begin
-            out_of_range = 1'b0;
-            expected     = ideal_code();
-        end
-        if (out_of_range ? final_code !== expected
-                         : $isunknown(final_code) || final_code > expected + 1 || final_code + 1 < expected)
-            fail($sformatf("final code %0d, ideal %0d, residual %.3f mV", final_code, expected,
-                           if_at(final_code, 1'b1) - trip_mv));
+        check_code("", final_code, offset_mv, trip_mv);
+        check_code("Q channel: ", trim_q, offset_q_mv, trip_q_mv);
+        if (pair_differences != 0)
+            fail($sformatf("the two-channel search's channel I, strobe, done or reset differed from the single search %0d times",
+                           pair_differences));
 
         if (late_strobes != 0)
             fail($sformatf("strobe rose %0d times after done", late_strobes));

@@ -8,11 +8,14 @@
 // ----------------------------------------------------------------------------
 // Reset is asserted at power-up (from X or from 1), after done and in the
 // middle of a search. With CLOCK_MODE 1 or 2 the clock is held low or high
-// through these three assertions, otherwise it runs.
+// through these three assertions, otherwise it runs. With PAIR set the
+// two-channel search runs in place of the single one, its Q channel seeing
+// the opposite offset, so the channels decide differently at every step.
 module reset_case #(
     parameter string NAME       = "",
     parameter bit    START_HIGH = 1'b0,
-    parameter int    CLOCK_MODE = 0
+    parameter int    CLOCK_MODE = 0,
+    parameter bit    PAIR       = 1'b0
 ) (
     output int unknown_outputs,
     output bit finished,
@@ -41,16 +44,56 @@ module reset_case #(
     logic       cal_rst_n;
     logic       checking;
     real        shift_mv;
+    logic [5:0] trim_q;
+    logic       cmp_q;
+    real        shift_q_mv;
 
-    sar_calibration search (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .cmp       (cmp),
-        .trim      (trim),
-        .strobe    (strobe),
-        .done      (done),
-        .cal_rst_n (cal_rst_n)
-    );
+    if (PAIR) begin : two_channels
+        sar_iq search (
+            .clk       (clk),
+            .rst_n     (rst_n),
+            .cmp_i     (cmp),
+            .cmp_q     (cmp_q),
+            .trim_i    (trim),
+            .trim_q    (trim_q),
+            .strobe    (strobe),
+            .done      (done),
+            .cal_rst_n (cal_rst_n)
+        );
+
+        trim_dac_model dac_q (
+            .trim         (trim_q),
+            .done         (done),
+            .step0_mv     (LSB_MV *  0.98),
+            .step1_mv     (LSB_MV *  2.03),
+            .step2_mv     (LSB_MV *  3.96),
+            .step3_mv     (LSB_MV *  8.10),
+            .step4_mv     (LSB_MV * 15.80),
+            .step5_mv     (LSB_MV * 32.30),
+            .half_step_mv (LSB_MV *  0.50),
+            .shift_mv     (shift_q_mv)
+        );
+
+        comparator_model comparator_q (
+            .strobe  (strobe),
+            .rst_n   (cal_rst_n),
+            .in_mv   (-OFFSET_MV + shift_q_mv),
+            .trip_mv (TRIP_MV),
+            .cmp     (cmp_q)
+        );
+    end else begin : one_channel
+        sar_calibration search (
+            .clk       (clk),
+            .rst_n     (rst_n),
+            .cmp       (cmp),
+            .trim      (trim),
+            .strobe    (strobe),
+            .done      (done),
+            .cal_rst_n (cal_rst_n)
+        );
+
+        assign trim_q = 6'b100000;
+    end
 
     // Steps with unequal mismatch
     trim_dac_model dac (
@@ -95,6 +138,7 @@ module reset_case #(
     // ------------------------------------------------------------------------
     task automatic check_outputs();
         if ($isunknown(trim))      report("trim", $sformatf("%b", trim));
+        if ($isunknown(trim_q))    report("trim_q", $sformatf("%b", trim_q));
         if ($isunknown(strobe))    report("strobe", $sformatf("%b", strobe));
         if ($isunknown(done))      report("done", $sformatf("%b", done));
         if ($isunknown(cal_rst_n)) report("cal_rst_n", $sformatf("%b", cal_rst_n));
@@ -106,7 +150,7 @@ module reset_case #(
     endtask
 
     // 1 ps after every input or output change, and on a 1 ns grid
-    always @(clk or rst_n or trim or strobe or done or cal_rst_n) begin
+    always @(clk or rst_n or trim or trim_q or strobe or done or cal_rst_n) begin
         if (checking === 1'b1) begin
             #1;
             check_outputs();
@@ -213,7 +257,7 @@ endmodule
 // ----------------------------------------------------------------------------
 module reset_tb;
 
-    localparam int CASES = 6;
+    localparam int CASES = 12;
 
     // 4-state arrays, because Icarus 12 writes a vvp file that its own vvp
     // cannot read for 2-state arrays driven from output ports
@@ -236,10 +280,29 @@ module reset_tb;
     reset_case #(.NAME("one_held_high"), .START_HIGH(1'b1), .CLOCK_MODE(2))
         one_held_high (.unknown_outputs(unknown_outputs[5]), .finished(finished[5]), .stalled(stalled[5]));
 
+    reset_case #(.NAME("pair_x_running"),     .START_HIGH(1'b0), .CLOCK_MODE(0), .PAIR(1'b1))
+        pair_x_running     (.unknown_outputs(unknown_outputs[6]),  .finished(finished[6]),  .stalled(stalled[6]));
+    reset_case #(.NAME("pair_x_held_low"),    .START_HIGH(1'b0), .CLOCK_MODE(1), .PAIR(1'b1))
+        pair_x_held_low    (.unknown_outputs(unknown_outputs[7]),  .finished(finished[7]),  .stalled(stalled[7]));
+    reset_case #(.NAME("pair_x_held_high"),   .START_HIGH(1'b0), .CLOCK_MODE(2), .PAIR(1'b1))
+        pair_x_held_high   (.unknown_outputs(unknown_outputs[8]),  .finished(finished[8]),  .stalled(stalled[8]));
+    reset_case #(.NAME("pair_one_running"),   .START_HIGH(1'b1), .CLOCK_MODE(0), .PAIR(1'b1))
+        pair_one_running   (.unknown_outputs(unknown_outputs[9]),  .finished(finished[9]),  .stalled(stalled[9]));
+    reset_case #(.NAME("pair_one_held_low"),  .START_HIGH(1'b1), .CLOCK_MODE(1), .PAIR(1'b1))
+        pair_one_held_low  (.unknown_outputs(unknown_outputs[10]), .finished(finished[10]), .stalled(stalled[10]));
+    reset_case #(.NAME("pair_one_held_high"), .START_HIGH(1'b1), .CLOCK_MODE(2), .PAIR(1'b1))
+        pair_one_held_high (.unknown_outputs(unknown_outputs[11]), .finished(finished[11]), .stalled(stalled[11]));
+
+    function automatic bit all_finished();
+        for (int index = 0; index < CASES; index++)
+            if (finished[index] !== 1'b1) return 1'b0;
+        return 1'b1;
+    endfunction
+
     // A search that stalls with every output known leaves the test undecided,
     // so no figure is printed then
     initial begin
-        wait (finished[0] && finished[1] && finished[2] && finished[3] && finished[4] && finished[5]);
+        while (!all_finished()) #1000;
         total       = 0;
         any_stalled = 1'b0;
         for (int index = 0; index < CASES; index++) begin
