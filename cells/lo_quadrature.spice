@@ -42,6 +42,10 @@ xc2_qn mid_i_p base_q_n cap_cmim w=3.29u l=3.29u
 * ----------------------------------------------------------------------------
 * Buffers
 * ----------------------------------------------------------------------------
+* At 59 GHz the buffers' output is set by their base drive and fT more than
+* by the tail, so 5.5 mA gives 7 % less LO than 8 mA and a narrower spread
+* over the corners.
+*
 * Each load is four short rppd segments in series, so that 35 % of it is head
 * resistance, which has no process spread and falls by 950 ppm/K. That trims
 * the spread of the LO amplitude at the quads' bases between the two
@@ -58,7 +62,7 @@ xrli_n0 vcc     lo_i_n1 vss rppd w=6.4u l=0.5u
 xrli_n1 lo_i_n1 lo_i_n2 vss rppd w=6.4u l=0.5u
 xrli_n2 lo_i_n2 lo_i_n3 vss rppd w=6.4u l=0.5u
 xrli_n3 lo_i_n3 lo_i_n  vss rppd w=6.4u l=0.5u
-xmi tail_i nbias vss vss sg13_hv_nmos w=550u l=1u ng=10 ad=104.5p as=118.8p pd=553.8u ps=664.32u   $ 5.5 mA
+xmi tail_i nbias vss vss sg13_hv_nmos w=550u l=1u ng=10 ad=104.5p as=118.8p pd=553.8u ps=664.32u   $ 5.5 mA, few long fingers as the IF sinks
 
 * buffer Q
 xqq_p lo_q_n base_q_p tail_q vss npn13G2 Nx=4
@@ -76,9 +80,12 @@ xmq tail_q nbias vss vss sg13_hv_nmos w=550u l=1u ng=10 ad=104.5p as=118.8p pd=5
 * ----------------------------------------------------------------------------
 * Base bias from a replica of the load drop
 * ----------------------------------------------------------------------------
-* The bases sit 0.29 V plus one load drop under vcc, so the device that is
-* off peaks near 1.43 V collector-emitter at 2.75 V and 85 C on every corner,
-* while the device that is on keeps its base-collector junction reversed.
+* The bases sit one replica load drop and about 0.3 V under vcc (0.67 V at
+* tt), so the device that is off peaks at 1.43 V collector-emitter or less at
+* 2.75 V and 85 C on every corner, while the device that is on keeps its
+* base-collector junction reversed by 0.09 V or more. The buffers' base
+* current also flows in the replica, which lowers the bases by a few tens of
+* millivolts more on slow transistors.
 xrr0 vcc     replica1 vss rppd w=0.64u l=0.5u   $ ten loads at a twentieth of the tail current
 xrr1 replica1 replica2 vss rppd w=0.64u l=0.5u
 xrr2 replica2 replica3 vss rppd w=0.64u l=0.5u
