@@ -1,0 +1,44 @@
+* ----------------------------------------------------------------------------
+* iq_gm_pair.spice  RF pair with collectors split between I and Q
+* ----------------------------------------------------------------------------
+.subckt iq_gm_pair in_p in_n emit_p emit_n out_i_p out_i_n out_q_p out_q_n vbp vss
+
+* DC blocks
+xcb_p base_p in_p cap_cmim w=18u l=18u         $ 0.49 pF, 5 ohm at 60 GHz
+xcb_n base_n in_n cap_cmim w=18u l=18u
+
+* bias feed
+xrb_p vbp base_p vss rppd w=1u l=3.6u           $ 1 kohm, shunts the base little at 60 GHz
+xrb_n vbp base_n vss rppd w=1u l=3.6u
+
+* pair, four instances a side in I, Q, Q, I order
+* Two Nx=1 devices a channel and side average two mismatch draws, and the
+* I, Q, Q, I order gives both channels one centroid.
+xq_p1 out_i_p base_p e_p1 vss npn13G2 Nx=1      $ 0.7 mA, the reference's density
+xq_p2 out_q_p base_p e_p2 vss npn13G2 Nx=1
+xq_p3 out_q_p base_p e_p3 vss npn13G2 Nx=1
+xq_p4 out_i_p base_p e_p4 vss npn13G2 Nx=1
+xq_n1 out_i_n base_n e_n1 vss npn13G2 Nx=1
+xq_n2 out_q_n base_n e_n2 vss npn13G2 Nx=1
+xq_n3 out_q_n base_n e_n3 vss npn13G2 Nx=1
+xq_n4 out_i_n base_n e_n4 vss npn13G2 Nx=1
+
+* neutralisation
+* One capacitor a channel and side, because each channel's collectors are a
+* node of their own and carry their own Cbc. Half the single pair's 4 fF is
+* near the smallest cmim.
+xcx_ip out_i_p base_n cap_cmim w=1.14u l=1.14u  $ 2.1 fF, the Cbc of one channel's side
+xcx_in out_i_n base_p cap_cmim w=1.14u l=1.14u
+xcx_qp out_q_p base_n cap_cmim w=1.14u l=1.14u
+xcx_qn out_q_n base_p cap_cmim w=1.14u l=1.14u
+
+* emitter ballast
+xre_p1 e_p1 emit_p vss rsil w=2u l=10.3u        $ 40 ohm, twice the single pair's at half the current, 27 mV
+xre_p2 e_p2 emit_p vss rsil w=2u l=10.3u
+xre_p3 e_p3 emit_p vss rsil w=2u l=10.3u
+xre_p4 e_p4 emit_p vss rsil w=2u l=10.3u
+xre_n1 e_n1 emit_n vss rsil w=2u l=10.3u
+xre_n2 e_n2 emit_n vss rsil w=2u l=10.3u
+xre_n3 e_n3 emit_n vss rsil w=2u l=10.3u
+xre_n4 e_n4 emit_n vss rsil w=2u l=10.3u
+.ends iq_gm_pair
