@@ -29,6 +29,7 @@ test: logic layout generated pending rules-test model-test rules signoff
 
 generated:
 	python3 cells/trim_dac_gen.py | diff -q - cells/trim_dac.spice
+	python3 cells/trim_dac_gen.py half | diff -q - cells/trim_dac_half.spice
 
 pending:
 	@echo "== signoff/pending: rows not met and parts not built"

@@ -1,9 +1,16 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# trim_dac_gen.py  types out trim_dac.spice
+# trim_dac_gen.py  types out trim_dac.spice and trim_dac_half.spice
 # ----------------------------------------------------------------------------
 # Junction areas and perimeters follow the kit's own formulas for sg13_hv
 # fingers. Run: python3 cells/trim_dac_gen.py > cells/trim_dac.spice
+#          and: python3 cells/trim_dac_gen.py half > cells/trim_dac_half.spice
+import sys
+
+half = sys.argv[1:] == ["half"]
+if sys.argv[1:] not in ([], ["half"]):
+    sys.exit("usage: trim_dac_gen.py [half]")
+cell = "trim_dac_half" if half else "trim_dac"
 
 def geometry(w, ng, z1=0.34e-6, z2=0.38e-6, apart=False):
     wf = w/ng
@@ -29,13 +36,18 @@ def dev(name, d, gate, s, b, model, w, l, ng, note, apart=False):
             f"pd={num(pd*1e6)}u".ljust(10), f"ps={num(ps*1e6)}u".ljust(10)]
     return " ".join(cols) + f" $ {note}"
 
+title = {
+    "trim_dac": "6-bit offset trim DAC with half-step centring",
+    "trim_dac_half": "trim DAC at half unit current, quadrature pair",
+}
+typed = "trim_dac_gen.py half" if half else "trim_dac_gen.py"
 out = [
     "* " + "-" * 76,
-    "* trim_dac.spice  6-bit offset trim DAC with half-step centring",
+    f"* {cell}.spice  {title[cell]}",
     "* " + "-" * 76,
-    "* Typed out by trim_dac_gen.py beside it; change the script, not this file.",
+    f"* Typed out by {typed} beside it; change the script, not this file.",
     "",
-    ".subckt trim_dac trim0 trim1 trim2 trim3 trim4 trim5 done out_p out_n nbias vcc vlogic vss",
+    f".subckt {cell} trim0 trim1 trim2 trim3 trim4 trim5 done out_p out_n nbias vcc vlogic vss",
     "",
 ]
 sect = lambda t: out.extend(["* " + "-" * 76, "* " + t, "* " + "-" * 76])
@@ -47,9 +59,18 @@ out += [
 "* excess depends on corner and temperature (30 to 65 % for 1.1 um).",
 "* The copy is therefore turned round in a PMOS mirror into a diode built",
 "* from the same fingers as the sources.",
+]
+if half:
+    out += [
+"* The PMOS diode has two fingers against the copy's one, so the unit",
+"* current is halved while every NMOS finger keeps the single DAC's width.",
+    ]
+out += [
 dev("xcopy", "pbias", "nbias", "vss", "vss", "sg13_hv_nmos", 5.6, 1, 1, "one finger near the nbias diode's 5 um, 56 uA"),
+dev("xpdiode", "pbias", "pbias", "vcc", "vcc", "sg13_hv_pmos", 20, 1, 2, "two fingers, 28 uA into xunit_ref")
+if half else
 dev("xpdiode", "pbias", "pbias", "vcc", "vcc", "sg13_hv_pmos", 10, 1, 1, "low overdrive for 2.25 V"),
-dev("xpcopy", "unit_bias", "pbias", "vcc", "vcc", "sg13_hv_pmos", 10, 1, 1, "1:1 with xpdiode"),
+dev("xpcopy", "unit_bias", "pbias", "vcc", "vcc", "sg13_hv_pmos", 10, 1, 1, "1:2 with xpdiode" if half else "1:1 with xpdiode"),
 dev("xunit_ref", "unit_bias", "unit_bias", "vss", "vss", "sg13_hv_nmos", 22, 4, 1, "one 22 um finger, 3.3 % more current a um than 4.4 um"),
 ""]
 
@@ -75,6 +96,12 @@ out += [
 "* Steering width in proportion to each bit's current holds all tails at one",
 "* voltage, so the sources' output conductance adds no DNL.",
 ]
+if half:
+    out += [
+"* The widths are the single DAC's at half the current. Bit 0 and the half",
+"* step are at the 0.3 um minimum already, so halving them is not possible,",
+"* and one ratio of width to current keeps every tail at one voltage.",
+    ]
 for i in range(6):
     n = 2 ** i
     for side in "pn":
@@ -145,5 +172,5 @@ out += [
 "xcsteer       vsteer     vss          cap_cmim  w=52u    l=52u     $ 4 pF, holds vsteer within 25 mV as a steering gate rises",
 ]
 
-out += ["", ".ends trim_dac"]
+out += ["", f".ends {cell}"]
 print("\n".join(out).rstrip())
