@@ -7,9 +7,9 @@
 #          and: python3 cells/trim_dac_gen.py half > cells/trim_dac_half.spice
 import sys
 
-half = sys.argv[1:] == ["half"]
 if sys.argv[1:] not in ([], ["half"]):
     sys.exit("usage: trim_dac_gen.py [half]")
+half = sys.argv[1:] == ["half"]
 cell = "trim_dac_half" if half else "trim_dac"
 
 def geometry(w, ng, z1=0.34e-6, z2=0.38e-6, apart=False):
