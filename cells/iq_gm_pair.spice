@@ -41,4 +41,16 @@ xre_n1 e_n1 emit_n vss rsil w=2u l=10.3u
 xre_n2 e_n2 emit_n vss rsil w=2u l=10.3u
 xre_n3 e_n3 emit_n vss rsil w=2u l=10.3u
 xre_n4 e_n4 emit_n vss rsil w=2u l=10.3u
+
+* wire loads
+* Estimated from the drawn single core's extraction until the pair's core is
+* drawn. Each channel's collectors run to their own quad.
+xwb_p  base_p  vss cparasitic c=9f
+xwb_n  base_n  vss cparasitic c=9f
+xwo_ip out_i_p vss cparasitic c=9f
+xwo_in out_i_n vss cparasitic c=9f
+xwo_qp out_q_p vss cparasitic c=9f
+xwo_qn out_q_n vss cparasitic c=9f
+xwe_p  emit_p  vss cparasitic c=4f
+xwe_n  emit_n  vss cparasitic c=4f
 .ends iq_gm_pair

@@ -27,4 +27,13 @@ xcc_n col_n vss cap_cmim w=33u l=40.3u
 * sinks
 xms_p if_p nbias vss vss sg13_hv_nmos w=300u l=1u ng=6 ad=57p as=72p pd=302.28u ps=402.88u   $ 30 times the 100 uA reference
 xms_n if_n nbias vss vss sg13_hv_nmos w=300u l=1u ng=6 ad=57p as=72p pd=302.28u ps=402.88u
+
+* wire loads
+xwc_p  c_p   vss cparasitic c=10f
+xwc_n  c_n   vss cparasitic c=10f
+xwc    c_p   c_n cparasitic c=9f
+xwk_p  col_p vss cparasitic c=10f
+xwk_n  col_n vss cparasitic c=10f
+xwi_p  if_p  vss cparasitic c=12f
+xwi_n  if_n  vss cparasitic c=12f
 .ends iq_load_follower

@@ -19,4 +19,11 @@ xq1 out_p base_p e_p vss npn13G2 Nx=1            $ 0.75 mA, as each instance of 
 xq2 out_n base_n e_p vss npn13G2 Nx=1
 xq3 out_p base_n e_n vss npn13G2 Nx=1
 xq4 out_n base_p e_n vss npn13G2 Nx=1
+
+* wire loads
+xwb_p base_p vss    cparasitic c=12f
+xwb_n base_n vss    cparasitic c=12f
+xwb   base_p base_n cparasitic c=5f
+xwo_p out_p  vss    cparasitic c=5f
+xwo_n out_n  vss    cparasitic c=5f
 .ends iq_quad

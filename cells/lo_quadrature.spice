@@ -93,4 +93,24 @@ xrr3 replica3 replica  vss rppd w=0.64u l=0.5u
 xro replica bias vss rppd w=1u l=3.792u         $ 1.05 kohm
 xmr bias nbias vss vss sg13_hv_nmos w=27.5u l=1u ng=2 ad=5.23p as=9.9p pd=28.26u ps=56.44u   $ 0.28 mA
 xcb bias vcc cap_cmim w=36u l=36u               $ 2 pF
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+* Estimated until the pair's core is drawn. The buffer outputs run to quads
+* on either side of the RF axis, so they carry the longest wires.
+xwi_p  in_p     vss cparasitic c=2f
+xwi_n  in_n     vss cparasitic c=2f
+xwm_ip mid_i_p  vss cparasitic c=2f
+xwm_in mid_i_n  vss cparasitic c=2f
+xwm_qp mid_q_p  vss cparasitic c=2f
+xwm_qn mid_q_n  vss cparasitic c=2f
+xwb_ip base_i_p vss cparasitic c=3f
+xwb_in base_i_n vss cparasitic c=3f
+xwb_qp base_q_p vss cparasitic c=3f
+xwb_qn base_q_n vss cparasitic c=3f
+xwo_ip lo_i_p   vss cparasitic c=10f
+xwo_in lo_i_n   vss cparasitic c=10f
+xwo_qp lo_q_p   vss cparasitic c=10f
+xwo_qn lo_q_n   vss cparasitic c=10f
 .ends lo_quadrature
