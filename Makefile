@@ -5,7 +5,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/downmixer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all system test generated signoff pending clean
+IQ_CONFIG := signoff/iq_downmixer.toml
+
+.PHONY: all system iq-system test generated signoff pending clean
 
 all: layout system
 
@@ -21,6 +23,10 @@ include flow.mk
 # ----------------------------------------------------------------------------
 system: logic layout
 	$(SIGNOFF) sim $(CONFIG) system --corner tt --samples 0
+
+# The quadrature pair calibrates both channels, then converts, at typical
+iq-system: logic layout
+	$(SIGNOFF) sim $(IQ_CONFIG) iq_system --corner tt
 
 # ----------------------------------------------------------------------------
 # Everything that CI runs

@@ -45,6 +45,8 @@ xre_n4 e_n4 emit_n vss rsil w=2u l=10.3u
 * wire loads
 * Estimated from the drawn single core's extraction until the pair's core is
 * drawn. Each channel's collectors run to their own quad.
+xwi_p  in_p    vss cparasitic c=5f
+xwi_n  in_n    vss cparasitic c=5f
 xwb_p  base_p  vss cparasitic c=9f
 xwb_n  base_n  vss cparasitic c=9f
 xwo_ip out_i_p vss cparasitic c=9f
@@ -53,4 +55,12 @@ xwo_qp out_q_p vss cparasitic c=9f
 xwo_qn out_q_n vss cparasitic c=9f
 xwe_p  emit_p  vss cparasitic c=4f
 xwe_n  emit_n  vss cparasitic c=4f
+xwe_p1 e_p1    vss cparasitic c=1.5f
+xwe_p2 e_p2    vss cparasitic c=1.5f
+xwe_p3 e_p3    vss cparasitic c=1.5f
+xwe_p4 e_p4    vss cparasitic c=1.5f
+xwe_n1 e_n1    vss cparasitic c=1.5f
+xwe_n2 e_n2    vss cparasitic c=1.5f
+xwe_n3 e_n3    vss cparasitic c=1.5f
+xwe_n4 e_n4    vss cparasitic c=1.5f
 .ends iq_gm_pair
