@@ -846,3 +846,78 @@ signoff/pending as ci_cpu_time. Cuts not yet tried: a shorter
 settling time in the trim bench's LO-on transient (its mean still drifts
 by 0.015 mV each 0.5 ns at 1.5 ns, draws 1, 7 and 12) and fewer MOS in
 the DAC's drivers for the smallest bits.
+
+60. LO buffers: Q led I
+-----------------------
+
+In the first cut of lo_quadrature the Q quad's LO led the I quad's by a
+quarter period, so the quadrature error read 180 degrees (hand run of the
+LO chain with two quad inputs as load, tt). Buffer I sat on the polyphase's
+leading pair of phases. The two buffers' base pairs were swapped.
+
+61. Polyphase loading the LO port
+---------------------------------
+
+A polyphase of 60 ohm and 45 fF made the LO input 29 ohm real, -4.2 dB of
+reflection, and left little drive at the buffer bases (hand run, tt). The
+filter became 150 ohm rppd with 19.3 and 16.8 fF, poles near 55 and 63
+GHz, which gave -6.5 dB with the same drive at the bases.
+
+62. LO buffers over 1.5 V at tt
+-------------------------------
+
+With their bases at vcc - 0.88 V the buffers' off device peaked at 1.55 V
+collector-emitter already at tt (hand run). The replica's fixed offset
+resistor was cut to 1.05 kohm, so the bases sit 0.67 V under vcc at tt and
+the worst peak at 2.75 V and 85 C is 1.43 V (ss with slow passives, hand
+run without wire loads).
+
+63. LO amplitude spread over the crossings
+------------------------------------------
+
+With 100 ohm rsil loads and 8 mA tails the LO at the quad bases ran from
+0.129 V to 0.200 V a side between the two crossings, because rsil spans
+0.68 to 1.35 of nominal. rppd loads of 100 ohm at 8 mA still gave 0.149 to
+0.199 V: at 59 GHz the output follows the base drive and fT more than the
+tail, and the HBT corner alone moves it by -13 and +15 %. Loads of four
+short rppd segments a side (125 ohm, 35 % head resistance, which has no
+process spread and falls by 950 ppm/K) with 5.5 mA tails gave 0.142 to
+0.177 V (hand runs of the LO chain with ideal emitter currents at the
+quads and no wire loads). The buffers therefore take 11 mA in all, not the
+plan's 16 mA.
+
+64. LO amplitude at the quad bases below plan with wire loads
+-------------------------------------------------------------
+
+With the estimated wire loads of the pair's blocks (10 fF on each buffer
+output, 12 fF on each quad base and 5 fF between the bases) and the real
+split pair, the LO at the quad bases is 0.101 to 0.119 V a side at
+slow_cold, tt and fast_hot (iq_core bench), against the 0.14 to 0.18 V of
+the plan. Each channel's gain is still 8.65 dB or more at those corners.
+Not changed in the first cut: a larger tail gains little (entry 63), and
+the drawn core's extraction will replace the estimates. The crossings are
+not yet run.
+
+65. Pair's input match on the schematic
+---------------------------------------
+
+Without wire loads the pair's schematic gave -5.9 dB of input reflection
+at tt and -4.2 dB on ff with slow passives (hand runs of the AC deck),
+within 0.07 dB of the single mixer's schematic. The coils were tuned on the
+extracted single core, whose base and input wiring sets the input's real
+part. The pair's blocks got estimated wire loads taken from that
+extraction (5 fF on each RF input, 9 fF on each base, 4 fF on each emitter
+node and 1.5 fF on each ballast node), which gave -12.8, -15.1 and -10.8 dB
+at tt, slow_cold and fast_hot (iq_match bench), near the drawn single
+core's figures.
+
+66. Quad headroom at the ends of the trim code
+----------------------------------------------
+
+At code 0 with done, one side's loads carry almost no DAC current, and the
+pair's quad peaked at 1.508 V on ss transistors with fast passives at 2.75 V
+and 85 C (hand run of the pair's headroom deck without wire loads). The
+headroom benches of the single core and of the pair hold the DACs at
+mid-scale, and the single core shows the same exposure (1.505 V in the
+same deck without DAC current). Not yet changed. It is to be run at the
+pair's crossings.
