@@ -29,6 +29,9 @@ bif_i if_i 0 v=v(if_p,if_n)*cos(6.283185307e9*time)
 bif_q if_q 0 v=v(if_p,if_n)*sin(6.283185307e9*time)
 bif_d if_d 0 v=v(if_p,if_n)
 
+* comparator preamplifier output
+bcoll_d coll_d 0 v=v(xdut.xcmp.coll_n,xdut.xcmp.coll_p)
+
 * A relative tolerance of 1e-3 halves the time points of this 57 ns run. The
 * gain bench, at 1e-4, checks the conversion figure that it gives. With the
 * time-step tolerance kept at 7 (set xtrtol=7), the error control takes steps
@@ -42,6 +45,7 @@ bif_d if_d 0 v=v(if_p,if_n)
 .option method=gear reltol=1e-3
 .tran 0.6p 57n 0 0.6p
 .save v(if_d) v(if_i) v(if_q) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
++     v(strobe) v(coll_d)
 
 * offset at mid-scale under reset, and after the search
 .meas tran offset_before     avg v(if_d) from=3n to=6n
@@ -59,6 +63,41 @@ bif_d if_d 0 v=v(if_p,if_n)
 .meas tran trim4_v    find v(trim4) at=50n
 .meas tran trim5_v    find v(trim5) at=50n
 .meas tran final_code param='(trim0_v>vlogic/2)+2*(trim1_v>vlogic/2)+4*(trim2_v>vlogic/2)+8*(trim3_v>vlogic/2)+16*(trim4_v>vlogic/2)+32*(trim5_v>vlogic/2)'
+
+* ----------------------------------------------------------------------------
+* Comparator settling at each decision
+* ----------------------------------------------------------------------------
+* Settled value: the collector difference when strobe falls, the code held 5 ns.
+* Between strobes the latch input follows the collectors through the storage
+* divider, but while strobe is high the latch kicks it, so the driven
+* collectors are read instead. The IF is referred by the collector gain from
+* the last search code to the held code.
+.meas tran coll_strobe1  find v(coll_d) when v(strobe)='vlogic/2' rise=1
+.meas tran coll_strobe2  find v(coll_d) when v(strobe)='vlogic/2' rise=2
+.meas tran coll_strobe3  find v(coll_d) when v(strobe)='vlogic/2' rise=3
+.meas tran coll_strobe4  find v(coll_d) when v(strobe)='vlogic/2' rise=4
+.meas tran coll_strobe5  find v(coll_d) when v(strobe)='vlogic/2' rise=5
+.meas tran coll_strobe6  find v(coll_d) when v(strobe)='vlogic/2' rise=6
+.meas tran coll_settled1 find v(coll_d) when v(strobe)='vlogic/2' fall=1
+.meas tran coll_settled2 find v(coll_d) when v(strobe)='vlogic/2' fall=2
+.meas tran coll_settled3 find v(coll_d) when v(strobe)='vlogic/2' fall=3
+.meas tran coll_settled4 find v(coll_d) when v(strobe)='vlogic/2' fall=4
+.meas tran coll_settled5 find v(coll_d) when v(strobe)='vlogic/2' fall=5
+.meas tran coll_settled6 find v(coll_d) when v(strobe)='vlogic/2' fall=6
+
+.meas tran coll_last     avg v(coll_d) from=47n to=47.5n
+.meas tran coll_held     avg v(coll_d) from=50.5n to=52n
+.meas tran if_last       avg v(if_d) from=47n to=47.5n
+.meas tran if_held       avg v(if_d) from=50.5n to=52n
+.meas tran coll_gain     param='(coll_held - coll_last)/(if_held - if_last)'
+
+.meas tran residue1_mv   param='(coll_strobe1 - coll_settled1)/coll_gain*1e3'
+.meas tran residue2_mv   param='(coll_strobe2 - coll_settled2)/coll_gain*1e3'
+.meas tran residue3_mv   param='(coll_strobe3 - coll_settled3)/coll_gain*1e3'
+.meas tran residue4_mv   param='(coll_strobe4 - coll_settled4)/coll_gain*1e3'
+.meas tran residue5_mv   param='(coll_strobe5 - coll_settled5)/coll_gain*1e3'
+.meas tran residue6_mv   param='(coll_strobe6 - coll_settled6)/coll_gain*1e3'
+.meas tran residue_last_mv param='max(abs(residue4_mv), max(abs(residue5_mv), abs(residue6_mv)))'
 
 * conversion once calibrated
 .meas tran if_i_integ   integ v(if_i) from=54n to=57n
