@@ -351,11 +351,11 @@ foreach x {-34.0 34.0} { stack 4 5 $x [expr {$row3 + 6.0}] }
 # ----------------------------------------------------------------------------
 # Collector loads
 # ----------------------------------------------------------------------------
-# Each load is four 40 um rsil segments in series, joined on Metal1 at
+# Each load is four 34.5 um rsil segments in series, joined on Metal1 at
 # alternate ends, so both ends of the chain are at the bottom.
 set load_y 30.0
 set load_bottom [expr {$load_y - 0.2}]
-set load_top [expr {$load_y + 40.2}]
+set load_top [expr {$load_y + 34.7}]
 foreach x {-40.5 -42.0 -43.5 -45.0} index {1 2 3 4} {
     place cmp_rsil_load xload_p$index $x $load_y
     place cmp_rsil_load xload_n$index [expr {-$x - 0.5}] $load_y
