@@ -99,27 +99,6 @@ bcoll_d coll_d 0 v=v(xdut.xcmp.coll_n,xdut.xcmp.coll_p)
 .meas tran residue6_mv   param='(coll_strobe6 - coll_settled6)/coll_gain*1e3'
 .meas tran residue_last_mv param='max(abs(residue4_mv), max(abs(residue5_mv), abs(residue6_mv)))'
 
-* The IF's own part of each residue, from the DAC and the core. Each value is
-* read at one instant, so it carries about 0.05 mV of LO ripple.
-.meas tran if_strobe1    find v(if_d) when v(strobe)='vlogic/2' rise=1
-.meas tran if_strobe2    find v(if_d) when v(strobe)='vlogic/2' rise=2
-.meas tran if_strobe3    find v(if_d) when v(strobe)='vlogic/2' rise=3
-.meas tran if_strobe4    find v(if_d) when v(strobe)='vlogic/2' rise=4
-.meas tran if_strobe5    find v(if_d) when v(strobe)='vlogic/2' rise=5
-.meas tran if_strobe6    find v(if_d) when v(strobe)='vlogic/2' rise=6
-.meas tran if_settled1   find v(if_d) when v(strobe)='vlogic/2' fall=1
-.meas tran if_settled2   find v(if_d) when v(strobe)='vlogic/2' fall=2
-.meas tran if_settled3   find v(if_d) when v(strobe)='vlogic/2' fall=3
-.meas tran if_settled4   find v(if_d) when v(strobe)='vlogic/2' fall=4
-.meas tran if_settled5   find v(if_d) when v(strobe)='vlogic/2' fall=5
-.meas tran if_settled6   find v(if_d) when v(strobe)='vlogic/2' fall=6
-.meas tran if_residue1_mv param='(if_strobe1 - if_settled1)*1e3'
-.meas tran if_residue2_mv param='(if_strobe2 - if_settled2)*1e3'
-.meas tran if_residue3_mv param='(if_strobe3 - if_settled3)*1e3'
-.meas tran if_residue4_mv param='(if_strobe4 - if_settled4)*1e3'
-.meas tran if_residue5_mv param='(if_strobe5 - if_settled5)*1e3'
-.meas tran if_residue6_mv param='(if_strobe6 - if_settled6)*1e3'
-
 * conversion once calibrated
 .meas tran if_i_integ   integ v(if_i) from=54n to=57n
 .meas tran if_q_integ   integ v(if_q) from=54n to=57n
