@@ -921,3 +921,49 @@ headroom benches of the single core and of the pair hold the DACs at
 mid-scale, and the single core shows the same exposure (1.505 V in the
 same deck without DAC current). Not yet changed. It is to be run at the
 pair's crossings.
+
+67. Comparator not settled at the decision
+------------------------------------------
+
+In a rerun of the system bench's slow_cold draw 2 the latch inputs held
+about 1 mV, referred to the IF, of the previous code step at the strobe,
+against the 0.2 mV that the calibration budget gives to settling. The
+system bench now prints the residue at each of the six strobes: the
+preamplifier's collector difference at the strobe less its value when
+strobe falls, with the code held 5 ns, referred to the IF by the collector
+gain between the last search code and the held code. Before the change the
+last three residues reached -3.25, -1.35 and +0.07 mV (slow_cold draw 1).
+Hand step decks at ss, 2.25 V, -40 C placed the causes: the IF itself
+reaches its new code 1.2 to 1.6 ns after the clock edge, the collector pole
+is 0.44 ns on the extracted cell (the hold wiring adds about 26 fF), and
+the preamplifier pair heats itself, which leaves a tail of 1 to 2 % that
+lasts nanoseconds and grows with current (gone with self-heating turned
+off on the pair). The loads went from 4.8 kohm to about 1.9 kohm and the
+tail from 200 uA to 600 uA (three 20 um devices), so the collector gain
+stays near 12 and the load drop grows to 0.57 V, which also shrinks the
+thermal tail. The last three residues are now within 0.2 mV at tt and
+fast_hot in every draw, and at slow_cold decision 4 still reads -0.755 mV
+(draw 1, after deep overload of the preamplifier in the earlier
+decisions) and -0.206 mV (draw 2, in part the IF's own slow tail after the
+DAC step). Codes and offsets after calibration are unchanged in all nine
+draws. Tried and dropped: twice the follower current (the sources lost
+headroom and gain), a 10 um follower (slower), an Nx=2 preamplifier pair
+(slower, from its larger base-collector capacitance). Open: a tighter
+swing clamp, so that the pair never saturates, or a faster DAC edge.
+
+68. Comparator drawn too close to the npn devices
+-------------------------------------------------
+
+The first drawing of the two added tail devices broke TGO.b, pSD.d and
+npnG2.d beside the preamplifier's npn13G2 devices (signoff run
+signoff/comparator.toml). The tails now sit at 10.66 to 12.34 um either
+side of the centre line, and the clamp pair moved out by 1 um.
+
+69. Comparator overload stopped a system draw
+---------------------------------------------
+
+With 2.2 kohm loads, slow_cold draw 1 of the system bench stopped with a
+time step too small at the clock edge of 27.49 ns. The overloaded pair sat
+with a base-collector junction about 0.57 V forward (collector 1.39 V, base
+1.96 V, xpair_n). At 1.9 kohm a hand copy of that run passed the edge, and
+all nine draws of the three corners passed.
