@@ -46,14 +46,11 @@
 .nodeset v(if_n)={vdd - 1.34}
 
 * comparator preamplifier
-* The tail and collectors follow the 300 uA a side and 1.9 kohm loads. At
-* the old 100 uA levels, draw 7 of the headroom bench at fast_hot lost its
-* operating point, and with these it found it.
 .nodeset v(xdut.xcmp.shift_p)={0.56*vdd + 0.62}
 .nodeset v(xdut.xcmp.shift_n)={0.56*vdd + 0.62}
-.nodeset v(xdut.xcmp.tail)={vdd - 1.33}
-.nodeset v(xdut.xcmp.coll_p)={vdd - 0.57}
-.nodeset v(xdut.xcmp.coll_n)={vdd - 0.57}
+.nodeset v(xdut.xcmp.tail)={vdd - 1.26}
+.nodeset v(xdut.xcmp.coll_p)={0.8*vdd}
+.nodeset v(xdut.xcmp.coll_n)={0.8*vdd}
 
 * DAC bias
 .nodeset v(xdut.xdac.unit_bias)={1.05}

@@ -45,17 +45,11 @@ xpmirror    pbias   nbias   vss     vss     sg13_hv_nmos w=2.5u l=1u ng=1 ad=0.8
 * Preamplifier
 * ----------------------------------------------------------------------------
 
-* The IF reaches a new code only about 1.5 ns after the clock edge at
-* slow_cold, so the collectors get 1.9 kohm at 300 uA to settle before strobe.
-* The drop is kept above the old 0.48 V, because the pair's self-heating
-* tail after each step shrinks as its VCE nears the load drop.
-xpair_p   coll_p  shift_p tail    vss     npn13G2 Nx=1  ; 300 uA, far below peak fT current
-xpair_n   coll_n  shift_n tail    vss     npn13G2 Nx=1  ; 300 uA, far below peak fT current
-xtail_a   tail    nbias   vss     vss     sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u  ; 200 uA, twice the nbias diode
-xtail_b   tail    nbias   vss     vss     sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u  ; copy of xtail_a
-xtail_c   tail    nbias   vss     vss     sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u  ; copy of xtail_a
-xload_p   vcc     coll_p  vss     rsil    w=0.5u l=138u  ; 1.9 kohm, 0.57 V drop, gain near 13
-xload_n   vcc     coll_n  vss     rsil    w=0.5u l=138u  ; 1.9 kohm, 0.57 V drop, gain near 13
+xpair_p   coll_p  shift_p tail    vss     npn13G2 Nx=1  ; 100 uA, far below peak fT current
+xpair_n   coll_n  shift_n tail    vss     npn13G2 Nx=1  ; 100 uA, far below peak fT current
+xtail     tail    nbias   vss     vss     sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u  ; 200 uA, twice the nbias diode
+xload_p   vcc     coll_p  vss     rsil    w=0.5u l=348u  ; 4.8 kohm, 0.54 V drop, gain near 16
+xload_n   vcc     coll_n  vss     rsil    w=0.5u l=348u  ; 4.8 kohm, 0.54 V drop, gain near 16
 
 * Swing clamp. A large input would otherwise saturate the on side, pull its
 * follower down with base current and lift the off side past 1.5 V.

@@ -263,14 +263,13 @@ foreach x {-18.3 -14.6 -10.8 10.8 14.6} {
 # ----------------------------------------------------------------------------
 # Preamplifier: tail, pair, clamp pair and storage capacitors
 # ----------------------------------------------------------------------------
-device cmp_hvn_tail xtail_a -0.84 $row3 1.0 ch3 tail nbias vss
-pair   cmp_hvn_tail xtail_b xtail_c -12.34 $row3 1.0 ch3 {vss nbias tail} {vss nbias tail}
+device cmp_hvn_tail xtail -0.84 $row3 1.0 ch3 tail nbias vss
 
-# The middle tail is 20 um tall, so ties run up both its sides for LU.b.
+# The tail is 20 um tall, so ties run up both its sides for LU.b.
 ptap -19.0 [expr {$row3 - 3.9}] 19.0 [expr {$row3 - 3.1}]
 ptap -2.6 [expr {$row3 - 3.9}] -2.0 [expr {$row3 + 20.0}]
 ptap 2.0 [expr {$row3 - 3.9}] 2.6 [expr {$row3 + 20.0}]
-foreach x {-18.0 -13.6 -3.5 3.5 13.6 18.0} {
+foreach x {-18.0 -12.0 -3.5 3.5 12.0 18.0} {
     tie ch3 vss $x [expr {$row3 - 3.5}]
 }
 
@@ -313,10 +312,10 @@ foreach x {-6.5 6.5} {
 }
 
 # clamp pair: base and collector strapped on Metal1, emitter to the other side
-npn_pair xlimit_p xlimit_n -16.5
-mhwire metal1 $base_y -16.5 -18.1 0.24
-mhwire metal1 $collector_y -16.5 -18.1 0.24
-foreach x {-18.1 18.1} net {coll_p coll_n} {
+npn_pair xlimit_p xlimit_n -15.5
+mhwire metal1 $base_y -15.5 -17.1 0.24
+mhwire metal1 $collector_y -15.5 -17.1 0.24
+foreach x {-17.1 17.1} net {coll_p coll_n} {
     vwire metal1 $x $base_y $collector_y
     via 1 $x $npn_y
     via 2 $x $npn_y
@@ -327,7 +326,7 @@ foreach x {-18.1 18.1} net {coll_p coll_n} {
     via 3 $x [track_at ch3 $net $x]
     reach ch3 $net $x
 }
-foreach x {-16.5 16.5} net {coll_n coll_p} {
+foreach x {-15.5 15.5} net {coll_n coll_p} {
     via 2 $x $npn_y
     via 3 $x $npn_y
     pad metal3 $x $npn_y
@@ -351,11 +350,11 @@ foreach x {-34.0 34.0} { stack 4 5 $x [expr {$row3 + 6.0}] }
 # ----------------------------------------------------------------------------
 # Collector loads
 # ----------------------------------------------------------------------------
-# Each load is four 34.5 um rsil segments in series, joined on Metal1 at
+# Each load is four 87 um rsil segments in series, joined on Metal1 at
 # alternate ends, so both ends of the chain are at the bottom.
 set load_y 30.0
 set load_bottom [expr {$load_y - 0.2}]
-set load_top [expr {$load_y + 34.7}]
+set load_top [expr {$load_y + 87.2}]
 foreach x {-40.5 -42.0 -43.5 -45.0} index {1 2 3 4} {
     place cmp_rsil_load xload_p$index $x $load_y
     place cmp_rsil_load xload_n$index [expr {-$x - 0.5}] $load_y

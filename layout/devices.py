@@ -96,7 +96,7 @@ COMPARATOR = [
     ("cmp_lvp_reset",   "pmos",   {"w": "1u",    "l": "0.13u", "ng": "1"}),
     ("cmp_lvp_buffer",  "pmos",   {"w": "0.75u", "l": "0.13u", "ng": "1"}),
     ("cmp_lvp_nor",     "pmos",   {"w": "1.5u",  "l": "0.13u", "ng": "1"}),
-    ("cmp_rsil_load",   "rsil",   {"w": "0.5u",  "l": "34.5u"}),
+    ("cmp_rsil_load",   "rsil",   {"w": "0.5u",  "l": "87u"}),
     ("cmp_rppd_top",    "rppd",   {"w": "0.5u",  "l": "29u"}),
     ("cmp_rppd_bottom", "rppd",   {"w": "0.5u",  "l": "67u"}),
     ("cmp_cmim_store",  "cmim",   {"w": "11.5u", "l": "11.5u"}),
