@@ -931,39 +931,51 @@ against the 0.2 mV that the calibration budget gives to settling. The
 system bench now prints the residue at each of the six strobes: the
 preamplifier's collector difference at the strobe less its value when
 strobe falls, with the code held 5 ns, referred to the IF by the collector
-gain between the last search code and the held code. Before the change the
-last three residues reached -3.25, -1.35 and +0.07 mV (slow_cold draw 1).
-Hand step decks at ss, 2.25 V, -40 C placed the causes: the IF itself
-reaches its new code 1.2 to 1.6 ns after the clock edge, the collector pole
-is 0.44 ns on the extracted cell (the hold wiring adds about 26 fF), and
-the preamplifier pair heats itself, which leaves a tail of 1 to 2 % that
-lasts nanoseconds and grows with current (gone with self-heating turned
-off on the pair). The loads went from 4.8 kohm to about 1.9 kohm and the
-tail from 200 uA to 600 uA (three 20 um devices), so the collector gain
-stays near 12 and the load drop grows to 0.57 V, which also shrinks the
-thermal tail. The last three residues are now within 0.2 mV at tt and
-fast_hot in every draw, and at slow_cold decision 4 still reads -0.755 mV
-(draw 1, after deep overload of the preamplifier in the earlier
-decisions) and -0.206 mV (draw 2, in part the IF's own slow tail after the
-DAC step). Codes and offsets after calibration are unchanged in all nine
-draws. Tried and dropped: twice the follower current (the sources lost
-headroom and gain), a 10 um follower (slower), an Nx=2 preamplifier pair
-(slower, from its larger base-collector capacitance). Open: a tighter
-swing clamp, so that the pair never saturates, or a faster DAC edge.
+gain between the last search code and the held code. With the drawn
+comparator the last three residues reach -3.25, -1.35 and +0.07 mV
+(slow_cold draw 1) and -1.02, -0.39 and 0.00 mV (tt draw 1). Hand step
+decks at ss, 2.25 V, -40 C placed the causes: the IF itself reaches its new
+code 1.2 to 1.6 ns after the clock edge, the collector pole is 0.44 ns on
+the extracted cell (the hold wiring adds about 26 fF), and the
+preamplifier pair heats itself, which leaves a tail of 1 to 2 % that lasts
+nanoseconds and grows with current (gone with self-heating turned off on
+the pair). The attempts, each on the system bench's nine draws:
+
+- Loads of 2.2 kohm and a 600 uA tail (three 20 um devices), drawn:
+  slow_cold draw 1 stopped (entry 69).
+- Loads of 1.9 kohm and the same tail, drawn: the last three residues
+  within 0.2 mV at tt and fast_hot in every draw, decision 4 of slow_cold
+  at -0.755 mV (draw 1) and -0.206 mV (draw 2), codes and offsets after
+  calibration unchanged in all nine draws, and the model's codes equal to
+  the whole circuit's in the three tt draws. The quadrature pair's
+  whole-circuit run at tt then stopped with a time step too small at
+  27.49 ns. After the first decision the 49 mV at the comparator's input
+  drove the collectors 0.64 V apart, and xpair_p's base-collector junction
+  stood 0.52 V forward, where the drawn comparator leaves about 0.33 V.
+  Taken back.
+- Twice the follower current (the sources lost headroom and gain), a
+  10 um follower (slower) and an Nx=2 preamplifier pair (slower, from its
+  larger base-collector capacitance), in hand step decks. Dropped.
+
+The drawn comparator stays, and the residue stays in signoff/pending. A
+swing clamp that holds the overdriven pair out of saturation is the next
+step for a faster preamplifier.
 
 68. Comparator drawn too close to the npn devices
 -------------------------------------------------
 
-The first drawing of the two added tail devices broke TGO.b, pSD.d and
-npnG2.d beside the preamplifier's npn13G2 devices (signoff run
-signoff/comparator.toml). The tails now sit at 10.66 to 12.34 um either
-side of the centre line, and the clamp pair moved out by 1 um.
+In the first drawing of the faster preamplifier (entry 67), the two added
+tail devices broke TGO.b, pSD.d and npnG2.d beside the preamplifier's
+npn13G2 devices (signoff run signoff/comparator.toml). They were moved to
+10.66 to 12.34 um either side of the centre line, and the clamp pair out by
+1 um, which passed DRC and LVS. The drawing went back with the circuit.
 
 69. Comparator overload stopped a system draw
 ---------------------------------------------
 
-With 2.2 kohm loads, slow_cold draw 1 of the system bench stopped with a
-time step too small at the clock edge of 27.49 ns. The overloaded pair sat
-with a base-collector junction about 0.57 V forward (collector 1.39 V, base
-1.96 V, xpair_n). At 1.9 kohm a hand copy of that run passed the edge, and
-all nine draws of the three corners passed.
+With 2.2 kohm loads and the 600 uA tail (entry 67), slow_cold draw 1 of the
+system bench stopped with a time step too small at the clock edge of
+27.49 ns. The overloaded pair sat with a base-collector junction about
+0.57 V forward (collector 1.39 V, base 1.96 V, xpair_n). At 1.9 kohm a hand
+copy of that run passed the edge, and all nine draws of the three corners
+passed.
