@@ -951,7 +951,8 @@ the pair). The attempts, each on the system bench's nine draws:
   whole-circuit run at tt then stopped with a time step too small at
   27.49 ns. After the first decision the 49 mV at the comparator's input
   drove the collectors 0.64 V apart, and xpair_p's base-collector junction
-  stood 0.52 V forward, where the drawn comparator leaves about 0.33 V.
+  stood 0.52 V forward, against about 0.33 V estimated by hand for the
+  drawn comparator's loads and clamp.
   Taken back.
 - Twice the follower current (the sources lost headroom and gain), a
   10 um follower (slower) and an Nx=2 preamplifier pair (slower, from its
