@@ -980,3 +980,20 @@ system bench stopped with a time step too small at the clock edge of
 0.57 V forward (collector 1.39 V, base 1.96 V, xpair_n). At 1.9 kohm a hand
 copy of that run passed the edge, and all nine draws of the three corners
 passed.
+
+70. CPU time with the quadrature pair
+-------------------------------------
+
+The planted MSB fault reran offset_after_calibration_model, 30 trim draws,
+for 24 to 28 CPU-minutes of every CI run (entry 59). It now fails the
+project row trim_code_step_model, the smallest of the model's 63 code
+steps from the trim bench's nominal draw at each corner, in three short
+runs: the step from code 31 to 32 rises by 160 to 191 mV, and the fault
+took 1.7 CPU-minutes. One whole-pair run at tt took 652 s of CPU on its
+own (signoff sim, before the configuration was written), and the pair's
+configuration 16.6 CPU-minutes in the CI run. The clean-clone run with
+the pair took 173.4 CPU-minutes (10344.7 s user and 62.1 s system), its
+first quarter beside one hand run of the pair, so ci_cpu_time left
+signoff/pending. With the 13 % spread of entry 59 a run may reach about
+196 CPU-minutes, which leaves little room for the pair's corners and
+drawn core.

@@ -159,6 +159,7 @@ each corner (model bench), and its DC figures those of each mismatch draw
 | model gain less transistor gain, magnitude (model bench) | at most 1 dB | 0.026 dB | slow_cold | 0.97 dB | 0.017 dB at fast_hot |
 | model's whole-chain IIP3 less the drawn core's two-tone IIP3 on transistors, magnitude (model bench, project row model_chain_iip3) | at most 1.5 dB | 0.44 dB | tt | 1.06 dB | |
 | residual IF offset after calibration, 30 draws at tt (trim bench, model) | at most 6 mV | 2.19 mV | draw 9 | 3.81 mV | 0.01 mV |
+| smallest of the model's 63 code steps, nominal draw (trim bench, project row trim_code_step_model) | above 0 mV | 2.47 mV | slow_cold | 2.47 mV | 2.93 mV |
 | logic bench failures, 320 searches (logic bench) | 0 | 0 | | | |
 | unknown outputs in the Icarus reset test (logic bench) | 0 | 0 | | | |
 | worst setup slack, slow and fast corners, 5 % derate (flow) | at least 0 ns | 0.361 ns | | 0.361 ns | |
@@ -181,11 +182,15 @@ copy (tests/faults/): the LO wires of the quad's second pair swapped in
 the schematic and the layout alike, caught by the conversion gain
 (-46.8 dB at worst); an LO route in the layout with a spur beside an RF
 base bus, caught by the isolation (34.9 dB at fast_hot); a
-search bit kept on the wrong decision, caught by the logic bench (155
-failures); and the trim DAC's MSB steering pair wired to the opposite
-loads in the schematic and the layout alike, caught by the model's
-residual offset (34.8 mV in the worst of the
-30 draws, 14 of them over 6 mV).
+search bit kept on the wrong decision, caught by the logic bench (300
+failures, with the two-channel search mirroring the single one); and the
+trim DAC's MSB steering pair wired to the opposite loads in the schematic
+and the layout alike, caught by the project row trim_code_step_model,
+the smallest of the model's 63 code steps from the trim bench's nominal
+draw at each corner, where the step from code 31 to 32 turns into a rise
+of 160 to 191 mV at all three corners. That row costs three short trim runs where
+the fault's former row, the model's residual offset over 30 draws (34.8
+mV in the worst, 14 draws over 6 mV), cost 24 to 28 CPU-minutes.
 
 The system bench steps its 57 ns run by Gear's rule at 0.6 ps, because
 the trapezoidal rule stopped at a clock edge in one draw once every block
@@ -202,19 +207,18 @@ at 1 ps (its deck gives the comparison with Gear's rule at 0.8 ps). The
 trim bench's transients take a relative tolerance of 1e-3 and 0.5 ps
 steps, which cut a draw's CPU time by a quarter (design failure 59). The
 whole .ci/run on a clean clone of the design as it stands, builds and all
-five sign-off configurations included, took 207.5 CPU-minutes in the
-slowest of four runs (12372 s user and 78 s system; 34.2 minutes on eight
-cores, with nothing else running), 7.5 over the 200 CPU-minute budget. By the start and end times
-of each one-thread ngspice run, the system bench's nine runs took 58 of
-them, the ripple bench's 23 runs 40.5, the MSB fault's 30 trim runs 28,
-the trim bench's 30 runs 19.5, the isolation bench's 33 runs 18, the
-model bench 16.5 and the headroom bench's 13 runs 11. Three other
-clean-clone runs of the same circuits and benches took 184, 197.5 and,
-after it, 187.5 CPU-minutes (ripple bench 32, 37.5 and 32), with the
-same figures, and the run of the design before, with the slow MSB and the trim bench at 1e-4, 232. Runs of one
-design thus differ by up to a fifth in single benches and by 13 % in the
-whole, and the budget is not met in every run: it stands in
-signoff/pending as ci_cpu_time (design failure 59).
+six sign-off configurations included (the quadrature pair's among them),
+took 173.4 CPU-minutes (10344.7 s user and 62.1 s system; 36.8 minutes
+on eight cores, the first quarter of it beside one hand run of the pair's
+whole circuit), against the 200 CPU-minute budget. By the times that each
+one-thread ngspice run reports, the system bench's nine runs took 61.2 of
+them, the isolation bench's 33 runs 15.2, the headroom bench's 13 runs
+8.9, and the pair's configuration 16.6 (its whole-pair run 12.4). The MSB
+fault now takes 1.7 CPU-minutes on its short row, where it took 24 to 28
+on the 30 draws of its former row. Four clean-clone runs of the single
+mixer before the pair took 184 to 207.5 CPU-minutes with the same figures,
+so runs of one design differ by up to 13 % on this machine, and a run of
+the present design may reach about 196 CPU-minutes (design failure 59).
 
 The drawn blocks are shown below (make layout-png). The core has the RF axis up the middle, the pair at the bottom, the quad
 above it, and the loads, followers and sinks at the top. The bias mirror
@@ -286,19 +290,95 @@ step and the half step from operating points, and the comparator's trip
 point after offset storage from a strobed 0.25 mV staircase. The search
 (rtl/sar_calibration.sv) then runs in Icarus against the model with those
 figures. `make trim-compare` sets its codes beside those of the whole
-circuit on the same draws. On the clean-clone CI run of the design before
-the mirror, the DAC and the comparator were drawn, the offsets before
-calibration agree within 0.18 mV, so the trim bench holds the same die, and
-the codes agree in one draw of three and differ by one step in the other
-two.
+circuit on the same draws. On the clean-clone CI run of the design as it stands,
+the offsets before calibration agree within 0.16 mV, so the trim bench
+holds the same die, and the codes agree in two draws of three and differ
+by one step in the third.
 
 | draw at tt | code, whole circuit | code, model | offset after, whole circuit | offset after, model |
 |---|---|---|---|---|
-| 1 | 34 | 34 | 0.98 mV | 1.39 mV |
-| 2 | 27 | 26 | 1.52 mV | 0.69 mV |
-| 3 | 41 | 42 | 1.41 mV | 0.13 mV |
+| 1 | 34 | 34 | 0.01 mV | 0.32 mV |
+| 2 | 26 | 26 | 1.81 mV | 0.81 mV |
+| 3 | 41 | 42 | 0.62 mV | 0.71 mV |
 
-## 4 Use
+The comparator's latch inputs have not settled fully when the strobe
+fires. The system bench prints the residue at each strobe, the
+preamplifier's collector difference at the strobe less its value when the
+code has held 5 ns, referred to the IF. In the last three decisions it
+reaches 3.25 mV at slow_cold, 1.02 mV at tt and 0.63 mV at fast_hot in
+the same run, against the 0.2 mV that the calibration budget gives it.
+Every offset after calibration still meets its row, and the residue stands
+in signoff/pending (design failure 67).
+
+## 4 Quadrature pair
+
+iq_downmixer is the quadrature pair of the mixer for a direct-conversion
+receiver that needs an I and a Q output. It converts one RF input with one
+LO input into two IF outputs. The RF input, its coils and its match are the
+single mixer's. The pair's four Nx=1 devices a side (iq_gm_pair, in I, Q,
+Q, I order) share bases, emitters and coils, and their collectors are split
+between the channels, so each channel carries half of the RF current into
+loads of twice the resistance (280 ohm) and keeps the single mixer's gain.
+A two-stage polyphase of rppd and cap_cmim (lo_quadrature) makes the four
+LO phases, and one npn13G2 buffer a channel drives that channel's quad
+(iq_quad, four Nx=1 devices with 1 kohm bias feeds from lo_cm) through the
+quad's coupling capacitors. The buffers' bases follow a replica of their
+load drop, which holds their collector-emitter voltage under 1.5 V. Each
+channel has its own loads and followers (iq_load_follower), a trim DAC at
+half the single mixer's unit current (trim_dac_half, typed by the same
+generator), and the single mixer's comparator. One bias mirror serves
+both channels, and the two-channel search (rtl/sar_iq.sv) runs one
+sar_calibration a channel from one clock and one reset, so both finish on
+the same edge.
+
+```
+                                   +-> [quad I] -> [loads, followers I] -> if_i_p,if_i_n
+ rf_p,rf_n -> [coils] -> [iq_gm_pair]                  ^ trim_i   | [comparator I]
+                                   +-> [quad Q] -> [loads, followers Q] -> if_q_p,if_q_n
+                                         ^  ^          ^ trim_q   | [comparator Q]
+ lo_p,lo_n -> [lo_quadrature: polyphase, buffers I and Q]
+ iref -> [bias_mirror] -> vbp, nbias, lo_cm      [sar_iq: two searches, one clock]
+```
+
+The pair is a first cut on transistors. Its own blocks are schematics
+with wire loads estimated from the drawn single core's extraction, and the
+bias mirror and the comparators are the single mixer's extracted cells.
+The table gives the figures of signoff/iq_downmixer.toml from the same
+clean-clone CI run as section 1, at tt, slow_cold and fast_hot. The whole
+pair with its logic runs once, on the nominal draw at tt, because one such
+run costs about 11 CPU-minutes. The other rows run on short decks of the
+core and LO chain with the coils and the bias mirror, and the mismatch
+rows over ten fixed-seed draws of the same deck at tt. The pair's rows are
+the project's own, and those that carry a limit of the specification
+carry it unchanged.
+
+| row | bar | worst | where | margin | best |
+|---|---|---|---|---|---|
+| whole pair with its logic: lower channel's conversion gain after both searches (iq_system bench, iq_function_typical) | at least 6 dB | 10.00 dB | tt, nominal draw | 4.00 dB | |
+| larger channel offset after calibration (iq_system bench) | at most 6 mV | 0.67 mV | tt, nominal draw, codes 31 and 31 | 5.33 mV | |
+| supply power of the whole pair while converting (iq_system bench) | at most 95 mW | 76.95 mW | tt | 18.05 mW | |
+| lower channel's conversion gain, core and LO chain (iq_core bench); margin row at 7 dB | at least 6 dB | 8.65 dB | slow_cold | 2.65 dB, 1.65 dB to the margin row | 11.33 dB at fast_hot |
+| image rejection from the channels' gain and phase match (iq_core bench) | at least 30 dB | 42.93 dB | fast_hot | 12.93 dB | 57.58 dB at tt |
+| the same, ten draws at tt | at least 25 dB | 29.90 dB | draw 4 | 4.90 dB | 41.96 dB |
+| LO-to-RF isolation at the shared RF port, while converting (iq_core bench) | at least 38 dB | 115.26 dB | tt | 77.26 dB | 119.61 dB |
+| the same, ten draws at tt | at least 38 dB | 58.05 dB | draw 7 | 20.05 dB | 67.13 dB |
+| input reflection, 57 to 64 GHz (iq_match bench) | at most -8 dB | -10.82 dB | fast_hot | 2.82 dB | -15.06 dB at slow_cold |
+| peak HBT collector-emitter voltage at 2.75 V and 85 C, LO buffers included (iq_headroom bench) | at most 1.5 V | 1.406 V | fast_hot (bias mirror; quads 1.398 V) | 94 mV | 1.307 V at tt |
+| LO at the quad bases, peak a side, reported (iq_core bench) | | 0.101 V | slow_cold | | 0.119 V at fast_hot |
+| LO quadrature error at the quad bases, reported | | 0.83 deg | fast_hot | | -0.13 deg at tt |
+| gain imbalance, Q less I, reported | | 0.005 dB | fast_hot | | -0.001 dB at tt |
+| IF phase imbalance, reported | | -0.82 deg | fast_hot | | 0.15 deg at tt |
+| LO input reflection, 57 to 61 GHz, reported (iq_match bench) | | -6.15 dB | fast_hot | | -6.29 dB at slow_cold |
+| channel offset before calibration, reported (iq_system bench) | | 0.83 mV | tt, nominal draw | | |
+
+The LO reaches the quad bases with 0.101 to 0.119 V a side, under the 0.14 to
+0.18 V planned, because the estimated wire loads on the buffer outputs and
+quad bases take part of it (design failure 64). Every gain row holds with
+that drive. The pair's core, its macro, its crossings, its model, the flow
+of sar_iq and its datasheet section are not built yet, and each stands in
+signoff/pending.
+
+## 5 Use
 
 The set-up of a fresh machine of this kind (ngspice 45, Verilator, Magic,
 KLayout with its Python module, the ihp-sg13g2 kit under PDK_ROOT and
@@ -308,6 +388,7 @@ the Python that holds the klayout module (PYTHON_EXE) by .ci/run.
 | command | what it does |
 |---|---|
 | `make` | builds the blocks' GDS and the logic for d_cosim, then runs the whole circuit at typical and prints the offset before and after calibration, the final code, done's time and the conversion gain |
+| `make iq-system` | the whole quadrature pair with its two-channel search at typical: both offsets, both codes, both gains and the supply power |
 | `make layout`, `make layout-png` | the GDS of every drawn block under build/layout, and their pictures doc/BLOCK.png |
 | `make rules`, `make rules-test` | the project's own measurement of LU.b and the wide-metal spacing rules on every drawn block's GDS, and its tests |
 | `make crossings`, `make recalibration` | the benches at the corner crossings, and the recalibration run, outside CI (doc/crossings.rst) |
@@ -322,22 +403,22 @@ the benches of signoff/downmixer.toml at the corners and mismatch draws of
 the locked limits on every block's extracted layout, and the configurations
 of the drawn blocks (signoff/mixer_core.toml, bias_mirror.toml,
 trim_dac.toml and comparator.toml), which also judge each block's DRC and
-LVS. Its last line is the verdict. Only SIGNOFF PASS is
+LVS, and the quadrature pair's (signoff/iq_downmixer.toml). Its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, the list of rows not met and parts not built yet, which CI
 prints.
 
-## 5 Files
+## 6 Files
 
 | path | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, the level cells mixer_core and downmixer, and the off-core coils |
+| cells/ | one SPICE subcircuit a block, the level cells mixer_core and downmixer, the pair's blocks and level cells iq_core and iq_downmixer, and the off-core coils |
 | layout/ | the four drawn blocks in Magic Tcl, one script each, with the drawing procedures that they share (layout/procs/drawing.tcl), their kit PCells, the picture script and the own rule script |
-| rtl/ | the search in SystemVerilog and its d_cosim wrapper |
+| rtl/ | the search in SystemVerilog, the pair's two-channel search, and their d_cosim wrappers |
 | model/ | the real-number model in SystemVerilog with its testbench, and the tone extraction and fit in numpy |
 | flow/ | the OpenROAD flow of the search: its settings, constraints and the script that runs it |
 | benches/ | plain ngspice benches, one a figure, their shared fixtures, the logic's d_cosim subcircuit, the model and trim command benches, and the logic's testbenches |
-| signoff/ | the configurations of the mixer and of each drawn block, the locked limits and the pending list |
+| signoff/ | the configurations of the mixer, of each drawn block and of the quadrature pair, the locked limits and the pending list |
 | sweeps/ | the configurations of the crossings, the recalibration run and the datasheet's runs, which CI does not run, and the datasheet's plot script |
 | tests/ | the tests of the rule script, the tone extraction and the fit, their input cases, and planted faults, each a patch that a check must catch |
 | doc/ | the datasheet and its curves, the design review, the design failures, the crossing runs and the layout pictures |
