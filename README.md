@@ -340,6 +340,21 @@ the same edge.
  iref -> [bias_mirror] -> vbp, nbias, lo_cm      [sar_iq: two searches, one clock]
 ```
 
+The pair's analog top (cells/iq_downmixer.spice) has the ports below. The
+two-channel search (rtl/sar_iq.sv) takes clk, rst_n, cmp_i and cmp_q, and
+gives both codes, one strobe, one done and the synchronised reset.
+
+| port | direction | function |
+|---|---|---|
+| rf_p, rf_n | in | RF, 57 to 64 GHz from 100 ohm differential, through the off-core coils |
+| lo_p, lo_n | in | LO, 59 GHz, 0 dBm available from 100 ohm, AC coupled |
+| if_i_p, if_i_n, if_q_p, if_q_n | out | IF of channels I and Q, each into 2 kohm and 1 pF across its pair; Q leads I by a quarter period for RF above the LO |
+| iref | in | 100 uA reference current, sunk by the block |
+| trim_i0 to trim_i5, trim_q0 to trim_q5, done | in | the channels' DAC codes and the half-step, vlogic levels |
+| strobe, rst_n | in | latch clock of both comparators, and their offset storage while rst_n is low |
+| cmp_i, cmp_q | out | the channels' comparator decisions |
+| vcc, vlogic, vss | supply | 2.25 to 2.75 V analog, 1.08 to 1.32 V logic, ground |
+
 The pair is a first cut on transistors. Its own blocks are schematics
 with wire loads estimated from the drawn single core's extraction, and the
 bias mirror and the comparators are the single mixer's extracted cells.
