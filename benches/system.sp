@@ -49,7 +49,7 @@ bcoll_d coll_d 0 v=v(xdut.xcmp.coll_n,xdut.xcmp.coll_p)
 
 * offset at mid-scale under reset, and after the search
 .meas tran offset_before     avg v(if_d) from=3n to=6n
-.meas tran offset_after      avg v(if_d) from=49n to=52n
+.meas tran offset_after      avg v(if_d) from=49.5n to=52n
 .meas tran offset_before_mv  param='abs(offset_before)*1e3'
 .meas tran offset_after_mv   param='abs(offset_after)*1e3'
 
