@@ -19,7 +19,7 @@ module logic_tb;
     localparam real LSB_MIN_MV      = 2.0;
     localparam real LSB_MAX_MV      = 4.0;
     localparam real MISMATCH        = 0.02;         // uniform, each bit and the half step
-    localparam real TRIP_SPREAD_MV  = 0.9;          // 3 sigma of the stored trip point
+    localparam real TRIP_SPREAD_MV  = 3.8;          // 3 sigma of the stored trip point
     localparam real OFFSET_SPAN_MV  = 80.0;         // past the 60 mV trim range
 
     localparam logic [5:0] MIDSCALE = 6'b100000;

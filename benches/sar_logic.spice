@@ -40,12 +40,12 @@ abridge_out [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_strobe d_done
 * ----------------------------------------------------------------------------
 * The ports move and cmp is taken as the routed search does it at the
 * standard cells' slow corner, from the flow's timing report without derate
-* or uncertainty. cmp must reach its port 0.28 ns before the rising edge, so
+* or uncertainty. cmp must reach its port 0.33 ns before the rising edge, so
 * it enters the search that much later than clk. strobe leaves its port
 * 0.53 ns after the falling edge, trim and done 0.86 ns and cal_rst_n
 * 1.02 ns after the rising edge. The shim adds 10 ps to each output.
 .model cmp_in       adc_bridge in_low={vlogic/2} in_high={vlogic/2}
-+                              rise_delay=0.29n fall_delay=0.29n
++                              rise_delay=0.34n fall_delay=0.34n
 .model port_code    d_buffer   rise_delay=0.85n fall_delay=0.85n
 .model port_strobe  d_buffer   rise_delay=0.52n fall_delay=0.52n
 .model port_reset   d_buffer   rise_delay=1.01n fall_delay=1.01n

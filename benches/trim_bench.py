@@ -45,8 +45,9 @@ OFFSET_RECORD  = 1e-9
 # high for the clock's low half. The first strobe comes 7.5 ns after release,
 # as in the search after its idle cycle. The first level stands from time
 # zero, because the preamplifier took longer than 2 ns to forget a 9 mV step
-# on its input. Sixteen levels of 0.25 mV span seven sigma of the stored
-# comparator's offset.
+# on its input. Thirty-two levels of 0.25 mV span plus and minus 3.9 mV, three
+# sigma of the stored comparator's offset over the 30 draws at tt, since the
+# preamplifier's gain of 8 leaves more of the latch's own offset at the input.
 RELEASE_S      = 1e-9
 FIRST_LEVEL_S  = 6.5e-9
 LEVEL_PERIOD_S = 5e-9
@@ -54,7 +55,7 @@ STROBE_DELAY_S = 2e-9
 STROBE_HIGH_S  = 2.5e-9
 DECIDED_S      = 1.5e-9
 EDGE_S         = 20e-12
-TRIP_LEVELS_MV = [-1.875 + 0.25 * k for k in range(16)]
+TRIP_LEVELS_MV = [-3.875 + 0.25 * k for k in range(32)]
 INJECT_TEST_A  = 10e-6
 
 

@@ -48,8 +48,8 @@ xpmirror    pbias   nbias   vss     vss     sg13_hv_nmos w=2.5u l=1u ng=1 ad=0.8
 xpair_p   coll_p  shift_p tail    vss     npn13G2 Nx=1  ; 100 uA, far below peak fT current
 xpair_n   coll_n  shift_n tail    vss     npn13G2 Nx=1  ; 100 uA, far below peak fT current
 xtail     tail    nbias   vss     vss     sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u  ; 200 uA, twice the nbias diode
-xload_p   vcc     coll_p  vss     rsil    w=0.5u l=348u  ; 4.8 kohm, 0.54 V drop, gain near 16
-xload_n   vcc     coll_n  vss     rsil    w=0.5u l=348u  ; 4.8 kohm, 0.54 V drop, gain near 16
+xload_p   vcc     coll_p  vss     rsil    w=0.5u l=174u  ; 2.4 kohm, gain near 8, recovers from overload within a clock
+xload_n   vcc     coll_n  vss     rsil    w=0.5u l=174u  ; 2.4 kohm, gain near 8, recovers from overload within a clock
 
 * Swing clamp. A large input would otherwise saturate the on side, pull its
 * follower down with base current and lift the off side past 1.5 V.
@@ -92,23 +92,23 @@ xsa_rst_c   drain_a   strobe  vlogic   vlogic  sg13_lv_pmos w=1u l=0.13u ng=1 ad
 xsa_rst_d   drain_b   strobe  vlogic   vlogic  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; precharge in 2.5 ns
 
 * Equal loads on out_a and out_b
-xbuf_a_n    set       out_a     vss     vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; small, equal load on out_a
-xbuf_a_p    set       out_a     vlogic  vlogic  sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; small, equal load on out_a
-xbuf_b_n    reset     out_b     vss     vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; small, equal load on out_b
-xbuf_b_p    reset     out_b     vlogic  vlogic  sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; small, equal load on out_b
+xbuf_a_n    set       out_a     vss     vss     sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; drives its NOR inputs and 13 fF of wiring
+xbuf_a_p    set       out_a     vlogic  vlogic  sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; drives its NOR inputs and 13 fF of wiring
+xbuf_b_n    reset     out_b     vss     vss     sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; drives its NOR inputs and 13 fF of wiring
+xbuf_b_p    reset     out_b     vlogic  vlogic  sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; drives its NOR inputs and 13 fF of wiring
 
 * NOR SR latch, holds while strobe is low
-xsr_q_pa    q_mid     reset     vlogic  vlogic  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; series pair, twice the nmos width
-xsr_q_pb    decision  decision_b q_mid  vlogic  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; series pair, twice the nmos width
-xsr_q_na    decision  reset     vss     vss     sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; standard-cell NOR2
-xsr_q_nb    decision  decision_b vss    vss     sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; standard-cell NOR2
-xsr_qb_pa   qb_mid    set       vlogic  vlogic  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; series pair, twice the nmos width
-xsr_qb_pb   decision_b decision qb_mid  vlogic  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; series pair, twice the nmos width
-xsr_qb_na   decision_b set      vss     vss     sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; standard-cell NOR2
-xsr_qb_nb   decision_b decision vss     vss     sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; standard-cell NOR2
+xsr_q_pa    q_mid     reset     vlogic  vlogic  sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; series pair, twice the nmos width
+xsr_q_pb    decision  decision_b q_mid  vlogic  sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; series pair, twice the nmos width
+xsr_q_na    decision  reset     vss     vss     sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; drives 30 fF of wiring
+xsr_q_nb    decision  decision_b vss    vss     sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; drives 30 fF of wiring
+xsr_qb_pa   qb_mid    set       vlogic  vlogic  sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; series pair, twice the nmos width
+xsr_qb_pb   decision_b decision qb_mid  vlogic  sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; series pair, twice the nmos width
+xsr_qb_na   decision_b set      vss     vss     sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; drives 30 fF of wiring
+xsr_qb_nb   decision_b decision vss     vss     sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; drives 30 fF of wiring
 
 * Output buffer
-xout_n       cmp       decision_b vss    vss     sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; drives a bridge input and 5 fF
-xout_p       cmp       decision_b vlogic vlogic  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; drives a bridge input and 5 fF
+xout_n       cmp       decision_b vss    vss     sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; drives a gate input and the wire to the logic
+xout_p       cmp       decision_b vlogic vlogic  sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u  ; drives a gate input and the wire to the logic
 
 .ends comparator

@@ -70,18 +70,17 @@ xsteer_n_half out_n      steer_n_half tail_half vss  sg13_hv_nmos  w=0.3u    l=0
 * Bits 5 and 4 move most charge, and their steering gates are the largest.
 * Their hold devices are sized apart. xhold_n, which raises shift_n when
 * the input falls, is 1.2 um, so the p side lets go of its current sooner.
-* In bit 5, xpull_p5 is 6 um against a 0.45 um xhold_p5, so shift5 falls
-* sooner when trim5 falls, and xpull_n5 is 6 um, so the flip against the
-* larger xhold_n5 at reset is little slower (2.2 ns against 1.9 ns at ss,
-* 2.25 V and -40 C, to 2 mV at the IF). At ss, 2.25 V and -40 C
-* with the drawn wiring, the IF then settles within 2 mV in 1.3 ns when
-* bit 5 is dropped and bit 4 tried (2.2 ns with 4 um pulls and 0.6 um
-* holds), within the half clock before the next strobe, and the trial of
-* bit 4 alone takes 1.6 ns. At ss, 2.25 V and 85 C the code sweep then
-* steps up by at least 1.8 mV at 2.5 ns. At 1.8 um xhold_n4 still flips,
-* in 2.9 ns; at 2.4 um it no longer does.
-xpull_n0      shift_n0   trim0        vss       vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ beats xhold at 1.08 V, -40 C
-xpull_p0      shift0     vlogic       trim0     vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ as xpull_n0
+* In bit 5, xpull_p5 is 12 um against a 0.45 um xhold_p5, so shift5 falls
+* sooner when trim5 falls.
+*
+* The pulls are twice the widths at which the shifters first switched
+* cleanly, because the routed search leaves the DAC, the IF and the
+* comparator's preamplifier about 2.2 ns from a code change to the next
+* strobe. At ss, 2.25 V and 85 C the drawn DAC then moves the IF halfway
+* 1.1 ns after a trim input, against 1.5 ns at the former widths, and
+* three or four times the width gains nothing more.
+xpull_n0      shift_n0   trim0        vss       vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ beats xhold at 1.08 V, -40 C
+xpull_p0      shift0     vlogic       trim0     vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ as xpull_n0
 xhold_n0      shift_n0   shift0       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ weak, loses to xpull
 xhold_p0      shift0     shift_n0     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xhold_n0
 xrise_p0      steer_p0   shift_n0     vsteer    vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
@@ -89,8 +88,8 @@ xfall_p0      steer_p0   shift_n0     vss       vss  sg13_hv_nmos  w=0.3u    l=0
 xrise_n0      steer_n0   shift0       vsteer    vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xrise_p0
 xfall_n0      steer_n0   shift0       vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xfall_p0
 
-xpull_n1      shift_n1   trim1        vss       vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ beats xhold at 1.08 V, -40 C
-xpull_p1      shift1     vlogic       trim1     vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ as xpull_n1
+xpull_n1      shift_n1   trim1        vss       vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ beats xhold at 1.08 V, -40 C
+xpull_p1      shift1     vlogic       trim1     vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ as xpull_n1
 xhold_n1      shift_n1   shift1       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ weak, loses to xpull
 xhold_p1      shift1     shift_n1     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xhold_n1
 xrise_p1      steer_p1   shift_n1     vsteer    vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
@@ -98,8 +97,8 @@ xfall_p1      steer_p1   shift_n1     vss       vss  sg13_hv_nmos  w=0.3u    l=0
 xrise_n1      steer_n1   shift1       vsteer    vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xrise_p1
 xfall_n1      steer_n1   shift1       vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xfall_p1
 
-xpull_n2      shift_n2   trim2        vss       vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ beats xhold at 1.08 V, -40 C
-xpull_p2      shift2     vlogic       trim2     vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ as xpull_n2
+xpull_n2      shift_n2   trim2        vss       vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ beats xhold at 1.08 V, -40 C
+xpull_p2      shift2     vlogic       trim2     vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ as xpull_n2
 xhold_n2      shift_n2   shift2       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ weak, loses to xpull
 xhold_p2      shift2     shift_n2     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xhold_n2
 xrise_p2      steer_p2   shift_n2     vsteer    vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum
@@ -107,8 +106,8 @@ xfall_p2      steer_p2   shift_n2     vss       vss  sg13_hv_nmos  w=0.3u    l=0
 xrise_n2      steer_n2   shift2       vsteer    vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xrise_p2
 xfall_n2      steer_n2   shift2       vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xfall_p2
 
-xpull_n3      shift_n3   trim3        vss       vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ beats xhold at 1.08 V, -40 C
-xpull_p3      shift3     vlogic       trim3     vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ as xpull_n3
+xpull_n3      shift_n3   trim3        vss       vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ beats xhold at 1.08 V, -40 C
+xpull_p3      shift3     vlogic       trim3     vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ as xpull_n3
 xhold_n3      shift_n3   shift3       vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ weak, loses to xpull
 xhold_p3      shift3     shift_n3     vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xhold_n3
 xrise_p3      steer_p3   shift_n3     vsteer    vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ scaled with the steering gate
@@ -116,8 +115,8 @@ xfall_p3      steer_p3   shift_n3     vss       vss  sg13_hv_nmos  w=0.3u    l=0
 xrise_n3      steer_n3   shift3       vsteer    vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ as xrise_p3
 xfall_n3      steer_n3   shift3       vss       vss  sg13_hv_nmos  w=0.3u    l=0.45u  ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xfall_p3
 
-xpull_n4      shift_n4   trim4        vss       vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ drives the larger driver gates
-xpull_p4      shift4     vlogic       trim4     vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ as xpull_n4
+xpull_n4      shift_n4   trim4        vss       vss  sg13_hv_nmos  w=8u      l=0.45u  ng=1   ad=2.72p   as=2.72p   pd=16.68u  ps=16.68u  $ drives the larger driver gates
+xpull_p4      shift4     vlogic       trim4     vss  sg13_hv_nmos  w=8u      l=0.45u  ng=1   ad=2.72p   as=2.72p   pd=16.68u  ps=16.68u  $ as xpull_n4
 xhold_n4      shift_n4   shift4       vcc       vcc  sg13_hv_pmos  w=1.2u    l=0.4u   ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ raises shift_n4 fast, still loses to xpull_n4
 xhold_p4      shift4     shift_n4     vcc       vcc  sg13_hv_pmos  w=0.6u    l=0.4u   ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ ratio to xpull_p4 as in bit 0
 xrise_p4      steer_p4   shift_n4     vsteer    vcc  sg13_hv_pmos  w=1.2u    l=0.4u   ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ scaled with the steering gate
@@ -125,8 +124,8 @@ xfall_p4      steer_p4   shift_n4     vss       vss  sg13_hv_nmos  w=0.6u    l=0
 xrise_n4      steer_n4   shift4       vsteer    vcc  sg13_hv_pmos  w=1.2u    l=0.4u   ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ as xrise_p4
 xfall_n4      steer_n4   shift4       vss       vss  sg13_hv_nmos  w=0.6u    l=0.45u  ng=1   ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ as xfall_p4
 
-xpull_n5      shift_n5   trim5        vss       vss  sg13_hv_nmos  w=6u      l=0.45u  ng=1   ad=2.04p   as=2.04p   pd=12.68u  ps=12.68u  $ drives the larger driver gates
-xpull_p5      shift5     vlogic       trim5     vss  sg13_hv_nmos  w=6u      l=0.45u  ng=1   ad=2.04p   as=2.04p   pd=12.68u  ps=12.68u  $ as xpull_n5
+xpull_n5      shift_n5   trim5        vss       vss  sg13_hv_nmos  w=12u     l=0.45u  ng=1   ad=4.08p   as=4.08p   pd=24.68u  ps=24.68u  $ drives the larger driver gates
+xpull_p5      shift5     vlogic       trim5     vss  sg13_hv_nmos  w=12u     l=0.45u  ng=1   ad=4.08p   as=4.08p   pd=24.68u  ps=24.68u  $ as xpull_n5
 xhold_n5      shift_n5   shift5       vcc       vcc  sg13_hv_pmos  w=1.2u    l=0.4u   ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ raises shift_n5 fast, still loses to xpull_n5
 xhold_p5      shift5     shift_n5     vcc       vcc  sg13_hv_pmos  w=0.45u   l=0.4u   ng=1   ad=0.153p  as=0.153p  pd=1.58u   ps=1.58u   $ ratio to xpull_p5 twice bit 0's, wins sooner
 xrise_p5      steer_p5   shift_n5     vsteer    vcc  sg13_hv_pmos  w=2.4u    l=0.4u   ng=1   ad=0.816p  as=0.816p  pd=5.48u   ps=5.48u   $ scaled with the steering gate
@@ -134,8 +133,8 @@ xfall_p5      steer_p5   shift_n5     vss       vss  sg13_hv_nmos  w=1.2u    l=0
 xrise_n5      steer_n5   shift5       vsteer    vcc  sg13_hv_pmos  w=2.4u    l=0.4u   ng=1   ad=0.816p  as=0.816p  pd=5.48u   ps=5.48u   $ as xrise_p5
 xfall_n5      steer_n5   shift5       vss       vss  sg13_hv_nmos  w=1.2u    l=0.45u  ng=1   ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u   $ as xfall_p5
 
-xpull_n_half  shift_n_half done         vss       vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ beats xhold at 1.08 V, -40 C
-xpull_p_half  shift_half vlogic       done      vss  sg13_hv_nmos  w=2u      l=0.45u  ng=1   ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ as xpull_n_half
+xpull_n_half  shift_n_half done         vss       vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ beats xhold at 1.08 V, -40 C
+xpull_p_half  shift_half vlogic       done      vss  sg13_hv_nmos  w=4u      l=0.45u  ng=1   ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u   $ as xpull_n_half
 xhold_n_half  shift_n_half shift_half   vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ weak, loses to xpull
 xhold_p_half  shift_half shift_n_half vcc       vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ as xhold_n_half
 xrise_p_half  steer_p_half shift_n_half vsteer    vcc  sg13_hv_pmos  w=0.3u    l=0.4u   ng=1   ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ minimum

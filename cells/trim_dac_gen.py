@@ -126,26 +126,25 @@ out += [
 "* Bits 5 and 4 move most charge, and their steering gates are the largest.",
 "* Their hold devices are sized apart. xhold_n, which raises shift_n when",
 "* the input falls, is 1.2 um, so the p side lets go of its current sooner.",
-"* In bit 5, xpull_p5 is 6 um against a 0.45 um xhold_p5, so shift5 falls",
-"* sooner when trim5 falls, and xpull_n5 is 6 um, so the flip against the",
-"* larger xhold_n5 at reset is little slower (2.2 ns against 1.9 ns at ss,",
-"* 2.25 V and -40 C, to 2 mV at the IF). At ss, 2.25 V and -40 C",
-"* with the drawn wiring, the IF then settles within 2 mV in 1.3 ns when",
-"* bit 5 is dropped and bit 4 tried (2.2 ns with 4 um pulls and 0.6 um",
-"* holds), within the half clock before the next strobe, and the trial of",
-"* bit 4 alone takes 1.6 ns. At ss, 2.25 V and 85 C the code sweep then",
-"* steps up by at least 1.8 mV at 2.5 ns. At 1.8 um xhold_n4 still flips,",
-"* in 2.9 ns; at 2.4 um it no longer does.",
+"* In bit 5, xpull_p5 is 12 um against a 0.45 um xhold_p5, so shift5 falls",
+"* sooner when trim5 falls.",
+"*",
+"* The pulls are twice the widths at which the shifters first switched",
+"* cleanly, because the routed search leaves the DAC, the IF and the",
+"* comparator's preamplifier about 2.2 ns from a code change to the next",
+"* strobe. At ss, 2.25 V and 85 C the drawn DAC then moves the IF halfway",
+"* 1.1 ns after a trim input, against 1.5 ns at the former widths, and",
+"* three or four times the width gains nothing more.",
 ]
 bits = ["0", "1", "2", "3", "4", "5", "_half"]
 # bit: (pull width, pull fingers, xhold_p width, xhold_n width)
-shift = {"4": (4, 1, 0.6, 1.2), "5": (6, 1, 0.45, 1.2)}
+shift = {"4": (8, 1, 0.6, 1.2), "5": (12, 1, 0.45, 1.2)}
 drive = {"3": (0.6, 1, 0.3, 1), "4": (1.2, 1, 0.6, 1), "5": (2.4, 1, 1.2, 1)}
 hnote = {"4": "raises shift_n4 fast, still loses to xpull_n4", "5": "raises shift_n5 fast, still loses to xpull_n5"}
 pnote = {"4": "ratio to xpull_p4 as in bit 0", "5": "ratio to xpull_p5 twice bit 0's, wins sooner"}
 for b in bits:
     inp = "done" if b == "_half" else "trim" + b
-    nw, nng, hpw, hnw = shift.get(b, (2, 1, 0.3, 0.3))
+    nw, nng, hpw, hnw = shift.get(b, (4, 1, 0.3, 0.3))
     rw, rng, fw, fng = drive.get(b, (0.3, 1, 0.3, 1))
     big = b in shift
     out.append(dev(f"xpull_n{b}", f"shift_n{b}", inp, "vss", "vss", "sg13_hv_nmos", nw, 0.45, nng,

@@ -53,12 +53,12 @@ set_load 0.025 [get_ports strobe]
 # ----------------------------------------------------------------------------
 set outside [at_mean_arrival clk]
 
-# cmp settles within 1.55 ns of strobe rising at the slow corner, the bar of
+# cmp settles within 1.0 ns of strobe rising at the slow corner, the bar of
 # the comparator's decision-time row in signoff/comparator.toml, and is
 # sampled on the next rising edge of clk. The comparator's SR latch holds it
 # while strobe is low, so it moves only after the next strobe rises, and the
 # minimum takes no credit for the comparator's own delay.
-set_input_delay -clock strobe -max 1.55 [get_ports cmp]
+set_input_delay -clock strobe -max 1.0 [get_ports cmp]
 set_input_delay -clock strobe -min 0.0 [get_ports cmp]
 
 # The outputs must settle within 1.5 ns of the rising edge, which leaves the

@@ -16,7 +16,7 @@ foreach device {cmp_hvn_pass cmp_hvn_shift cmp_hvn_small cmp_hvn_mirror
                 cmp_hvp_source cmp_hvp_diode cmp_lvn_inv cmp_lvn_tail
                 cmp_lvn_input cmp_lvn_cross cmp_lvn_buffer cmp_lvn_nor
                 cmp_lvn_out cmp_lvp_inv cmp_lvp_cross cmp_lvp_reset
-                cmp_lvp_buffer cmp_lvp_nor cmp_rsil_load cmp_rppd_top
+                cmp_lvp_buffer cmp_lvp_nor cmp_lvp_out cmp_rsil_load cmp_rppd_top
                 cmp_rppd_bottom cmp_cmim_store cmp_cmim_clamp} {
     gds read $device.gds
 }
@@ -350,24 +350,22 @@ foreach x {-34.0 34.0} { stack 4 5 $x [expr {$row3 + 6.0}] }
 # ----------------------------------------------------------------------------
 # Collector loads
 # ----------------------------------------------------------------------------
-# Each load is four 87 um rsil segments in series, joined on Metal1 at
-# alternate ends, so both ends of the chain are at the bottom.
+# Each load is two 87 um rsil segments in series, joined on Metal1 at the
+# top, so both ends of the chain are at the bottom.
 set load_y 30.0
 set load_bottom [expr {$load_y - 0.2}]
 set load_top [expr {$load_y + 87.2}]
-foreach x {-40.5 -42.0 -43.5 -45.0} index {1 2 3 4} {
+foreach x {-40.5 -42.0} index {1 2} {
     place cmp_rsil_load xload_p$index $x $load_y
     place cmp_rsil_load xload_n$index [expr {-$x - 0.5}] $load_y
 }
 mhwire metal1 $load_top -40.25 -41.75 0.26
-mhwire metal1 $load_bottom -41.75 -43.25 0.26
-mhwire metal1 $load_top -43.25 -44.75 0.26
 
 foreach x {-40.25 40.25} net {coll_p coll_n} {
     via 1 $x $load_bottom
     drop ch3 $net $x $load_bottom
 }
-foreach x {-44.75 44.75} trunk_x {-36.0 36.0} {
+foreach x {-41.75 41.75} trunk_x {-36.0 36.0} {
     via 1 $x $load_bottom
     via 2 $x $load_bottom
     pad metal2 $x $load_bottom
@@ -428,9 +426,9 @@ pair   cmp_lvp_buffer xbuf_b_p  xbuf_a_p  -11.5 $row5 0.13 ch5 {vlogic out_b res
 pair   cmp_lvp_nor    xsr_q_pa  xsr_qb_pa -14.5 $row5 0.13 ch5 {vlogic reset q_mid} {vlogic set qb_mid}
 pair   cmp_lvp_nor    xsr_q_pb  xsr_qb_pb -17.5 $row5 0.13 ch5 {decision decision_b q_mid} {decision_b decision qb_mid}
 device cmp_lvp_inv    xrst_inv_p -20.5 $row5 0.13 ch5 vlogic rst_n rst_b
-device cmp_lvp_nor    xout_p    19.69 $row5 0.13 ch5 cmp decision_b vlogic
+device cmp_lvp_out    xout_p    19.69 $row5 0.13 ch5 cmp decision_b vlogic
 
-rect nwell -22.2 [expr {$row5 - 4.5}] 22.2 [expr {$row5 + 2.6}]
+rect nwell -22.2 [expr {$row5 - 4.5}] 22.2 [expr {$row5 + 6.6}]
 ntap -21.8 [expr {$row5 - 4.1}] 21.8 [expr {$row5 - 3.1}]
 foreach x {-18.6 -15.6 -12.6 -9.6 -6.6 -3.6 0.0 3.6 6.6 9.6 12.6 15.6 18.6} {
     tie ch5 vlogic $x [expr {$row5 - 3.6}]

@@ -13,7 +13,7 @@
 gds readonly true
 foreach device {dac_src_2u2 dac_src_4u4 dac_src_8u8 dac_src_17u6 dac_src_22u
                 dac_src_35u2 dac_src_70u4 dac_copy dac_n_0u3 dac_n_0u6
-                dac_n_1u2 dac_n_2u dac_n_2u4 dac_n_4u dac_n_6u dac_n_4u8
+                dac_n_1u2 dac_n_2u4 dac_n_4u dac_n_8u dac_n_12u dac_n_4u8
                 dac_n_9u6 dac_p_0u3 dac_p_0u45 dac_p_0u6 dac_p_1u2 dac_p_2u4
                 dac_p_10u
                 dac_rppd_steer dac_cmim_steer} {
@@ -309,10 +309,10 @@ array set fall_cell  {5 dac_n_1u2 4 dac_n_0u6 3 dac_n_0u3 2 dac_n_0u3 1 dac_n_0u
 array set rise_cell  {5 dac_p_2u4 4 dac_p_1u2 3 dac_p_0u6 2 dac_p_0u3 1 dac_p_0u3 0 dac_p_0u3 _half dac_p_0u3}
 array set hold_cell  {5 dac_p_0u45 4 dac_p_0u6 3 dac_p_0u3 2 dac_p_0u3 1 dac_p_0u3 0 dac_p_0u3 _half dac_p_0u3}
 array set hold_n_cell {5 dac_p_1u2 4 dac_p_1u2 3 dac_p_0u3 2 dac_p_0u3 1 dac_p_0u3 0 dac_p_0u3 _half dac_p_0u3}
-array set pull_cell  {5 dac_n_6u 4 dac_n_4u 3 dac_n_2u 2 dac_n_2u 1 dac_n_2u 0 dac_n_2u _half dac_n_2u}
+array set pull_cell  {5 dac_n_12u 4 dac_n_8u 3 dac_n_4u 2 dac_n_4u 1 dac_n_4u 0 dac_n_4u _half dac_n_4u}
 array set cell_width {
-    dac_n_0u3 0.3 dac_n_0u6 0.6 dac_n_1u2 1.2 dac_n_2u 2.0 dac_n_2u4 2.4 dac_n_4u 4.0
-    dac_n_6u 6.0 dac_n_4u8 4.8 dac_n_9u6 9.6 dac_p_0u3 0.3 dac_p_0u45 0.45 dac_p_0u6 0.6
+    dac_n_0u3 0.3 dac_n_0u6 0.6 dac_n_1u2 1.2 dac_n_2u4 2.4 dac_n_4u 4.0
+    dac_n_8u 8.0 dac_n_12u 12.0 dac_n_4u8 4.8 dac_n_9u6 9.6 dac_p_0u3 0.3 dac_p_0u45 0.45 dac_p_0u6 0.6
     dac_p_1u2 1.2 dac_p_2u4 2.4
 }
 
