@@ -45,7 +45,7 @@ OFFSET_RECORD  = 1e-9
 # high for the clock's low half. The first strobe comes 7.5 ns after release,
 # as in the search after its idle cycle. The first level stands from time
 # zero, because the preamplifier took longer than 2 ns to forget a 9 mV step
-# on its input. Thirty-two levels of 0.25 mV span plus and minus 3.9 mV, three
+# on its input. Sixteen levels of 0.5 mV span plus and minus 3.75 mV, three
 # sigma of the stored comparator's offset over the 30 draws at tt, since the
 # preamplifier's gain of 8 leaves more of the latch's own offset at the input.
 RELEASE_S      = 1e-9
@@ -55,7 +55,7 @@ STROBE_DELAY_S = 2e-9
 STROBE_HIGH_S  = 2.5e-9
 DECIDED_S      = 1.5e-9
 EDGE_S         = 20e-12
-TRIP_LEVELS_MV = [-3.875 + 0.25 * k for k in range(32)]
+TRIP_LEVELS_MV = [-3.75 + 0.5 * k for k in range(16)]
 INJECT_TEST_A  = 10e-6
 
 
