@@ -71,41 +71,47 @@ parameters are block simulations of the same corner.
      - dB
      - gain bench, every block extracted
    * - Conversion gain after calibration, three draws a corner
-     - 9.17
+     - 9.16
      -
-     - 11.57
+     - 11.56
      - dB
      - system bench (whole circuit with its logic), every block extracted
    * - Residual IF offset after calibration, three draws a corner
-     - 0.01
+     - 0.02
      -
-     - 1.81
+     - 1.86
+     - mV
+     - system bench, every block extracted
+   * - Residual IF offset after calibration, ss, 2.25 V, 85 C, nominal draw
+     -
+     - 1.14
+     -
      - mV
      - system bench, every block extracted
    * - Residual IF offset after calibration, 30 draws at tt
-     - 0.01
+     - 0.02
      -
-     - 2.19
+     - 4.05
      - mV
      - trim bench, model with block figures of each draw
    * - IF offset before calibration, three draws a corner
-     - 7.3
+     - 7.1
      -
-     - 30.5
+     - 30.6
      - mV
      - system bench, every block extracted
    * - IF offset before calibration, 30 draws at tt
-     - 0.33
+     - 0.36
      -
-     - 30.05
+     - 29.88
      - mV
      - trim bench, every block extracted
    * - Comparator trip after storage, 30 draws at tt
-     - -0.98
+     - -3.49
      -
-     - 1.02
+     - 2.55
      - mV
-     - trim bench (0.25 mV staircase, LO off), every block extracted
+     - trim bench (0.5 mV staircase, LO off), every block extracted
    * - LO-to-RF isolation at 59 GHz
      - 111.15
      - 111.15
@@ -125,15 +131,15 @@ parameters are block simulations of the same corner.
      - dB
      - match bench, every block extracted
    * - Supply ripple rejection at 100 MHz
-     - 65.3
-     - 65.5
-     - 65.5
+     - 64.1
+     - 64.2
+     - 64.2
      - dB
      - ripple bench, every block extracted
    * - Supply ripple rejection, 20 draws at tt
      - 49.7
      -
-     - 74.6
+     - 70.8
      - dB
      - ripple bench, every block extracted
    * - IIP3 of the transconductance pair, tones 60.0 and 59.9 GHz, LO 59.5 GHz
@@ -184,16 +190,22 @@ parameters are block simulations of the same corner.
      - 1.43
      - V
      - headroom bench, every block extracted
+   * - Peak HBT collector-emitter voltage, supplies ramped over 5 us, 2.75 V, 85 C
+     - 1.30
+     - 1.30
+     - 1.42
+     - V
+     - startup bench, every block extracted
    * - Trim range at the IF port, from mid-scale, -40 and 85 C
      - 63.8
      -
-     - 117.9
+     - 117.2
      - mV
      - dac bench, every block extracted
    * - Smallest trim step
-     - 1.82
+     - 2.00
      -
-     - 3.29
+     - 3.28
      - mV
      - dac bench, every block extracted
    * - Bias loop phase margin
@@ -345,6 +357,14 @@ The analog top (cells/downmixer.spice) and the logic
      - supply
      - 2.25 to 2.75 V analog, 1.08 to 1.32 V logic, ground
 
+vcc, vlogic and iref must rise together over 5 us or more, and iref must
+be present whenever vcc is. A supply that rises in a microsecond or less,
+or vcc without iref, takes HBTs above 1.5 V collector-emitter, because the
+loads follow vcc at once while the bias nets follow iref's PMOS copies,
+which conduct only above about 1.5 V. With a 5 us ramp at 2.75 V and 85 C
+the highest collector-emitter voltage is 1.416 V at fast_hot (startup
+bench, signoff run of the clean clone, extracted blocks).
+
 rst_n must be held low until vcc, iref and the LO have been stable for at
 least 1 us, because the search trims the offset that it sees at release
 and holds it, and the sinks' bias filter settles with an 80 ns time
@@ -359,9 +379,17 @@ comparator stores its offset. The release of rst_n is synchronised by two
 flip-flops, one idle cycle follows, and then six decisions are made, one a
 clock cycle, MSB first. strobe fires the latch while clk is low, and each
 rising edge keeps the trial bit when cmp is 1. done then switches the
-half-weight source, which centres the residual, and stops strobe. The
+half-weight source, which centres the residual, and stops strobe. The code
+holds until the next reset. It holds the offset of the temperature and
+supply at which the search ran, so a part calibrated at -40 C can exceed
+6 mV at 85 C, and rst_n is pulsed to calibrate again after a large change
+of temperature. The
 timing below is that of the system bench, with rst_n released at 6 ns and
-clk rising at 2.5 ns + 5 ns k.
+clk rising at 2.5 ns + 5 ns k. The bench moves the search's ports with the
+routed search's delays at the slow standard cells (section 8): strobe
+0.53 ns after the falling edge, trim and done 0.86 ns and cal_rst_n
+1.02 ns after the rising edge, and cmp is taken 0.33 ns before the rising
+edge.
 
 .. list-table::
    :header-rows: 1
@@ -374,13 +402,13 @@ clk rising at 2.5 ns + 5 ns k.
      - 6.0 ns
      - 0
    * - cal_rst_n released (second flip-flop)
-     - 12.5 ns
+     - 13.5 ns
      - 2
    * - first strobe (MSB)
-     - 20.0 ns
+     - 20.5 ns
      - 3.5
    * - done, code held
-     - 47.6 ns
+     - 48.45 ns
      - 8.5
 
 The calibration of the nominal circuit at tt is shown below (make
@@ -486,7 +514,11 @@ below (one clean-clone `signoff run signoff/downmixer.toml`).
 
 The search is synthesised and routed with the kit's stock OpenROAD flow
 (flow/run_flow.py) at 200 MHz, timed at the slow (1.08 V, 125 C) and fast
-(1.32 V, -40 C) standard-cell corners with a 5 % derate.
+(1.32 V, -40 C) standard-cell corners with a 5 % derate. Its constraints
+give cmp 1.0 ns after strobe leaves the search, which is the bar of the
+comparator's decision time (0.84 ns at slow_cold for a 40 mV decision
+after one of the other sign, comparator_decision bench). The table gives
+the flow's figures and those of the search's benches.
 
 .. list-table::
    :header-rows: 1
@@ -520,7 +552,7 @@ devices that extraction finds against the schematic's instances, and the
 block's own row, simulated on its extracted netlist at tt, slow_cold and
 fast_hot in its configuration of kind analog (clean-clone CI run). The
 blocks are not yet placed together, so the IP's area is given as the sum
-of the four outlines, 123859 um2.
+of the four outlines, 125462 um2.
 
 .. list-table::
    :header-rows: 1
@@ -542,16 +574,17 @@ of the four outlines, 123859 um2.
      - 10 against 7
      - PMOS output VDS over saturation, at least 150 mV: 533.7, 189.9, 880.4 mV
    * - trim_dac
-     - 78.1 by 302.8
-     - 23637
+     - 78.0 by 318.0
+     - 24823
      - 82 against 81
      - Trim range at the IF port into the core's loads, at least 60 mV:
-       90.4, 79.4, 94.4 mV
+       90.4, 79.2, 94.4 mV
    * - comparator
-     - 104.3 by 122.2
-     - 12748
+     - 104.3 by 126.2
+     - 13165
      - 45 against 45
-     - Trip offset after storage, at most 1.0 mV: 0.017, 0.113, 0.066 mV
+     - Trip offset after storage, at most 1.0 mV: 0.099, 0.260, 0.113 mV.
+       Decision time, at most 1.0 ns: 0.510, 0.841, 0.370 ns
 
 The bias mirror is the largest cell, because its filter capacitors take
 27 pF of cmim and its PMOS mirror 1080 um of 3 um long fingers. The whole

@@ -539,7 +539,9 @@ from the same run's ``signoff run signoff/downmixer.toml``.
      - One pair run at tt, timed before the configuration was written:
        652 s of CPU (signoff sim of iq_system on the schematic blocks).
        The pair's configuration took 16.6 CPU-minutes by its ngspice runs' own times (iq_system 12.4), and the whole
-       CI 173.4 (README, section 1). The MSB fault took 24 to 28
+       CI 173.4 (README, section 1); with the routed search timing and
+       the start-up bench the next run took 224.6, over the budget
+       (design failure 74). The MSB fault took 24 to 28
        CPU-minutes on its 30 draws before and 1.7 CPU-minutes on its three
        short runs after.
    * - V5
@@ -575,3 +577,16 @@ from the same run's ``signoff run signoff/downmixer.toml``.
      - minor
      - None. It is kept, with its reason in the netlist.
      - Rows bias_stability and mirror_vds_margin, met in the same CI run.
+   * - W4
+     - The routed search left the comparator 1.36 ns, which needed 1.53 ns,
+       and settling ran short at ss, 2.25 V, 85 C.
+     - major
+     - Faster latch back end, 2.4 kohm preamplifier loads, DAC pulls doubled.
+     - Rows comparator_decision_time, flow_setup_slack,
+       offset_after_calibration_slow_hot.
+   * - W5
+     - No document gave the supply ramp, iref with vcc, or the held code's
+       temperature drift.
+     - minor
+     - README sections 2 and 3, datasheet sections 4 and 5.
+     - Row startup_vce_limit (5 us ramp at 2.75 V, 85 C).

@@ -997,3 +997,115 @@ first quarter beside one hand run of the pair, so ci_cpu_time left
 signoff/pending. With the 13 % spread of entry 59 a run may reach about
 196 CPU-minutes, which leaves little room for the pair's corners and
 drawn core.
+
+71. Comparator decision outside the routed search's window
+----------------------------------------------------------
+
+The search fires strobe on the falling clk edge and keeps the trial bit on
+the next rising edge. The routed search (flow report at the slow standard
+cells) sends strobe out 0.53 ns after the falling edge and needs cmp at its
+port about 0.3 ns before the rising edge, and the SDC gave the comparator 1.0 ns
+by hand estimate. The comparator bench (comparator_decision, extracted
+comparator, strobe through an sg13g2_buf_2) took 1.535 ns at slow_cold for
+a 40 mV decision after one of the other sign, when cmp fell. The SR latch's
+series PMOS and the minimum-size buffers drove 13 to 33 fF of drawn wiring:
+0.49 ns on the schematic, 1.535 ns extracted. With that figure as the
+SDC's budget the flow reported -0.133 ns of setup slack. The system bench,
+its logic moved to the routed delays, at ss, 2.25 V and 85 C ended draw 2
+on code 28 with 8.79 mV and draw 3 on code 48 with 24.43 mV (signoff
+sim). Draw 1 and the nominal draw stopped with a time step too small at
+the clock edge of 24.99 ns.
+
+The attempts, each run at ss, 2.25 V and 85 C with the routed delays:
+
+- Latch back end sized for its wiring (inverters 2 and 3 um, NOR 3 and
+  6 um, output 3 and 4.5 um): 0.80 ns at slow_cold. Draw 2 then ended
+  with 4.50 mV and draw 3 with 12.05 mV (code 39), and draw 1 still
+  stopped at 24.99 ns. The decision now came on time, but the DAC moved
+  the IF 1.5 ns after a routed code change, which left the preamplifier
+  0.7 ns before the strobe to recover from its clamped swing. At the
+  third strobe of draw 3 the hold nodes stood at -17.7 mV with +9.6 mV at
+  the IF.
+- The same with 2.4 kohm preamplifier loads (gain 8): all three draws ran,
+  ending with 5.07, 4.49 and 4.23 mV, with one or two decisions wrong in
+  each.
+- The same with every DAC level shifter's pulls doubled: in a hand run of
+  the extracted DAC the IF moved halfway 1.1 ns after a trim input against
+  1.5 ns, and three or four times the width gave no more. Draws 1 and 3
+  ended with 2.85 and 0.29 mV (hand runs on the extracted netlists with the
+  widths edited). With 4.8 kohm or 3.6 kohm loads and the doubled pulls,
+  decision 5 still went wrong in both draws (5.06 and 4.22 mV, 2.94 and
+  4.22 mV).
+
+The last is kept: latch back end, 2.4 kohm loads and doubled pulls, drawn,
+DRC and LVS clean. The comparator takes 0.84 ns at slow_cold, and the SDC's
+budget and the row comparator_decision_time are 1.0 ns. Drawn, the system
+bench at ss, 2.25 V and 85 C ended draws 1 to 3 with 2.98, 3.65 and
+0.06 mV (codes 35, 25 and 42) and the nominal draw with 1.14 mV (signoff
+sim), which the row offset_after_calibration_slow_hot holds. A search of two
+clock cycles a decision would give the preamplifier 5 ns more, but it adds
+25 ns to each whole-circuit run, and the system bench's nine runs took
+90 CPU-minutes of a signoff run of this configuration, so it was not
+taken.
+
+72. Stored trip point wider with the lower preamplifier gain
+------------------------------------------------------------
+
+With 2.4 kohm loads the latch's own offset, divided by the preamplifier's
+gain after offset storage, doubled at the input. Over 30 fixed-seed draws
+of comparator_trip at tt the stored trip point spread 0.87 mV sigma over
+the 27 draws that stayed within the bench's plus and minus 1.875 mV, and 3
+draws fell outside it, against 0.57 mV sigma and every draw within it for
+the 4.8 kohm loads. The trim bench's staircase spanned the same 1.875 mV,
+so 6 of its 30 draws failed (signoff run of this configuration). The
+staircase now has 16 levels of 0.5 mV, plus and minus 3.75 mV, which costs
+no more time than before. In the whole circuit the stored trip point then
+spread 1.30 mV sigma over the 30 draws (-3.49 to +2.55 mV), and the
+model's residual offset after calibration reached 4.05 mV in the worst
+draw, against 2.19 mV with the 4.8 kohm loads (signoff sim of the trim
+bench at tt). A staircase of 32 levels of 0.25 mV gave the same 30 offsets
+in a third more time. The logic bench draws its trip points over plus and
+minus 3.8 mV to match.
+
+73. Start-up ramp and held code not stated
+------------------------------------------
+
+Neither the README nor the datasheet gave a supply ramp, or said that iref
+must be present with vcc, and every bench started from the operating
+point. The loads and the beta helper's collector resistor follow vcc at
+once, while lo_cm, vbp and nbias come from PMOS copies of iref that conduct
+only above about 1.5 V and lag behind their filters. The startup bench
+ramps vcc, vlogic and iref together from zero at 2.75 V and 85 C, LO off
+and code 32 held (signoff sim, extracted blocks). With a 1 us ramp the quad
+peaked at 1.75, 1.89 and 2.02 V on ff, tt and ss transistors, with 1.5 us
+at 1.44, 1.50 and 1.63 V, and with 2 us at 1.43, 1.31 and 1.37 V. With
+5 us the beta helper peaked at 1.42, 1.30 and 1.32 V, near its settled
+value. The documents now require a ramp of 5 us or more with iref present
+whenever vcc is, and the row startup_vce_limit holds the 5 us ramp at every
+corner.
+
+The documents also said only that the code holds until the next reset.
+The correction of (code - 32) steps scales with the DAC's step at the IF,
+which grows with temperature faster than the offset that it cancels, so a
+code found at -40 C can leave more than 6 mV at 85 C. The documents now say
+so, and that rst_n is pulsed to calibrate again after a large change of
+temperature.
+
+74. CPU time over the budget
+----------------------------
+
+The clean-clone .ci/run of the design with entries 71 to 73 took 224.6
+CPU-minutes (13396.8 s user, 81.3 s system, 47.5 minutes on eight cores
+with nothing else running), against 200. The new work adds about 8
+CPU-minutes: the whole circuit at ss, 2.25 V and 85 C (5.6), the start-up
+bench, the comparator's decision bench and its fourth corner. The benches
+that did not change took 9 to 19 % more than in the run of entry 70
+(system bench's nine runs 66.9 against 61.2, isolation 17.3 against
+15.2, headroom 10.6 against 8.9, the whole pair 13.8 against 12.4
+CPU-minutes by ngspice's own times), beyond the 13 % spread of entry 59.
+Hand runs of the ripple, isolation and headroom benches at tt on the
+former and present comparator and DAC took the same time within 7 %, so
+the spread is the machine's. The budget is not met, and ci_cpu_time
+stands in signoff/pending. The largest items are the system bench (72.6
+CPU-minutes over ten runs), the ripple bench (about 38 over 23 runs of two
+transients each), the trim bench (22) and the isolation bench (17).

@@ -105,13 +105,17 @@ def calibration(settings):
     run_ngspice(settings["SIGNOFF_DIR"], "calibration", text)
     data = read_columns(settings["SIGNOFF_DIR"] / "calibration.txt", 9)
 
-    # mean over each 1 ns, which holds 59 LO periods
+    # IF as the mean over each 1 ns, which holds 59 LO periods, and code and
+    # done as they stand at the end of it. A mean of the bits would show a
+    # code that never stood when two bits change inside one nanosecond.
     per_block = int(round(1e-9 / STEP_S))
     count = data.shape[0] // per_block * per_block
-    blocks = data[:count].reshape(-1, per_block, 9).mean(axis=1)
+    shaped = data[:count].reshape(-1, per_block, 9)
+    blocks = shaped.mean(axis=1)
+    ends = shaped[:, -1, :]
     vlogic = settings["VLOGIC"]
-    code = sum((blocks[:, 2 + bit] > vlogic / 2) * 2 ** bit for bit in range(6))
-    done = blocks[:, 8] > vlogic / 2
+    code = sum((ends[:, 2 + bit] > vlogic / 2) * 2 ** bit for bit in range(6))
+    done = ends[:, 8] > vlogic / 2
     curve = np.column_stack([blocks[:, 0], blocks[:, 1], code, done])
     np.savetxt(OUTPUT / "calibration.csv", curve, delimiter=",",
                header="time_s,if_offset_v,code,done", comments="")

@@ -54,14 +54,12 @@ After a run they are in build/signoff/downmixer/spec/table.md. The margin
 is the distance of the worst figure to the specification's limit, or to a
 project row's own bar where one is named.
 
-Every row is met, and the run ends SIGNOFF PASS. In the run before this
-one, the drawn DAC's MSB left out_p 1.8 ns after its trim input fell at
-slow_cold, so the second slow_cold draw ended on code 15 with 27.80 mV;
-the level shifters of bits 5 and 4 now have their hold devices sized
-apart and wider bit-5 pulls, and that draw ends on code 25 with 1.29 mV
-(design failure 56). The dac bench's rows (trim range, smallest step and
-DAC headroom) now see each corner's own supply; until design failure 58
-the bench's deck held it at 2.5 V at every corner.
+Every row is met, and the run ends SIGNOFF PASS. In every whole-circuit
+run the search's ports move, and cmp is taken, with the routed search's
+delays at the slow standard cells (section 3). One more whole-circuit run
+calibrates at ss, 2.25 V and 85 C, the crossing nearest the standard
+cells' slow corner, where the comparator and the DAC are slowest against
+the search's timing.
 
 LO-to-RF isolation is the differential 59 GHz power delivered into the
 100 ohm source. The common-mode part, which a balun or the LNA turns away,
@@ -69,24 +67,26 @@ is reported apart.
 
 | row | limit | worst | where | margin | best |
 |---|---|---|---|---|---|
-| conversion gain, whole circuit after calibration, three draws a corner (system bench) | at least 6 dB | 9.17 dB | slow_cold, draw 1 | 3.17 dB | 11.57 dB at fast_hot |
+| conversion gain, whole circuit after calibration, three draws a corner (system bench) | at least 6 dB | 9.16 dB | slow_cold, draw 1 | 3.16 dB | 11.56 dB at fast_hot |
 | conversion gain (gain bench) | at least 6 dB | 9.81 dB | slow_cold | 3.81 dB | 11.77 dB at fast_hot |
-| residual IF offset after calibration, three draws a corner (system bench) | at most 6 mV | 1.81 mV | tt, draw 2 | 4.19 mV | 0.01 mV |
-| IF offset before calibration, reported (system bench) | none | 30.5 mV | slow_cold, draw 3 | | 7.3 mV |
+| residual IF offset after calibration, three draws a corner (system bench) | at most 6 mV | 1.86 mV | fast_hot, draw 3 | 4.14 mV | 0.02 mV |
+| the same at ss, 2.25 V, 85 C, nominal draw (system bench, project row offset_after_calibration_slow_hot) | at most 6 mV | 1.14 mV | code 31 | 4.86 mV | |
+| IF offset before calibration, reported (system bench) | none | 30.6 mV | slow_cold, draw 3 | | 7.1 mV |
 | LO-to-RF isolation, differential (isolation bench) | at least 38 dB | 111.15 dB | tt | 73.15 dB | 111.55 dB |
 | the same, 30 draws at tt | at least 38 dB | 50.64 dB | draw 28 | 12.64 dB | 96.0 dB |
 | common-mode LO at the RF port, 30 draws at tt, reported | none | 41.3 dB | draw 24 | | |
 | input reflection, 57 to 64 GHz (match bench) | at most -8 dB, stretch -12 dB | -12.53 dB | fast_hot | 4.53 dB, stretch 0.53 dB | -14.08 dB at tt |
-| ripple rejection, 100 MHz (ripple bench) | at least 35 dB | 65.26 dB | fast_hot | 30.26 dB | 65.50 dB at tt |
-| the same, 20 draws at tt; project row ripple_rejection_margin at 45 dB | at least 35 dB | 49.70 dB | draw 16 | 14.70 dB, 4.70 dB to the project row | 74.6 dB |
+| ripple rejection, 100 MHz (ripple bench) | at least 35 dB | 64.06 dB | fast_hot | 29.06 dB | 64.17 dB at tt |
+| the same, 20 draws at tt; project row ripple_rejection_margin at 45 dB | at least 35 dB | 49.72 dB | draw 16 | 14.72 dB, 4.72 dB to the project row | 70.8 dB |
 | peak HBT collector-emitter voltage at 2.75 V and 85 C (headroom bench) | at most 1.5 V | 1.407 V | fast_hot | 93 mV | 1.327 V at slow_cold |
 | the same, ten draws at fast_hot (project row vce_limit_mismatch) | at most 1.5 V | 1.430 V | draw 5 | 70 mV | 1.391 V |
+| the same while vcc, vlogic and iref rise together from zero over 5 us, LO off (startup bench, project row startup_vce_limit) | at most 1.5 V | 1.416 V | fast_hot (beta helper) | 84 mV | 1.299 V at tt |
 | supply power at tt (gain bench) | at most 45 mW | 34.55 mW | tt | 10.45 mW | |
 | bias loop phase margin (bias_loop bench) | at least 45 deg | 66.2 deg | fast_hot | 21.2 deg | 75.2 deg at slow_cold |
 | DSB noise figure, estimate from .noise (noise bench, method in its deck) | stretch, at most 14 dB | 10.89 dB | slow_cold | 3.11 dB | 10.34 dB at fast_hot |
-| trim range at the IF port, -40 and 85 C (dac bench, project row) | at least 60 mV | 63.8 mV | fast_hot, -40 C | 3.8 mV | 117.9 mV |
-| smallest trim step (dac bench, project row) | above 0 mV | 1.82 mV | slow_cold, 85 C | 1.82 mV | |
-| DAC source headroom above vdsat (dac bench, project row) | above 0 mV | 214 mV | slow_cold, 85 C | 214 mV | 993 mV |
+| trim range at the IF port, -40 and 85 C (dac bench, project row) | at least 60 mV | 63.8 mV | fast_hot, -40 C | 3.8 mV | 117.2 mV |
+| smallest trim step (dac bench, project row) | above 0 mV | 2.00 mV | fast_hot, -40 C | 2.00 mV | |
+| DAC source headroom above vdsat (dac bench, project row) | above 0 mV | 243 mV | slow_cold, 85 C | 243 mV | 1000 mV |
 | LO phases of the noise estimate (noise bench, project row) | at most 2 % error | 0.08 % | tt | 1.92 % | |
 
 The drawn core has a configuration of its own, signoff/mixer_core.toml,
@@ -112,17 +112,20 @@ The bias mirror, the trim DAC and the comparator each have a
 configuration of kind analog (signoff/bias_mirror.toml, trim_dac.toml and
 comparator.toml), which judges the block's DRC on the kit's deck, its LVS
 and one row on the block alone at tt, slow_cold and fast_hot, simulated on
-its extracted netlist. The table gives the six blocks as they are drawn,
+its extracted netlist. The comparator has a second row, its decision time,
+whose bar is the flow's budget for cmp, and runs at ss, 2.25 V and 85 C as
+well. The table gives the six blocks as they are drawn,
 with the figures of the same clean-clone run. The blocks are not yet
 placed together, so the IP's area is the sum of the four cells' outlines,
-123859 um2.
+125462 um2.
 
 | cell (blocks) | outline | area | MOS extracted (schematic instances) | own row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
 | mixer_core (pair, quad, loads and followers) | 100.0 by 212.4 um | 21236 um2 | 12 (2) | rows above, at five corners | | | |
 | bias_mirror | 142.9 by 463.4 um | 66238 um2 | 10 (7) | PMOS output VDS over saturation, at least 150 mV (bench replica of one xmp1 finger) | 533.7 mV | 189.9 mV | 880.4 mV |
-| trim_dac | 78.1 by 302.8 um | 23637 um2 | 82 (81) | trim range at the IF port into the schematic core's loads, at least 60 mV | 90.4 mV | 79.4 mV | 94.4 mV |
-| comparator | 104.3 by 122.2 um | 12748 um2 | 45 (45) | trip offset after offset storage, magnitude, at most 1.0 mV (comparator_trip bench) | 0.017 mV | 0.113 mV | 0.066 mV |
+| trim_dac | 78.0 by 318.0 um | 24823 um2 | 82 (81) | trim range at the IF port into the schematic core's loads, at least 60 mV | 90.4 mV | 79.2 mV | 94.4 mV |
+| comparator | 104.3 by 126.2 um | 13165 um2 | 45 (45) | trip offset after offset storage, magnitude, at most 1.0 mV (comparator_trip bench) | 0.099 mV | 0.260 mV | 0.113 mV |
+| | | | | strobe to cmp for a 40 mV decision after one of the other sign, at most 1.0 ns (comparator_decision bench; 0.836 ns at ss, 2.25 V, 85 C) | 0.510 ns | 0.841 ns | 0.370 ns |
 
 Each block is drawn with as few fingers as its matching allows, because
 every MOS that extraction adds slows a whole-circuit run by about 1 %. The
@@ -133,7 +136,9 @@ each end, and every steering, shifter and driver device as one finger. The
 bias mirror draws xmp1 as two 390 um fingers on either side of xmp2, xmp0
 and xmp3, and the nbias diode and its copy as a common-centroid pair of
 5 um fingers. The comparator draws every device as one finger, the pairs
-mirrored about one axis, with the hv and lv parts in their own wells.
+mirrored about one axis, with the hv and lv parts in their own wells, and
+its latch's buffers, SR latch and output stage wide enough for the 13 to
+33 fF of wiring that each drives.
 Drawn, the DAC's tails carry 25 to 36 fF of wiring each, which does not
 scale with the bit, so its rise drivers take a low-passed vcc (vsteer),
 and the mirror's vbp has 8 pF more filtering; design failures 53 and 54
@@ -158,7 +163,7 @@ each corner (model bench), and its DC figures those of each mismatch draw
 | IIP3, tones 60.0 and 59.9 GHz, LO 59.5 GHz (model bench, model) | at least -10 dBm | 0.79 dBm | slow_cold | 10.79 dB | 1.26 dBm at fast_hot |
 | model gain less transistor gain, magnitude (model bench) | at most 1 dB | 0.026 dB | slow_cold | 0.97 dB | 0.017 dB at fast_hot |
 | model's whole-chain IIP3 less the drawn core's two-tone IIP3 on transistors, magnitude (model bench, project row model_chain_iip3) | at most 1.5 dB | 0.44 dB | tt | 1.06 dB | |
-| residual IF offset after calibration, 30 draws at tt (trim bench, model) | at most 6 mV | 2.19 mV | draw 9 | 3.81 mV | 0.01 mV |
+| residual IF offset after calibration, 30 draws at tt (trim bench, model) | at most 6 mV | 4.05 mV | draw 19 | 1.95 mV | 0.02 mV |
 | smallest of the model's 63 code steps, nominal draw (trim bench, project row trim_code_step_model) | above 0 mV | 2.47 mV | slow_cold | 2.47 mV | 2.93 mV |
 | logic bench failures, 320 searches (logic bench) | 0 | 0 | | | |
 | unknown outputs in the Icarus reset test (logic bench) | 0 | 0 | | | |
@@ -207,18 +212,18 @@ at 1 ps (its deck gives the comparison with Gear's rule at 0.8 ps). The
 trim bench's transients take a relative tolerance of 1e-3 and 0.5 ps
 steps, which cut a draw's CPU time by a quarter (design failure 59). The
 whole .ci/run on a clean clone of the design as it stands, builds and all
-six sign-off configurations included (the quadrature pair's among them),
-took 173.4 CPU-minutes (10344.7 s user and 62.1 s system; 36.8 minutes
-on eight cores, the first quarter of it beside one hand run of the pair's
-whole circuit), against the 200 CPU-minute budget. By the times that each
-one-thread ngspice run reports, the system bench's nine runs took 61.2 of
-them, the isolation bench's 33 runs 15.2, the headroom bench's 13 runs
-8.9, and the pair's configuration 16.6 (its whole-pair run 12.4). The MSB
-fault now takes 1.7 CPU-minutes on its short row, where it took 24 to 28
-on the 30 draws of its former row. Four clean-clone runs of the single
-mixer before the pair took 184 to 207.5 CPU-minutes with the same figures,
-so runs of one design differ by up to 13 % on this machine, and a run of
-the present design may reach about 196 CPU-minutes (design failure 59).
+six sign-off configurations included, took 224.6 CPU-minutes (13396.8 s
+user and 81.3 s system; 47.5 minutes on eight cores, nothing else
+running), over the 200 CPU-minute budget, and ci_cpu_time stands in
+signoff/pending. By the times that each one-thread ngspice run reports,
+the system bench's ten runs took 72.6 of them (the nine at the locked
+corners 66.9, the run at ss, 2.25 V and 85 C 5.6), the isolation bench's
+33 runs 17.3, the headroom bench's 13 runs 10.6 and the pair's whole-pair
+run 13.8. By the times of their run folders, the ripple bench's 23 runs
+took about 38, the trim bench's 33 draws 22 and the model bench 16. The
+same benches took 9 to 19 % more than in the run before this design,
+which took 173.4 CPU-minutes, and earlier clean-clone runs of one design
+differed by up to 13 % (design failures 59 and 74).
 
 The drawn blocks are shown below (make layout-png). The core has the RF axis up the middle, the pair at the bottom, the quad
 above it, and the loads, followers and sinks at the top. The bias mirror
@@ -254,17 +259,29 @@ comparator's offset storage.
 | cmp | out | comparator decision, 1 when if_p is above if_n |
 | vcc, vlogic, vss | supply | 2.25 to 2.75 V analog, 1.08 to 1.32 V logic, ground |
 
+vcc, vlogic and iref must rise together over 5 us or more, and iref must
+be present whenever vcc is. The loads and the beta helper's collector
+resistor follow vcc at once, while lo_cm, vbp and nbias come from PMOS
+copies of iref that conduct only once vcc passes about 1.5 V and then lag
+behind their filters. A supply that rises in a microsecond or less, or vcc
+without iref, therefore takes HBTs above 1.5 V collector-emitter. The
+startup bench ramps all three from zero over 5 us at 2.75 V and 85 C, LO
+off and code 32 held, and its highest collector-emitter voltage is 1.416 V
+at fast_hot, in the beta helper (signoff run of the clean clone, extracted
+blocks). The same bench with a 1 us ramp took the quad to 1.75 to 2.02 V
+at the three corners (signoff sim).
+
 rst_n must be held low until vcc, iref and the LO have been stable for at
 least 1 us, because the search trims the offset that it sees at release and
 holds it, and the sinks' bias filter settles with an 80 ns time constant.
 Without LO the offset is several times larger than with it. To
 calibrate again with everything settled, rst_n must be low for at least
 10 ns (two clk periods). The synchronised reset then stays low for at least
-15 ns. In make recalibration at tt (every block extracted), a reset pulse
-of that width after the first search left cal_rst_n low for 15.1 ns, the
-comparator's stored offset came within 0.21 mV of the first storage, and
-the second search ended on the same code, 31, with 0.75 mV of residual
-offset.
+15 ns. In make recalibration at tt (every block extracted, the search's
+ports at the routed delays), a reset pulse of that width after the first
+search left cal_rst_n low for 15.1 ns, the comparator's stored offset came
+within 0.16 mV of the first storage, and the second search ended on the
+same code, 31, with 0.88 mV of residual offset.
 
 Conversion gain is a voltage gain: the differential IF amplitude at 1 GHz
 into 2 kohm and 1 pF over the differential RF port voltage of a matched
@@ -278,37 +295,53 @@ the comparator shorts its inputs and stores its output offset on cmim. The
 release of rst_n is synchronised by two flip-flops. One idle clock cycle
 follows, then six decisions, one a 5 ns cycle: strobe fires the latch at each
 falling clk edge, and each rising edge keeps the trial bit when cmp is 1.
-With rst_n released at 6 ns and clk rising at 2.5 ns + 5 ns k, done rises at
-47.6 ns. done then switches the half-weight source to if_p, which centres
-the residual, and stops strobe. The code holds until the next reset.
+In each cycle the DAC, the IF and the comparator's preamplifier settle from
+the code change to the strobe, and the latch decides from the strobe to the
+next rising edge. The system bench moves the search's ports and samples cmp
+with the routed search's delays at the slow standard cells (flow report,
+no derate): strobe leaves 0.53 ns after the falling edge, trim and done
+0.86 ns and cal_rst_n 1.02 ns after the rising edge, and cmp must arrive
+0.33 ns before it. That leaves about 2.2 ns for settling, of which the DAC
+takes 1.1 ns at ss, 2.25 V and 85 C, and 1.6 ns for the latch, which takes
+0.84 ns at slow_cold for a 40 mV decision after one of the other sign
+(comparator_decision bench). The flow's constraints give cmp 1.0 ns, the
+bar of that bench's row. With rst_n released at 6 ns and clk rising at
+2.5 ns + 5 ns k, done rises at 48.45 ns at tt. done then switches the
+half-weight source to if_p, which centres the residual, and stops strobe.
+The code holds until the next reset. It holds the offset of the
+temperature and supply at which the search ran, so a part calibrated at
+-40 C can exceed 6 mV at 85 C, and rst_n is pulsed to calibrate again
+after a large change of temperature.
 
 The trim bench runs the search on the model over the 30 draws of the
 offset row. For each draw one ngspice run of the whole circuit, with the
 system deck's fixture and device order and held logic in place of the
 search, gives the IF offset at mid-scale with the LO on, each DAC bit's
 step and the half step from operating points, and the comparator's trip
-point after offset storage from a strobed 0.25 mV staircase. The search
+point after offset storage from a strobed 0.5 mV staircase. The search
 (rtl/sar_calibration.sv) then runs in Icarus against the model with those
 figures. `make trim-compare` sets its codes beside those of the whole
 circuit on the same draws. On the clean-clone CI run of the design as it stands,
 the offsets before calibration agree within 0.16 mV, so the trim bench
-holds the same die, and the codes agree in two draws of three and differ
-by one step in the third.
+holds the same die, and the codes agree in one draw of three and differ
+by one step in the other two. The model takes the trip point from a
+0.5 mV staircase and a static comparator, while the whole circuit decides
+with the settling residue below.
 
 | draw at tt | code, whole circuit | code, model | offset after, whole circuit | offset after, model |
 |---|---|---|---|---|
-| 1 | 34 | 34 | 0.01 mV | 0.32 mV |
-| 2 | 26 | 26 | 1.81 mV | 0.81 mV |
-| 3 | 41 | 42 | 0.62 mV | 0.71 mV |
+| 1 | 34 | 35 | 0.02 mV | 2.50 mV |
+| 2 | 26 | 26 | 1.18 mV | 0.25 mV |
+| 3 | 41 | 42 | 0.84 mV | 0.52 mV |
 
 The comparator's latch inputs have not settled fully when the strobe
 fires. The system bench prints the residue at each strobe, the
 preamplifier's collector difference at the strobe less its value when the
 code has held 5 ns, referred to the IF. In the last three decisions it
-reaches 3.25 mV at slow_cold, 1.02 mV at tt and 0.63 mV at fast_hot in
-the same run, against the 0.2 mV that the calibration budget gives it.
-Every offset after calibration still meets its row, and the residue stands
-in signoff/pending (design failure 67).
+reaches 1.05 mV at slow_cold (draw 1), 0.40 mV at tt and 0.28 mV at
+fast_hot in the same run, against the 0.2 mV that the calibration budget
+gives it. Every offset after calibration still meets its row, and the
+residue stands in signoff/pending (design failures 67 and 71).
 
 ## 4 Quadrature pair
 
