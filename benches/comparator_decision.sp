@@ -19,8 +19,9 @@ xbias    iref vbp lo_cm nbias helper helper vcc 0 bias_mirror
 * ----------------------------------------------------------------------------
 * IF port
 * ----------------------------------------------------------------------------
-* The input changes sign 1.5 ns before each strobe, about when the IF
-* follows a code that the routed search sets 0.9 ns after the rising edge.
+* The input changes sign 1.5 ns before each strobe, as the routed search's
+* code leaves its port 0.9 ns after the rising edge. The DAC's own delay is
+* left out, so the preamplifier has more time here than in the whole circuit.
 .param step=40m
 vif_p    src_p    0  pulse({if_cm-step/2} {if_cm+step/2} 3.5n 50p 50p 4.95n 10n)
 vif_n    src_n    0  pulse({if_cm+step/2} {if_cm-step/2} 3.5n 50p 50p 4.95n 10n)
